@@ -1,0 +1,214 @@
+Self-test phase detector on the output buffer, 16 phase states
+
+.include $ROOT/spice/phase_detector.spice
+.option method=gear reltol=1e-4
+
+* SUPPLIES
+Vdd vdd 0 PWL(0 0 10n {vdd})
+Vlogic vlogic 0 PWL(0 0 10n {vlogic})
+Vdd_buf vdd buf_supply 0
+Vdd_pd vdd pd_supply 0
+
+* BIAS
+Vbq vbq_source 0 PWL(0 0 10n {vdd-0.75})
+Rbq vbq_source vbq 1k
+Vcas vcas_source 0 PWL(0 0 10n 1.05)
+Rcas vcas_source vcas 1k
+
+* Tail line replicas: 100 uA into a unit npn with 3.5k, beta helper from vdd
+Iref_buf vdd ref_buf PWL(0 0 10n 100u)
+xqref_buf ref_buf vb_buf ref_buf_emitter 0 npn13G2 Nx=1
+xrref_buf ref_buf_emitter 0 0 rppd w=0.5u l=6.46u m=1 b=0
+xqhelp_buf vdd ref_buf vb_buf 0 npn13G2 Nx=1
+xrhelp_buf vb_buf 0 0 rppd w=0.5u l=38.2u m=1 b=0
+Iref_pd vdd ref_pd PWL(0 0 10n 100u)
+xqref_pd ref_pd vb_pd ref_pd_emitter 0 npn13G2 Nx=1
+xrref_pd ref_pd_emitter 0 0 rppd w=0.5u l=6.46u m=1 b=0
+xqhelp_pd vdd ref_pd vb_pd 0 npn13G2 Nx=1
+xrhelp_pd vb_pd 0 0 rppd w=0.5u l=38.2u m=1 b=0
+
+* DUT
+xbuf vga_p vga_n lop lon vb_buf buf_supply 0 buffer
+Vrfp lop rfp 0
+Vrfn lon rfn 0
+xpd rfp rfn ip in qp qn en vb_pd vbq vcas stip stin stqp stqn pd_supply vlogic 0 phase_detector
+
+* LOADS
+Rlop lop lo_mid 250
+Rlon lon lo_mid 250
+Clop lop 0 150f
+Clon lon 0 150f
+Cpad_ip stip 0 2p
+Rpad_ip stip 0 1Meg
+Cpad_in stin 0 2p
+Rpad_in stin 0 1Meg
+Cpad_qp stqp 0 2p
+Rpad_qp stqp 0 1Meg
+Cpad_qn stqn 0 2p
+Rpad_qn stqn 0 1Meg
+
+* STIMULI
+* VCO stand-in around vdd, Q lagging I by 90 deg, 100 Ohm each side
+Vip ip_source vdd SIN(0 0.18 5.8g 0 0 90)
+Vin in_source vdd SIN(0 0.18 5.8g 0 0 -90)
+Vqp qp_source vdd SIN(0 0.18 5.8g 0 0 0)
+Vqn qn_source vdd SIN(0 0.18 5.8g 0 0 180)
+Rip ip_source ip 100
+Rin in_source in 100
+Rqp qp_source qp 100
+Rqn qn_source qn 100
+
+* VGA output stand-in: state k lags VCO I by 22.5k deg, 250 Ohm each side
+* The phase steps are tanh edges, because a PWL corner here stopped the run with a timestep too small
+Bphase phase_step 0 V = 7.5 + 0.5*(tanh((time-70n)/20p) + tanh((time-90n)/20p) +
++ tanh((time-110n)/20p) + tanh((time-130n)/20p) + tanh((time-150n)/20p) + tanh((time-170n)/20p) +
++ tanh((time-190n)/20p) + tanh((time-210n)/20p) + tanh((time-230n)/20p) + tanh((time-250n)/20p) +
++ tanh((time-270n)/20p) + tanh((time-290n)/20p) + tanh((time-310n)/20p) + tanh((time-330n)/20p) +
++ tanh((time-350n)/20p))
+Bvga_p vga_p_source 0 V = max(v(vdd) - 0.48, 0) + 0.225*v(vdd)/{vdd}*cos(2*pi*5.8g*time - v(phase_step)*pi/8)
+Bvga_n vga_n_source 0 V = max(v(vdd) - 0.48, 0) - 0.225*v(vdd)/{vdd}*cos(2*pi*5.8g*time - v(phase_step)*pi/8)
+Rvga_p vga_p_source vga_p 250
+Rvga_n vga_n_source vga_n 250
+
+* Test mode from 30 ns to 370 ns, states of 20 ns from 50 ns
+Ven en 0 PWL(0 0 30n 0 30.05n {vlogic} 370n {vlogic} 370.05n 0)
+
+* MEASUREMENTS
+.control
+save v(lop) v(lon) v(vga_p) v(vga_n) v(vga_p_source) v(vga_n_source)
+save v(ip) v(in) v(ip_source) v(in_source) i(vrfp) i(vrfn)
+save v(stip) v(stin) v(stqp) v(stqn) v(vcas) v(en) v(vdd)
+save i(vdd_buf) i(vdd_pd) i(ven)
+save v(xbuf.collector_p) v(xbuf.collector_n) v(xbuf.tail_p1) v(xbuf.tail_p2) v(xbuf.tail_n1) v(xbuf.tail_n2)
+foreach path i q
+  save v(xpd.x{$path}.gate_p) v(xpd.x{$path}.gate_n) v(xpd.x{$path}.source_p) v(xpd.x{$path}.source_n)
+  save v(xpd.x{$path}.drain_p) v(xpd.x{$path}.drain_n) v(xpd.x{$path}.emitter_p) v(xpd.x{$path}.emitter_n)
+  save v(xpd.x{$path}.tail_bias) v(xpd.x{$path}.load_top)
+end
+tran 2p 390n 0 4p
+
+* Projections on VCO I
+let omega = 2*pi*5.8e9
+let ref_cos = cos(omega*time)
+let ref_sin = sin(omega*time)
+let lo = v(lop) - v(lon)
+let lo_cos = lo*ref_cos
+let lo_sin = lo*ref_sin
+let st_i = v(stip) - v(stin)
+let st_q = v(stqp) - v(stqn)
+
+* Self-test phase against LO-port phase, state by state
+let selftest_error_deg = 0
+let lo_amplitude_v = 10
+let k = 0
+dowhile k < 16
+  let tb = 50n + (k+1)*20n
+  let ta = tb - 5n
+  meas tran lo_c avg lo_cos from=$&ta to=$&tb > /dev/null
+  meas tran lo_s avg lo_sin from=$&ta to=$&tb > /dev/null
+  meas tran det_i avg st_i from=$&ta to=$&tb > /dev/null
+  meas tran det_q avg st_q from=$&ta to=$&tb > /dev/null
+  let amplitude = 2*sqrt(lo_c^2 + lo_s^2)
+  if amplitude < lo_amplitude_v
+    let lo_amplitude_v = amplitude
+  end
+  if k = 0
+    let lo_c0 = lo_c
+    let lo_s0 = lo_s
+    let det_i0 = det_i
+    let det_q0 = det_q
+  end
+* angle of (theta_k - theta_0) - (phi_k - phi_0), already wrapped
+  let rel_det = (det_i + j(det_q))*(det_i0 - j(det_q0))
+  let rel_lo = (lo_c + j(lo_s))*(lo_c0 - j(lo_s0))
+  let error = 180/pi*ph(rel_det*(real(rel_lo) - j(imag(rel_lo))))
+  let theta = 180/pi*ph(rel_det)
+  let phi = 180/pi*ph(rel_lo)
+  echo "state $&k phi $&phi theta $&theta error $&error amplitude $&amplitude"
+  if abs(error) > selftest_error_deg
+    let selftest_error_deg = abs(error)
+  end
+  let k = k + 1
+end
+let lo_peak_v = vecmax(abs(lo))
+print selftest_error_deg lo_amplitude_v lo_peak_v
+
+* Input capacitance in state 0, per side
+let ta = 65n
+let tb = 70n
+let buf_v = (v(vga_p) - v(vga_n))/2
+let buf_i = ((v(vga_p_source) - v(vga_p)) - (v(vga_n_source) - v(vga_n)))/500
+let vco_v = (v(ip) - v(in))/2
+let vco_i = ((v(ip_source) - v(ip)) - (v(in_source) - v(in)))/200
+let rf_v = lo/2
+let rf_i = (i(vrfp) - i(vrfn))/2
+foreach port buf vco rf
+  let pv_c = {$port}_v*ref_cos
+  let pv_s = {$port}_v*ref_sin
+  let pi_c = {$port}_i*ref_cos
+  let pi_s = {$port}_i*ref_sin
+  meas tran av avg pv_c from=$&ta to=$&tb > /dev/null
+  meas tran bv avg pv_s from=$&ta to=$&tb > /dev/null
+  meas tran ai avg pi_c from=$&ta to=$&tb > /dev/null
+  meas tran bi avg pi_s from=$&ta to=$&tb > /dev/null
+  let cin_{$port}_ff = 1e15*(ai*bv - bi*av)/(av^2 + bv^2)/omega
+end
+print cin_buf_ff cin_vco_ff cin_rf_ff
+
+* Supply currents
+meas tran buffer_ma avg i(vdd_buf) from=65n to=70n > /dev/null
+meas tran pd_on_ma avg i(vdd_pd) from=65n to=70n > /dev/null
+meas tran pd_off_ua avg i(vdd_pd) from=25n to=30n > /dev/null
+meas tran pd_en_ua avg i(ven) from=65n to=70n > /dev/null
+let buffer_ma = 1e3*buffer_ma
+let pd_on_ma = 1e3*pd_on_ma
+let pd_off_ua = 1e6*pd_off_ua
+let pd_en_ua = -1e6*pd_en_ua
+print buffer_ma pd_on_ma pd_off_ua pd_en_ua
+
+* Device limits over the whole run
+let vce_buffer_v = vecmax(v(xbuf.collector_p) - v(lop))
+let vce_buffer_v = max(vce_buffer_v, vecmax(v(xbuf.collector_n) - v(lon)))
+foreach tail p1 p2
+  let vce_buffer_v = max(vce_buffer_v, vecmax(v(lop) - v(xbuf.tail_{$tail})))
+end
+foreach tail n1 n2
+  let vce_buffer_v = max(vce_buffer_v, vecmax(v(lon) - v(xbuf.tail_{$tail})))
+end
+let vce_mixer_v = 0
+let lvmos_max_v = 0
+foreach path i q
+  let outp = v(st{$path}p)
+  let outn = v(st{$path}n)
+  let vce_mixer_v = max(vce_mixer_v, vecmax(outn - v(xpd.x{$path}.emitter_p)))
+  let vce_mixer_v = max(vce_mixer_v, vecmax(outp - v(xpd.x{$path}.emitter_p)))
+  let vce_mixer_v = max(vce_mixer_v, vecmax(outp - v(xpd.x{$path}.emitter_n)))
+  let vce_mixer_v = max(vce_mixer_v, vecmax(outn - v(xpd.x{$path}.emitter_n)))
+  let vce_mixer_v = max(vce_mixer_v, vecmax(v(vdd) - v(xpd.x{$path}.load_top)))
+  foreach side p n
+    let gate = v(xpd.x{$path}.gate_{$side})
+    let source = v(xpd.x{$path}.source_{$side})
+    let drain = v(xpd.x{$path}.drain_{$side})
+    let emitter = v(xpd.x{$path}.emitter_{$side})
+    let bias = v(xpd.x{$path}.tail_bias)
+*   input device, body on gnd
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(drain - gate)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(drain - source)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(gate - source)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(drain)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(gate)))
+*   tail device and reference
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(source - bias)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(source)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(bias)))
+*   cascode, body on source
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(emitter - v(vcas))))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(emitter - drain)))
+    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(v(vcas) - drain)))
+  end
+end
+let vce_max_v = max(vce_buffer_v, vce_mixer_v)
+print vce_max_v vce_buffer_v vce_mixer_v lvmos_max_v
+.endc
+
+.end

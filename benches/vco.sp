@@ -1,0 +1,93 @@
+Pipit qvco tuning range and quadrature
+.param vtune_set=0
+.option method=gear reltol=1e-4
+.include $ROOT/spice/tank_inductor.spice
+.include $ROOT/spice/qvco.spice
+
+* SUPPLIES
+Vdd vdd 0 pwl(0 0 10n {vdd})
+Vlogic vlogic 0 pwl(0 0 10n {vlogic})
+Vsense vdd vddq 0
+
+* BIAS
+Iref 0 iref pwl(0 0 1n 100u)
+Rref iref 0 1meg
+Cref iref 0 1p
+XBIAS iref vbq vcas vvar vb_vco vb_buf vb_pd iref_i iref_q vdd 0 bias
+Riref_i iref_i 0 5k
+Riref_q iref_q 0 5k
+Vtune vtune_source 0 {vtune_set}
+Rtune vtune_source vtune 1k
+
+* DUT
+XDUT ip in qp qn vtune vvar vb_vco vddq 0 qvco
+
+* LOADS
+* vga_core with its emitter nodes at the DAC currents of state 0
+XCORE ip in qp qn ei1 ei2 eq1 eq2 vbq outp outn vdd 0 vga_core
+Iei1 ei1 0 1.65m
+Iei2 ei2 0 0.25m
+Ieq1 eq1 0 0.95m
+Ieq2 eq2 0 0.95m
+* self-test mixers, off as in normal mode, on an LO port held at its common mode
+XPDI lop lon ip in 0 vb_pd vbq vcas stip stin vdd vlogic 0 pd_mixer
+XPDQ lop lon qp qn 0 vb_pd vbq vcas stqp stqn vdd vlogic 0 pd_mixer
+Vlo lo_source 0 pwl(0 0 10n 1.15)
+Rlop lo_source lop 250
+Rlon lo_source lon 250
+
+* STIMULI
+* tank noise, 80 pA/rtHz at 5.8 GHz from .noise of the biased qvco, held 5 ps a sample
+Inoise 0 ip dc 0 trrandom(2 5p 0 25u 0)
+
+* MEASUREMENTS
+.control
+let f_ghz = vector(3) * 0
+let quad_deg = vector(3) * 0
+let amp_v = vector(3) * 0
+let idd_ma = vector(3) * 0
+let run = 0
+foreach setting 0 1.25 2.5
+  alterparam vtune_set = $setting
+  reset
+  save ip in qp qn vsense#branch
+  tran 1p 30n 0 2p
+
+  * zero crossings over 40 cycles after settling
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  meas tran ti_first when vi=0 rise=1 td=20n
+  meas tran ti_last when vi=0 rise=41 td=20n
+  meas tran tq_first when vq=0 rise=1 td=$&ti_first
+  meas tran tq_last when vq=0 rise=41 td=$&ti_first
+  let period = (ti_last - ti_first) / 40
+  let lag = ((tq_first - ti_first) + (tq_last - ti_last)) / 2 / period * 360
+  let error = lag - 90
+  if error > 180
+    let error = error - 360
+  end
+  let f_ghz[run] = 1e-9 / period
+  let quad_deg[run] = abs(error)
+
+  * single-ended swing and supply current
+  meas tran ip_max max v(ip) from=20n to=30n
+  meas tran ip_min min v(ip) from=20n to=30n
+  meas tran idd avg vsense#branch from=20n to=30n
+  let amp_v[run] = (ip_max - ip_min) / 2
+  let idd_ma[run] = idd * 1e3
+
+  let f_now = f_ghz[run]
+  let quad_now = quad_deg[run]
+  let amp_now = amp_v[run]
+  echo "vtune $setting V: $&f_now GHz, quadrature error $&quad_now deg, swing $&amp_now V"
+  let run = run + 1
+end
+
+let f_low_ghz = vecmin(f_ghz)
+let f_high_ghz = vecmax(f_ghz)
+let quadrature_error_deg = vecmax(quad_deg)
+let amplitude_v = vecmin(amp_v)
+let supply_ma = vecmax(idd_ma)
+print f_low_ghz f_high_ghz quadrature_error_deg amplitude_v supply_ma
+.endc
+.end

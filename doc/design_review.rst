@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and
+the plan. A second reading of the plan against the requirements followed later. Each row is a case
+that failed on the plan as written, with its fix and the run or test that covers it now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The output phase was counted as a lead while atan2 of the detector voltages is a lag, so a
+       perfect circuit read 45 deg off at state 1 and 180 deg off at state 4.
+     - high
+     - Every phase in the project is a lag behind VCO I.
+     - pytest ``test_selftest_sign_*`` (lagging set reads 0, leading set 45 deg at state 1);
+       ``selftest`` and ``pd_selftest`` rows.
+   * - R2
+     - With m = 0.4 and the kit's per-instance mismatch, VCO quadrature spread 2 to 5 deg sigma.
+     - high
+     - m = 1 (1.3 mA switching and 1.3 mA coupling pair per core); each varactor is ten separate
+       svaricap instances at l = 0.8 um.
+     - ``quadrature`` row, 16 mismatch samples at tt.
+   * - R3
+     - With no phase shift in the coupling path, noise picked the direction of the quadrature.
+     - high
+     - An RC lag of about 30 deg at the coupling-pair bases favours Q lagging I.
+     - ``startup`` row (four noise records, two into each core); the ``coupling_sign`` fault is
+       not planted yet.
+   * - R4
+     - The detector cannot see the direction of the VCO, so a part running with Q leading passes.
+     - medium
+     - The direction is set by R3 and shown at every corner; the datasheet states the limitation.
+     - ``startup`` row.
+   * - R5
+     - Follower and coupling-pair V_CE reached 1.50 to 1.58 V at slow_cold.
+     - high
+     - Bypassed rppd in each follower collector; coupling-pair bases 0.15 V above the switching pair.
+     - ``vce`` and ``vce_selftest`` rows, every corner.
+   * - R6
+     - During a fast power-up the tails had no base drive and V_CE reached 1.5 to 2.1 V.
+     - high
+     - Beta-helped bias lines, a 10 ns supply ramp, iref present from the start, and V_CE judged
+       through the ramp.
+     - ``vce`` rows; the figure covers the ramp.
+   * - R7
+     - The quad emitter node reaches 1.37 to 1.48 V at fast_hot, above the lv MOS rating.
+     - medium
+     - lv NMOS cascodes at every DAC output and under the detector quads, bodies on their sources.
+     - Own rows ``lvmos`` and ``lvmos_selftest`` (largest voltage between any two lv MOS terminals).
+   * - R8
+     - A 50 uA keep-alive half cannot follow its emitter node, giving code-dependent phase.
+     - medium
+     - 0.25 mA keep-alive on every quad half, emitter node at or below 25 fF.
+     - Own row ``vm_phase``; ``phase_rms`` rows.
+   * - R9
+     - A 100 uA bench reference with 10 kOhm in parallel starved the bias.
+     - high
+     - The bench reference is 100 uA with 1 MOhm and 1 pF.
+     - ``function_typ`` and ``function`` rows.
+   * - R10
+     - Varactors left in accumulation at fast_hot cut the top of the tuning range.
+     - medium
+     - Varactor gates AC-coupled and biased at vvar (vdd / 2), vtune on the wells; tank sized for
+       the oscillation frequency.
+     - ``tune_low`` and ``tune_high`` rows.
+   * - R11
+     - The planned dwell made the self-test bench 25 to 50 minutes a corner.
+     - medium
+     - The rate is measured on the first whole netlist and the dwell is set from the detector's
+       settling (10 ns a state, 20 ns for state 0).
+     - CI times in the README.
+   * - R12
+     - 1 fF more on the I than on the Q inputs shifts quadrature.
+     - medium
+     - Mirrored I and Q routing in the drawn core.
+     - Not built yet: the drawn core and its input-capacitance row are pending.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The phase and amplitude rows judge schematics only, so 30 fF of layout wiring on the quad
+       emitters could break code-independent phase while the input-capacitance row still passes.
+     - high
+     - The configuration of the drawn core must run the top bench with the extracted vga_core at
+       all three corners against 4 deg and 1.0 dB.
+     - Not built yet; listed as pending.
+   * - S2
+     - Normal mode registered on the tester clock would pass a bench that toggles tclk and fail in
+       the array, where tclk is static.
+     - high
+     - With test_mode low the DAC codes follow code[3:0] through logic with no clock, and pd_en is
+       low.
+     - ``top`` holds tclk at 0 through all 16 states; the logic bench case with tclk static is
+       pending with the logic bench.
+   * - S3
+     - Entering test mode on a running part can pull the detector emitters down while its pads
+       hold the collectors up, and no bench did it.
+     - medium
+     - The detector current ramps in about 10 ns through a filtered mirror, and its load sits under
+       a diode that tracks the quad V_BE.
+     - ``selftest`` starts in normal mode, raises test_mode on the running part and lowers it
+       after state 15; V_CE and lv MOS voltages are judged through both changes.
+   * - S4
+     - Cascode drains sit up to 1.5 V with bodies on gnd, and an off detector could ground its
+       cascode gates, while no row measured lv MOS voltages.
+     - medium
+     - Cascode bodies on their sources, the off detector keeps its cascode gates at vcas.
+     - Own rows ``lvmos`` and ``lvmos_selftest``.

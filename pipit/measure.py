@@ -1,0 +1,215 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, raw
+
+STATES = 16
+STEP_DEG = 360.0 / STATES
+LO_MIN_V = 0.3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def wrap(degrees):
+    return (np.asarray(degrees, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+def _window(t, y, start, stop):
+    chosen = (t >= start) & (t <= stop)
+    if chosen.sum() < 8 or t[chosen][-1] - t[chosen][0] < 0.8 * (stop - start):
+        raise MeasureError(f"the waveform does not cover {start:.4g} to {stop:.4g} s")
+    return t[chosen], y[chosen]
+
+
+def frequency(t, y, start, stop):
+    """Mean frequency from the rising crossings of y about its mean."""
+    t, y = _window(t, y, start, stop)
+    y = y - y.mean()
+    rising = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if len(rising) < 3:
+        raise MeasureError("fewer than three cycles in the window")
+    crossings = t[rising] - y[rising] * (t[rising + 1] - t[rising]) / (y[rising + 1] - y[rising])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def fit(t, y, hertz, start, stop):
+    """Amplitude and lag (deg) of y = A cos(wt - lag) + offset, least squares on the window.
+
+    The samples are resampled uniformly first, because the simulator's steps crowd at edges."""
+    t, y = _window(t, y, start, stop)
+    omega = 2 * math.pi * hertz
+    uniform = np.linspace(t[0], t[-1], max(64, int(40 * hertz * (t[-1] - t[0]))))
+    samples = np.interp(uniform, t, y)
+    basis = np.column_stack([np.cos(omega * uniform), np.sin(omega * uniform), np.ones_like(uniform)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return math.hypot(cosine, sine), math.degrees(math.atan2(sine, cosine))
+
+
+def lag(t, signal, reference, hertz, start, stop):
+    """Amplitude of signal and its lag behind reference, in degrees."""
+    amplitude, signal_lag = fit(t, signal, hertz, start, stop)
+    _, reference_lag = fit(t, reference, hertz, start, stop)
+    return amplitude, float(wrap(signal_lag - reference_lag))
+
+
+def state_windows(first, dwell, settle, count=STATES):
+    return [(first + k * dwell + settle, first + (k + 1) * dwell) for k in range(count)]
+
+
+def phase_figures(lags, amplitudes):
+    """Figures of the 16 states from each state's lag behind VCO I and its amplitude."""
+    lags, amplitudes = np.asarray(lags, float), np.asarray(amplitudes, float)
+    if len(lags) != STATES or len(amplitudes) != STATES or not np.all(np.isfinite(lags)) or np.any(amplitudes <= 0):
+        raise MeasureError("need 16 finite lags and positive amplitudes")
+    error = wrap(lags - lags[0] - STEP_DEG * np.arange(STATES))
+    level = 20 * np.log10(amplitudes)
+    return {
+        "phase_rms_deg": rms(error),
+        "phase_max_deg": float(np.max(np.abs(error))),
+        "amplitude_rms_db": rms(level - level.mean()),
+        "states_ok": int(np.sum((np.abs(error) <= STEP_DEG / 2) & (amplitudes >= LO_MIN_V))),
+        "lo_min_v": float(amplitudes.min()),
+    }, error
+
+
+def detector_lag(v_i, v_q):
+    """Self-test phase, a lag like every other phase here."""
+    return np.degrees(np.arctan2(np.asarray(v_q, float), np.asarray(v_i, float)))
+
+
+def selftest_error(v_i, v_q, lags):
+    theta = detector_lag(v_i, v_q)
+    lags = np.asarray(lags, float)
+    if theta.shape != lags.shape or len(lags) < 2:
+        raise MeasureError("detector and transient phases differ in count")
+    return float(np.max(np.abs(wrap((theta - theta[0]) - (lags - lags[0])))))
+
+
+def _node(vectors, node):
+    if node == "0":
+        return 0.0
+    for name in (f"v({node})", node):
+        if name in vectors:
+            return vectors[name]
+    raise MeasureError(f"node {node} is not in the raw file")
+
+
+def stress(vectors, deck):
+    """Largest npn V_CE and largest lv MOS voltage between any two terminals over the whole run, with the devices that set them."""
+    time = vectors["time"]
+    found = netlist.devices(deck)
+    npn = [device for device in found if device[1] in netlist.NPN]
+    mos = [device for device in found if device[1] in netlist.LV_MOS]
+    if not npn:
+        raise MeasureError(f"no npn13G2 in {deck}")
+    vce = max((float(np.max(_node(vectors, nodes[0]) - _node(vectors, nodes[2]) + 0 * time)), name) for name, _, nodes in npn)
+    result = {"vce_max_v": vce}
+    if mos:
+        worst = []
+        for name, _, nodes in mos:
+            levels = [_node(vectors, node) + 0 * time for node in nodes[:4]]
+            spread = np.max(levels, axis=0) - np.min(levels, axis=0)
+            worst.append((float(np.max(spread)), name))
+        result["lvmos_max_v"] = max(worst)
+    return result
+
+
+def _vector(vectors, node):
+    value = _node(vectors, node)
+    if isinstance(value, float):
+        raise MeasureError(f"{node} is ground, not a waveform")
+    return value
+
+
+def _states(vectors, windows):
+    """Each state's lag of the LO port behind VCO I, and its amplitude."""
+    time = vectors["time"]
+    out = _vector(vectors, "lop") - _vector(vectors, "lon")
+    vco_i = _vector(vectors, "xpipit.ip") - _vector(vectors, "xpipit.in")
+    hertz = frequency(time, vco_i, windows[0][0], windows[-1][1])
+    lags, amplitudes = [], []
+    for start, stop in windows:
+        amplitude, phase = lag(time, out, vco_i, hertz, start, stop)
+        lags.append(phase)
+        amplitudes.append(amplitude)
+    return hertz, lags, amplitudes
+
+
+def _report(figures, lags, error, amplitudes):
+    states = [(k, lags[k] - lags[0], error[k], amplitudes[k]) for k in range(STATES)]
+    return figures, states
+
+
+def top(folder, first, dwell, settle):
+    """Figures of the normal-mode bench from its raw file."""
+    vectors = raw.read(folder / "top.raw")
+    time = vectors["time"]
+    hertz, lags, amplitudes = _states(vectors, state_windows(first, dwell, settle))
+    figures, error = phase_figures(lags, amplitudes)
+    supply = _vector(vectors, "i(vdd)") * _vector(vectors, "vdd") + _vector(vectors, "i(vlogic)") * _vector(vectors, "vlogic")
+    power = []
+    for start, stop in state_windows(first, dwell, 0.0):
+        t, p = _window(time, -supply, start, stop)
+        power.append(np.trapezoid(p, t) / (t[-1] - t[0]))
+    figures["power_mw"] = 1e3 * max(power)
+    figures["f_ghz"] = hertz / 1e9
+    worst = stress(vectors, folder / "run.sp")
+    figures.update({key: value for key, (value, _) in worst.items()})
+    return _report(figures, lags, error, amplitudes), worst
+
+
+def selftest(folder, first, dwell, settle):
+    """Figures of the test-mode bench: detector phase against the transient's own phase, state by state."""
+    vectors = raw.read(folder / "selftest.raw")
+    time = vectors["time"]
+    windows = state_windows(first, dwell, settle)
+    hertz, lags, amplitudes = _states(vectors, windows)
+    detector_i = _vector(vectors, "stip") - _vector(vectors, "stin")
+    detector_q = _vector(vectors, "stqp") - _vector(vectors, "stqn")
+    v_i, v_q = [], []
+    for _, stop in windows:
+        for level, store in ((detector_i, v_i), (detector_q, v_q)):
+            t, v = _window(time, level, stop - 1e-9, stop)
+            store.append(np.trapezoid(v, t) / (t[-1] - t[0]))
+    figures, error = phase_figures(lags, amplitudes)
+    figures = {"selftest_error_deg": selftest_error(v_i, v_q, lags), "detector_min_mv": 1e3 * float(np.min(np.hypot(v_i, v_q))),
+               "states_ok": figures["states_ok"], "f_ghz": hertz / 1e9}
+    worst = stress(vectors, folder / "run.sp")
+    figures.update({key: value for key, (value, _) in worst.items()})
+    return _report(figures, lags, error, amplitudes), worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pipit.measure")
+    parser.add_argument("bench", choices=["top", "selftest"])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--first", type=float, required=True, help="start of state 0, s")
+    parser.add_argument("--dwell", type=float, required=True, help="time a state, s")
+    parser.add_argument("--settle", type=float, required=True, help="time left out after each step, s")
+    args = parser.parse_args(argv)
+    try:
+        (figures, states), worst = {"top": top, "selftest": selftest}[args.bench](args.folder, args.first, args.dwell, args.settle)
+    except (MeasureError, raw.RawError, netlist.NetlistError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for k, relative, error, amplitude in states:
+        print(f"state {k:2d}: lag {relative % 360:7.2f} deg, error {error:+6.2f} deg, amplitude {amplitude:.3f} V")
+    for name, (value, device) in worst.items():
+        print(f"worst {name.split('_')[0]}: {device} at {value:.3f} V")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

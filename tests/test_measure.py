@@ -1,0 +1,172 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pipit import measure, netlist, raw
+
+CASES = Path(__file__).parent / "cases"
+HERTZ = 5.8e9
+DWELL = 3e-9
+SETTLE = 1e-9
+I_WEIGHTS = [round(31 * math.cos(math.radians(22.5 * k))) for k in range(16)]
+Q_WEIGHTS = [round(31 * math.sin(math.radians(22.5 * k))) for k in range(16)]
+
+
+def carriers(step=1e-12, stop=16 * DWELL):
+    time = np.arange(0.0, stop, step)
+    omega = 2 * math.pi * HERTZ
+    return time, np.cos(omega * time), np.cos(omega * time - math.pi / 2)  # Q lags I
+
+
+def modulate(time, first, second, i_scale=1.0, q_scale=1.0, full=0.4, q_sign=1):
+    out = np.zeros_like(time)
+    for k in range(16):
+        chosen = (time >= k * DWELL) & (time < (k + 1) * DWELL)
+        out[chosen] = full / 31 * (i_scale * I_WEIGHTS[k] * first[chosen] + q_sign * q_scale * Q_WEIGHTS[k] * second[chosen])
+    return out
+
+
+def figures(out, vco_i, time):
+    lags, amplitudes = [], []
+    for start, stop in measure.state_windows(0.0, DWELL, SETTLE):
+        amplitude, phase = measure.lag(time, out, vco_i, HERTZ, start, stop)
+        lags.append(phase)
+        amplitudes.append(amplitude)
+    return measure.phase_figures(lags, amplitudes)[0]
+
+
+def test_fit_known_answer():
+    time = np.arange(0, 2e-9, 1e-12)
+    signal = 0.37 * np.cos(2 * math.pi * HERTZ * time - math.radians(33.0)) + 1.7
+    amplitude, phase = measure.fit(time, signal, HERTZ, 0.2e-9, 1.9e-9)
+    assert amplitude == pytest.approx(0.37, rel=1e-3)
+    assert phase == pytest.approx(33.0, abs=0.05)
+
+
+def test_frequency_known_answer():
+    time, vco_i, _ = carriers()
+    assert measure.frequency(time, vco_i, 1e-9, 40e-9) == pytest.approx(HERTZ, rel=1e-4)
+
+
+def test_ideal_vector_sum_meets_every_state():
+    time, vco_i, vco_q = carriers()
+    result = figures(modulate(time, vco_i, vco_q), vco_i, time)
+    assert result["states_ok"] == 16
+    assert result["phase_rms_deg"] < 0.2
+    assert result["amplitude_rms_db"] < 0.1
+
+
+def test_swapped_i_and_q_is_caught():
+    time, vco_i, vco_q = carriers()
+    result = figures(modulate(time, vco_q, vco_i), vco_i, time)
+    assert result["phase_rms_deg"] > 45
+    assert result["states_ok"] < 16
+
+
+def test_inverted_sign_is_caught():
+    time, vco_i, vco_q = carriers()
+    result = figures(modulate(time, vco_i, vco_q, q_sign=-1), vco_i, time)
+    assert result["phase_max_deg"] > 40
+    assert result["states_ok"] < 16
+
+
+def test_halved_amplitude_is_caught():
+    time, vco_i, vco_q = carriers()
+    full = figures(modulate(time, vco_i, vco_q), vco_i, time)
+    half = figures(modulate(time, vco_i, vco_q, full=0.2), vco_i, time)
+    assert half["lo_min_v"] == pytest.approx(full["lo_min_v"] / 2, rel=1e-3)
+    assert half["states_ok"] == 0
+
+
+@pytest.mark.parametrize("i_scale, q_scale", [(1.25, 1.0), (1.0, 1.25)])
+def test_unequal_amplitudes_in_both_orders(i_scale, q_scale):
+    time, vco_i, vco_q = carriers()
+    result = figures(modulate(time, vco_i, vco_q, i_scale, q_scale), vco_i, time)
+    # a 1.94 dB I/Q imbalance gives about 6.4 deg peak and 0.97 dB peak-to-peak
+    assert 4.0 < result["phase_rms_deg"] < 5.5
+    assert 0.5 < result["amplitude_rms_db"] < 1.0
+
+
+def test_missing_waveform_fails(tmp_path):
+    time, vco_i, _ = carriers(step=5e-12, stop=2e-9)
+    path = tmp_path / "top.raw"
+    write_ascii_raw(path, {"time": time, "v(ip)": vco_i, "v(in)": -vco_i})
+    vectors = raw.read(path)
+    with pytest.raises(measure.MeasureError):
+        measure._vector(vectors, "v(lop)")
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "absent.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "top.raw"
+    path.write_text("Title: nothing\nNo. Variables: 2\n")
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_empty_window_fails():
+    time, vco_i, _ = carriers(stop=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.fit(time, vco_i, HERTZ, 3e-9, 4e-9)
+
+
+def test_selftest_sign_lagging_set_matches():
+    lags = 22.5 * np.arange(16)
+    v_i, v_q = np.cos(np.radians(lags)), np.sin(np.radians(lags))
+    assert measure.selftest_error(v_i, v_q, lags) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_selftest_sign_leading_set_fails_by_45_at_first_state():
+    lags = 22.5 * np.arange(16)
+    v_i, v_q = np.cos(np.radians(lags)), -np.sin(np.radians(lags))
+    theta = measure.detector_lag(v_i, v_q)
+    assert float(measure.wrap((theta[1] - theta[0]) - 22.5)) == pytest.approx(-45.0)
+    assert measure.selftest_error(v_i, v_q, lags) == pytest.approx(180.0)
+
+
+def test_device_walk_flattens_hierarchy():
+    found = {name: (kind, nodes) for name, kind, nodes in netlist.devices(CASES / "hierarchy.sp")}
+    assert found["x1.xpair.xq1"] == ("npn13g2", ["lop", "x1.xpair.in1", "x1.t", "0"])
+    assert found["x1.xpair.xq2"][1][0] == "lon"
+    assert found["x1.xpair.xm1"] == ("sg13_lv_nmos", ["x1.t", "x1.xpair.in1", "0", "0"])
+    assert len(found) == 3
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.6), (1.6, 1.2)])
+def test_stress_picks_the_worst_device_in_both_orders(tmp_path, first, second):
+    time = np.linspace(0, 1e-9, 11)
+    vectors = {"time": time, "lop": first + 0 * time, "lon": second + 0 * time, "x1.t": 0 * time,
+               "x1.xpair.in1": 0.9 + 0 * time, "vdd": 2.5 + 0 * time}
+    result = measure.stress(vectors, CASES / "hierarchy.sp")
+    worst = max(first, second)
+    assert result["vce_max_v"][0] == pytest.approx(worst)
+    assert result["vce_max_v"][1] == ("x1.xpair.xq1" if first > second else "x1.xpair.xq2")
+    assert result["lvmos_max_v"][0] == pytest.approx(0.9)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(tmp_path / "run.sp")
+
+
+def write_ascii_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t" + "\n\t".join(f"{vectors[name][point]:.12e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ascii_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    path = tmp_path / "a.raw"
+    write_ascii_raw(path, {"time": time, "v(a)": 2 * time})
+    vectors = raw.read(path)
+    assert np.allclose(vectors["v(a)"], 2 * time)

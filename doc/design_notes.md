@@ -1,0 +1,69 @@
+# Design notes
+
+Failures met while building the first cut, with their cause and fix. Each names the block and the
+bench or run where it showed.
+
+## Bias
+
+- **Reference V_CE of 1.6 V during the supply ramp (biasdc scratch run, slow_cold).** A
+  beta-helped diode puts two V_BE across the reference transistor until its current builds up a
+  drop. A diode-connected npn now sits in series with its collector, so its V_CE is one V_BE at any
+  current.
+- **vbq, vcas and vvar moved 8 to 16 % over the rppd corners.** They were a fixed current times an
+  rppd, and the bench reference does not track the resistors. vbq and vvar are now divider ratios of
+  vdd. vcas is one cascode V_GS above 0.38 V, from a diode at the cascodes' current density, because
+  a ratio of vdd falls at slow_cold where the DAC needs it higher.
+- **V_CE of 2.2 to 2.46 V in the ramp (top, tt).** The bench's 100 uA takes 19 ns to charge its own
+  1 pF to the reference's 1.9 V, and until then every npn whose collector hangs from vdd through a
+  resistor saw the whole supply. The ramp now pushes charge into the reference through 2 pF from vdd,
+  the VCO base bias is a resistor divider instead of an npn unit, and the npn under the PMOS mirror
+  has a cascode whose base is on vbq.
+- **1.52 V across the PMOS mirror (top, tt).** W/L = 2 needed 1.5 V of V_SG at 100 uA. The mirror is
+  now 40/1 um.
+
+## VCO
+
+- **Varactor pins scrambled.** The kit symbol's pin order differs from its subcircuit, so G1 landed
+  on the gate net and W on gnd. Each instance carries its own format.
+- **Bias unit V_CE of 1.95 V.** Its collector sat at vdd - 0.4 V with the emitter at 0.35 V. An 8k
+  collector resistor fixed it at first, and the unit later gave way to a divider (above).
+- **Transients stopped at the first step (vco, tt).** The HBT self-heating model returned a NaN
+  temperature with 100 uA flowing at zero supply. Bench currents now rise with the supply or within
+  1 ns.
+- **Transients stopped at fast_hot.** The kit's varactor substrate diode (vj = 0.1 V) fails to
+  converge above about 52 C with the well above the substrate. The varactor substrate pin is tied to
+  vtune, so that diode only loads the tuning line. The layout must still tie the substrate to gnd,
+  and the model connection should return to gnd once the diode converges.
+- **Frequency drift after power-up.** The ramp pulled the AC-coupled varactor gates to 2.1 V and
+  they relaxed through 5k. The coupling capacitor now equals the gate-side capacitance, so the ramp
+  leaves the gates near vvar. A residual 40 ns tail remains.
+
+## Vector modulator
+
+- **DAC current 10 % low.** Mirror outputs at 0.38 V against a 0.6 V diode lose current at
+  L = 0.5 um. Unit and keep-alive widths were scaled by 1.11.
+- **Current-source drains at 0.30 V at tt.** The half-unit switches dropped 70 mV in triode. They
+  are now 1.5 um wide.
+- **V_CE spikes of 1.50 V at code steps (vm, slow_cold).** The old switch turned off before the new
+  one turned on, so the drains collapsed. Cross-coupled NAND drivers make before they break.
+- **Larger MSB drivers made the spike worse.** Their gate charge kicked the switches. Every bit uses
+  one driver size.
+
+## Buffer and detector
+
+- **State 0 read 1.7 deg off (pd, tt).** A 3 pF ramp capacitor slowed the detector current to about
+  30 ns. It is 1 pF now, and en rises 20 ns before state 0.
+- **Quad V_CE of 1.49 V while the detector current ramps.** The collectors sat at vdd while the quad
+  V_BE was already near full. A diode-connected npn between vdd and the loads tracks the quad V_BE.
+- **Quad saturation and "timestep too small".** The diode with 600 Ohm loads left 0.25 V of V_CE.
+  The loads are 420 Ohm and the diode Nx = 10.
+- **Input-pair gate to body of 1.40 V at the end of the ramp.** The LO-port common-mode ramp
+  coupled through 100 fF gate capacitors. They are 30 fF, with 1 pF on vcas inside the cell.
+
+## Whole circuit and benches
+
+- **d_cosim outputs two states late (ngspice, scratch deck).** The adc_bridge and d_cosim each
+  default to a 1 ns delay. They are 10 ps and 100 ps.
+- **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
+  generated .save list keeps only the terminals of every npn13G2 and lv MOS and the nodes that the
+  figures read.
