@@ -151,46 +151,53 @@ as=4.35p ad=4.35p ps=30.9u pd=30.9u}
 C {lab_pin.sym} 620 270 0 0 {name=l88 sig_type=std_logic lab=dq}
 C {lab_pin.sym} 620 330 0 0 {name=l89 sig_type=std_logic lab=iref_q}
 C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R6 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 270 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 330 0 0 {name=l91 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 500 70 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 130 0 0 {name=l91 sig_type=std_logic lab=di}
+C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {1 pF start-up kick} 540 85 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 130 0 0 {name=l93 sig_type=std_logic lab=dq}
+C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 330 0 0 {name=l95 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=R7 w=0.5u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {100 uA at tt} 860 285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 370 0 0 {name=l92 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 820 430 0 0 {name=l93 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 820 370 0 0 {name=l96 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 820 430 0 0 {name=l97 sig_type=std_logic lab=dn}
 C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R8 w=0.5u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.38 V at 100 uA} 860 385 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 470 0 1 {name=l94 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 780 500 0 0 {name=l95 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 820 530 0 1 {name=l96 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 820 500 0 1 {name=l97 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 820 470 0 1 {name=l98 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 780 500 0 0 {name=l99 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 820 530 0 1 {name=l100 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 820 500 0 1 {name=l101 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M5 l=0.13u w=2.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.766p ad=0.766p ps=5.86u pd=5.86u}
 T {37.5 uA/um, the cascodes' density} 840 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 370 0 0 {name=l98 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 920 430 0 0 {name=l99 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 920 370 0 0 {name=l102 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 920 430 0 0 {name=l103 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 920 400 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 30 0 0 {name=l101 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1020 -30 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 30 0 0 {name=l105 sig_type=std_logic lab=vvar}
 C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {vvar = vdd / 2, 100 uA} 1060 -15 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 70 0 0 {name=l102 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 1020 130 0 0 {name=l103 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 70 0 0 {name=l106 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1020 130 0 0 {name=l107 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1020 100 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 70 0 0 {name=l104 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 1120 130 0 0 {name=l105 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1120 70 0 0 {name=l108 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1120 130 0 0 {name=l109 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1120 100 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 230 0 0 {name=l107 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1020 170 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 230 0 0 {name=l111 sig_type=std_logic lab=vbq}
 C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=R10 w=1u l=9.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {vbq = 0.7 vdd, 300 uA, 1.75 kOhm source} 1060 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 270 0 0 {name=l108 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1020 330 0 0 {name=l109 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 270 0 0 {name=l112 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1020 330 0 0 {name=l113 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R11 w=1u l=22.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 270 0 0 {name=l110 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1120 330 0 0 {name=l111 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1120 270 0 0 {name=l114 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1120 330 0 0 {name=l115 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1120 300 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 T {quad base decoupling} 1160 285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l112 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1220 330 0 0 {name=l113 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 270 0 0 {name=l116 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1220 330 0 0 {name=l117 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1220 300 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}

@@ -19,7 +19,11 @@ bench or run where it showed.
   the VCO base bias is a resistor divider instead of an npn unit, and the npn under the PMOS mirror
   has a cascode whose base is on vbq.
 - **1.52 V across the PMOS mirror (top, tt).** W/L = 2 needed 1.5 V of V_SG at 100 uA. The mirror is
-  now 40/1 um.
+  now 20/0.5 um, which also keeps its gate charge small for a fast start.
+- **2.0 V across the DAC reference PMOS in the ramp (top, slow_cold).** M2 and M3 carry no current
+  until the reference starts, and the DAC pulled their drains to 0 V while vdd rose. A 1 pF
+  capacitor from vdd to each drain holds it up through the ramp (0.66 to 0.85 V worst V_SD in a
+  scratch run of the bias cell with both DACs, at all three corners).
 
 ## VCO
 
@@ -30,10 +34,11 @@ bench or run where it showed.
 - **Transients stopped at the first step (vco, tt).** The HBT self-heating model returned a NaN
   temperature with 100 uA flowing at zero supply. Bench currents now rise with the supply or within
   1 ns.
-- **Transients stopped at fast_hot.** The kit's varactor substrate diode (vj = 0.1 V) fails to
-  converge above about 52 C with the well above the substrate. The varactor substrate pin is tied to
-  vtune, so that diode only loads the tuning line. The layout must still tie the substrate to gnd,
-  and the model connection should return to gnd once the diode converges.
+- **Transients stopped at fast_hot (vco).** The run stopped in the kit's varactor substrate diode
+  (vj = 0.1 V) with the well above the substrate at 85 C. The varactor substrate pin is tied to
+  vtune in the schematic, so that diode only loads the tuning line. This is a simulation
+  workaround: the layout ties the substrate to gnd, so the schematic must return to gnd once the
+  diode model converges there.
 - **Frequency drift after power-up.** The ramp pulled the AC-coupled varactor gates to 2.1 V and
   they relaxed through 5k. The coupling capacitor now equals the gate-side capacitance, so the ramp
   leaves the gates near vvar. A residual 40 ns tail remains.
@@ -48,6 +53,12 @@ bench or run where it showed.
   one turned on, so the drains collapsed. Cross-coupled NAND drivers make before they break.
 - **Larger MSB drivers made the spike worse.** Their gate charge kicked the switches. Every bit uses
   one driver size.
+- **1.54 V across a NAND transistor at code steps (top, slow_cold).** When sign and magnitude fall
+  together, both NMOS of a NAND stack turn off and gate coupling drives the node between them to
+  -0.4 V. Each stack node and each input NAND output now has 10 fF of cap_cmim to gnd. The worst is
+  1.31 V at slow_cold and 1.36 V at tt in the top bench, and about 1.37 V at fast_hot in a scratch
+  run of one DAC: with vlogic at 1.26 V, 60 mV of undershoot is enough to miss 1.32 V, so the row
+  stays open.
 
 ## Buffer and detector
 
@@ -61,6 +72,19 @@ bench or run where it showed.
   coupled through 100 fF gate capacitors. They are 30 fF, with 1 pF on vcas inside the cell.
 
 ## Whole circuit and benches
+
+- **Code bits stuck at their old value at fast_hot (top, fast_hot: 11 states).** d_cosim with a
+  100 ps output delay lost some output changes, so q_m4 stayed low through states 2 to 6. With a
+  1 ps delay every change goes out through a shortened time step, and all 16 states pass at every
+  corner.
+- **tune_low missed at fast_hot (5.748 GHz).** The real loads on the tank are lighter than the
+  40 fF first assumed. The tank trim capacitor went from 10 to 24 fF, which moves the range down by
+  about 45 MHz.
+- **LO-port amplitude 0.299 V at slow_cold (top).** The 248 Ohm summing load with about 80 fF left
+  too little swing after the followers. The load is 275 Ohm, which also lowers the quad V_CE.
+- **xschem read the sky130A settings.** The kit's xschemrc follows $PDK, which is sky130A on this
+  machine, and stopped part way with an error while still writing netlists. The Makefile sets
+  PDK=ihp-sg13g2 for xschem.
 
 - **d_cosim outputs two states late (ngspice, scratch deck).** The adc_bridge and d_cosim each
   default to a 1 ns delay. They are 10 ps and 100 ps.
