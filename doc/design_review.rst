@@ -49,8 +49,10 @@ First review
    * - R6
      - During a fast power-up the tails had no base drive and V_CE reached 1.5 to 2.1 V.
      - high
-     - Beta-helped bias lines, a 10 ns supply ramp, iref present from the start, and V_CE judged
-       through the ramp.
+     - Beta-helped bias lines, a 10 ns supply ramp, iref up within 1 ns, and V_CE judged
+       through the ramp. The first whole netlist still showed 2.2 to 2.5 V, because the reference
+       took 19 ns to charge the bench's 1 pF. The ramp now pushes charge into the reference
+       through 2 pF, and the VCO base bias comes from dividers.
      - ``vce`` rows; the figure covers the ramp.
    * - R7
      - The quad emitter node reaches 1.37 to 1.48 V at fast_hot, above the lv MOS rating.
@@ -77,7 +79,7 @@ First review
      - The planned dwell made the self-test bench 25 to 50 minutes a corner.
      - medium
      - The rate is measured on the first whole netlist and the dwell is set from the detector's
-       settling (10 ns a state, 20 ns for state 0).
+       settling (8 ns a state, 20 ns for state 0).
      - CI times in the README.
    * - R12
      - 1 fF more on the I than on the Q inputs shifts quadrature.

@@ -96,8 +96,9 @@ def selftest_error(v_i, v_q, lags):
 
 
 def _node(vectors, node):
+    """A node's waveform; ground reads as zeros."""
     if node == "0":
-        return 0.0
+        return np.zeros_like(vectors["time"])
     for name in (f"v({node})", node):
         if name in vectors:
             return vectors[name]
@@ -106,36 +107,28 @@ def _node(vectors, node):
 
 def stress(vectors, deck):
     """Largest npn V_CE and largest lv MOS voltage between any two terminals over the whole run, with the devices that set them."""
-    time = vectors["time"]
     found = netlist.devices(deck)
     npn = [device for device in found if device[1] in netlist.NPN]
     mos = [device for device in found if device[1] in netlist.LV_MOS]
     if not npn:
         raise MeasureError(f"no npn13G2 in {deck}")
-    vce = max((float(np.max(_node(vectors, nodes[0]) - _node(vectors, nodes[2]) + 0 * time)), name) for name, _, nodes in npn)
+    vce = max((float(np.max(_node(vectors, nodes[0]) - _node(vectors, nodes[2]))), name) for name, _, nodes in npn)
     result = {"vce_max_v": vce}
     if mos:
         worst = []
         for name, _, nodes in mos:
-            levels = [_node(vectors, node) + 0 * time for node in nodes[:4]]
+            levels = [_node(vectors, node) for node in nodes[:4]]
             spread = np.max(levels, axis=0) - np.min(levels, axis=0)
             worst.append((float(np.max(spread)), name))
         result["lvmos_max_v"] = max(worst)
     return result
 
 
-def _vector(vectors, node):
-    value = _node(vectors, node)
-    if isinstance(value, float):
-        raise MeasureError(f"{node} is ground, not a waveform")
-    return value
-
-
 def _states(vectors, windows):
     """Each state's lag of the LO port behind VCO I, and its amplitude."""
     time = vectors["time"]
-    out = _vector(vectors, "lop") - _vector(vectors, "lon")
-    vco_i = _vector(vectors, "xpipit.ip") - _vector(vectors, "xpipit.in")
+    out = _node(vectors, "lop") - _node(vectors, "lon")
+    vco_i = _node(vectors, "xpipit.ip") - _node(vectors, "xpipit.in")
     hertz = frequency(time, vco_i, windows[0][0], windows[-1][1])
     lags, amplitudes = [], []
     for start, stop in windows:
@@ -145,9 +138,9 @@ def _states(vectors, windows):
     return hertz, lags, amplitudes
 
 
-def _report(figures, lags, error, amplitudes):
-    states = [(k, lags[k] - lags[0], error[k], amplitudes[k]) for k in range(STATES)]
-    return figures, states
+def _rows(lags, error, amplitudes):
+    """Each state's lag relative to state 0, its error and its amplitude, for the log."""
+    return [(k, lags[k] - lags[0], error[k], amplitudes[k]) for k in range(STATES)]
 
 
 def top(folder, first, dwell, settle):
@@ -156,7 +149,7 @@ def top(folder, first, dwell, settle):
     time = vectors["time"]
     hertz, lags, amplitudes = _states(vectors, state_windows(first, dwell, settle))
     figures, error = phase_figures(lags, amplitudes)
-    supply = _vector(vectors, "i(vdd)") * _vector(vectors, "vdd") + _vector(vectors, "i(vlogic)") * _vector(vectors, "vlogic")
+    supply = _node(vectors, "i(vdd)") * _node(vectors, "vdd") + _node(vectors, "i(vlogic)") * _node(vectors, "vlogic")
     power = []
     for start, stop in state_windows(first, dwell, 0.0):
         t, p = _window(time, -supply, start, stop)
@@ -165,7 +158,7 @@ def top(folder, first, dwell, settle):
     figures["f_ghz"] = hertz / 1e9
     worst = stress(vectors, folder / "run.sp")
     figures.update({key: value for key, (value, _) in worst.items()})
-    return _report(figures, lags, error, amplitudes), worst
+    return figures, _rows(lags, error, amplitudes), worst
 
 
 def selftest(folder, first, dwell, settle):
@@ -174,8 +167,8 @@ def selftest(folder, first, dwell, settle):
     time = vectors["time"]
     windows = state_windows(first, dwell, settle)
     hertz, lags, amplitudes = _states(vectors, windows)
-    detector_i = _vector(vectors, "stip") - _vector(vectors, "stin")
-    detector_q = _vector(vectors, "stqp") - _vector(vectors, "stqn")
+    detector_i = _node(vectors, "stip") - _node(vectors, "stin")
+    detector_q = _node(vectors, "stqp") - _node(vectors, "stqn")
     v_i, v_q = [], []
     for _, stop in windows:
         for level, store in ((detector_i, v_i), (detector_q, v_q)):
@@ -186,7 +179,7 @@ def selftest(folder, first, dwell, settle):
                "states_ok": figures["states_ok"], "f_ghz": hertz / 1e9}
     worst = stress(vectors, folder / "run.sp")
     figures.update({key: value for key, (value, _) in worst.items()})
-    return _report(figures, lags, error, amplitudes), worst
+    return figures, _rows(lags, error, amplitudes), worst
 
 
 def main(argv=None):
@@ -198,7 +191,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, required=True, help="time left out after each step, s")
     args = parser.parse_args(argv)
     try:
-        (figures, states), worst = {"top": top, "selftest": selftest}[args.bench](args.folder, args.first, args.dwell, args.settle)
+        figures, states, worst = {"top": top, "selftest": selftest}[args.bench](args.folder, args.first, args.dwell, args.settle)
     except (MeasureError, raw.RawError, netlist.NetlistError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -95,7 +95,7 @@ def test_missing_waveform_fails(tmp_path):
     write_ascii_raw(path, {"time": time, "v(ip)": vco_i, "v(in)": -vco_i})
     vectors = raw.read(path)
     with pytest.raises(measure.MeasureError):
-        measure._vector(vectors, "v(lop)")
+        measure._node(vectors, "lop")
     with pytest.raises(raw.RawError):
         raw.read(tmp_path / "absent.raw")
 

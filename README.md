@@ -32,24 +32,29 @@ The drawn core is not built yet, so no figure comes from an extracted layout.
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top |
-| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.37 | 0.24 | 0.40 | top |
-| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.07 | 0.14 | 0.09 | top |
-| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.36 | 0.33 | 0.36 | top |
+| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.42 | 0.20 | 0.58 | top |
+| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.08 | 0.23 | 0.20 | top |
+| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.36 | 0.31 | 0.36 | top |
 | tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.53 to 6.03 | 5.38 to 5.94 | 5.71 to 6.14 | vco |
-| VCO quadrature error, 16 mismatch samples | ≤ 3 deg | 0.86 worst | | | vco |
-| start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 3.9 | 16.3 | 2.9 | vco_start |
-| self-test phase against the transient's phase | ≤ 5 deg | 0.77 | 0.73 | 0.72 | selftest |
+| VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 1.37 | | | vco |
+| start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.0 | 16.3 | 2.9 | vco_start |
+| self-test phase against the transient's phase | ≤ 5 deg | 0.49 | 0.73 | 0.49 | selftest |
 | largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.41 | 1.47 | 1.37 | top |
-| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.41 | 1.47 | 1.37 | selftest |
-| normal-mode power, worst state | ≤ 42 mW | 34.9 | | | top |
-| largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.86 | 2.01 | 1.74 | top, missed |
+| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.42 | 1.47 | 1.37 | selftest |
+| normal-mode power, worst state | ≤ 42 mW | 35.1 | | | top |
+| largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.31 | 1.28 | 1.37 | top, missed at fast_hot |
+| the same in test mode (own row) | ≤ 1.32 V | 1.31 | 1.27 | 1.37 | selftest, missed at fast_hot |
 
-The lv MOS row is missed at tt and fast_hot. At code steps, gate coupling drives the stack nodes of
-the DAC's steering NANDs about 0.1 V beyond the rails, and with vlogic at 1.20 to 1.26 V that is
-enough to pass 1.32 V across a logic transistor. It is open in signoff/pending.
+The figures come from `bash .ci/run` in a fresh clone of the commit that added the DAC stack
+capacitors, which runs `signoff run signoff/pipit.toml`. The run leaves every figure in
+build/signoff/pipit/spec/values.csv.
+
+The lv MOS rows are missed at fast_hot. At code steps, gate coupling drives the stack nodes of the
+DAC's steering NANDs about 0.1 V beyond the rails, and with vlogic at 1.26 V that is enough to pass
+1.32 V across a logic transistor. Both rows are open in signoff/pending.
 
 The top and selftest benches run at vtune = 1.52 V, which gives 5.80 GHz at typical. The VCO then
-runs at 5.67 GHz at slow_cold and 5.96 GHz at fast_hot, because the search for each corner's own
+runs at 5.65 GHz at slow_cold and 5.97 GHz at fast_hot, because the search for each corner's own
 tuning voltage is not built yet.
 
 The datasheet, the drawn core and its extracted figures, the Python model, the phase-noise
@@ -104,7 +109,7 @@ corner.
 | vco_core | xschem | one npn cross-coupled core with its coupling pair, RC-lagged coupling, AC-coupled varactors |
 | tank_inductor | SPICE | lumped 1 nH differential, Q = 10 at 5.8 GHz (the kit has no inductor model) |
 | qvco | SPICE | two cores, Q lags I |
-| vga_core | xschem | both quads, coupling capacitors, base bias, the shared 248 Ohm rppd load |
+| vga_core | xschem | both quads, coupling capacitors, base bias, the shared 275 Ohm rppd load |
 | dac | xschem | 5-bit sign-magnitude current DAC, 1.4 mA full scale plus 0.25 mA keep-alive a side |
 | vector_modulator | SPICE | vga_core and two DACs |
 | buffer | xschem | npn followers, 2 mA each |
@@ -116,14 +121,16 @@ corner.
 
 ## Benches and CI time
 
-| Bench | What it runs | Simulated | CPU a run (8-core machine, loaded) | Runs |
+| Bench | What it runs | Simulated | Time a run in CI | Runs |
 |---|---|---|---|---|
-| top | normal mode, 16 states of 3 ns after a 40 ns start, tclk static | 88 ns | 290 to 320 s | 3 |
-| selftest | test mode raised on a running part, 16 tester clocks of 8 ns, test mode lowered | 182 ns | about 700 s | 3 |
-| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 30 s | 3 and 16 mismatch samples |
-| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 55 to 65 s | 3 |
-| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 100 to 120 s | 3 |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 40 s | 3 |
+| top | normal mode, 16 states of 3 ns after a 40 ns start, tclk static | 88 ns | 6.2 to 6.7 min | 3 |
+| selftest | test mode raised on a running part, 16 tester clocks of 8 ns, test mode lowered | 182 ns | 12.0 to 13.0 min | 3 |
+| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 40 s | 3, and 16 mismatch samples at tt |
+| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 65 to 75 s | 3 |
+| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.0 to 2.2 min | 3 |
+| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 45 s | 3 |
 
-The top bench simulates 18 ns per CPU minute at slow_cold. A whole `signoff run` took 17.5
-minutes on 8 cores (78 CPU minutes), with selftest as the longest run.
+Each run is one ngspice process on one thread, and signoff runs them in parallel. The top bench
+simulated 88 ns in 291 s at slow_cold with eight runs sharing the machine, which is 18 ns per CPU
+minute. The whole `.ci/run` took 16.2 minutes on 8 cores (75 CPU minutes), and the selftest runs
+set that time.

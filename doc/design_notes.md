@@ -55,10 +55,10 @@ bench or run where it showed.
   one driver size.
 - **1.54 V across a NAND transistor at code steps (top, slow_cold).** When sign and magnitude fall
   together, both NMOS of a NAND stack turn off and gate coupling drives the node between them to
-  -0.4 V. Each stack node and each input NAND output now has 10 fF of cap_cmim to gnd. The worst is
-  1.31 V at slow_cold and 1.36 V at tt in the top bench, and about 1.37 V at fast_hot in a scratch
-  run of one DAC: with vlogic at 1.26 V, 60 mV of undershoot is enough to miss 1.32 V, so the row
-  stays open.
+  -0.4 V. Each stack node and each input NAND output now has 10 fF of cap_cmim to gnd. The CI run
+  gives 1.28 V at slow_cold, 1.31 V at tt and 1.37 V at fast_hot. With vlogic at 1.26 V, 60 mV
+  beyond a rail is enough to miss 1.32 V, and 30 fF still gave 1.33 V in a scratch run of one DAC,
+  so the row stays open.
 
 ## Buffer and detector
 
