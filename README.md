@@ -130,7 +130,8 @@ corner.
 | vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.0 to 2.2 min | 3 |
 | pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 45 s | 3 |
 
-Each run is one ngspice process on one thread, and signoff runs them in parallel. The top bench
-simulated 88 ns in 291 s at slow_cold with eight runs sharing the machine, which is 18 ns per CPU
-minute. The whole `.ci/run` took 16.2 minutes on 8 cores (75 CPU minutes), and the selftest runs
-set that time.
+Each run is one ngspice process on one thread, and signoff runs them in parallel. In the CI run
+of the final commit, the top bench simulated 88 ns in 342 s at slow_cold with eight runs sharing
+the eight cores, which is 15 ns per CPU minute. That `.ci/run` took 15.6 minutes (77 CPU
+minutes), and the selftest runs set that time. The times in the table are from the CI run that
+made the results.

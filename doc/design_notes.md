@@ -20,6 +20,9 @@ bench or run where it showed.
   has a cascode whose base is on vbq.
 - **1.52 V across the PMOS mirror (top, tt).** W/L = 2 needed 1.5 V of V_SG at 100 uA. The mirror is
   now 20/0.5 um, which also keeps its gate charge small for a fast start.
+- **2.35 V across the vcas PMOS in the ramp (top, tt).** A PMOS mirror output fed the vcas diode,
+  and its drain sat near 0 V until the mirror started. vcas now takes its current through a
+  resistor from vdd, so it follows the ramp with no PMOS in the path.
 - **2.0 V across the DAC reference PMOS in the ramp (top, slow_cold).** M2 and M3 carry no current
   until the reference starts, and the DAC pulled their drains to 0 V while vdd rose. A 1 pF
   capacitor from vdd to each drain holds it up through the ramp (0.66 to 0.85 V worst V_SD in a
