@@ -8,6 +8,7 @@ COSIM := build/rtl/pipit_ctrl_cosim.so
 SAVES := build/saves/top.spice build/saves/selftest.spice
 
 .PHONY: all netlist rtl typ test signoff clean
+.DELETE_ON_ERROR:
 
 all: netlist rtl $(SAVES)
 
@@ -16,11 +17,15 @@ netlist: $(NETLISTS)
 rtl: $(COSIM)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
+# it runs in xschem/ so that the project's own symbols are found
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	  -o $(abspath $(@D)) -N $(@F) $<
+	cd $(<D) && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(<F)
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# the DAC netlist carries its bit driver's subcircuit
+build/xschem/dac.spice: xschem/dac_driver.sch xschem/dac_driver.sym
 
 $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv
 	@mkdir -p $(@D)
