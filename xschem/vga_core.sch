@@ -4,145 +4,178 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=ip}
-C {devices/ipin.sym} -600 -360 0 0 {name=p2 lab=in}
-C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=qp}
-C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=qn}
-C {devices/ipin.sym} -600 -240 0 0 {name=p5 lab=ei1}
-C {devices/ipin.sym} -600 -200 0 0 {name=p6 lab=ei2}
-C {devices/ipin.sym} -600 -160 0 0 {name=p7 lab=eq1}
-C {devices/ipin.sym} -600 -120 0 0 {name=p8 lab=eq2}
-C {devices/ipin.sym} -600 -80 0 0 {name=p9 lab=vbq}
-C {devices/opin.sym} -600 -40 0 0 {name=p10 lab=outp}
-C {devices/opin.sym} -600 0 0 0 {name=p11 lab=outn}
-C {devices/iopin.sym} -600 40 0 0 {name=p12 lab=vdd}
-C {devices/iopin.sym} -600 80 0 0 {name=p13 lab=gnd}
-T {VGA CORE} -600 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=2u l=1.85u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l15 sig_type=std_logic lab=outp}
-T {275 Ohm load, 1.9 mA a side, sized for 0.3 V at the LO port at slow_cold} 20 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R2 w=2u l=1.85u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 -330 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -270 0 0 {name=l17 sig_type=std_logic lab=outn}
-T {275 Ohm load, 1.9 mA a side, sized for 0.3 V at the LO port at slow_cold} 320 -350 0 0 0.2 0.2 {}
+N 20 30 20 60 {}
+N 20 60 80 60 {}
+N 80 60 140 60 {}
+N 140 60 140 30 {}
+N 20 0 80 0 {}
+N 80 0 140 0 {}
+N 80 60 80 200 {}
+N 80 200 80 260 {}
+N 80 200 130 200 {}
+N 340 30 340 60 {}
+N 340 60 400 60 {}
+N 400 60 460 60 {}
+N 460 60 460 30 {}
+N 340 0 400 0 {}
+N 400 0 460 0 {}
+N 400 60 400 200 {}
+N 400 200 400 260 {}
+N 400 200 450 200 {}
+N 20 -30 20 -100 {}
+N 340 -30 340 -100 {}
+N 140 -30 140 -70 {}
+N 460 -30 460 -70 {}
+N 180 0 240 0 {}
+N 240 0 300 0 {}
+N -20 0 -60 0 {}
+N -60 0 -60 120 {}
+N -60 120 540 120 {}
+N 540 120 540 0 {}
+N 540 0 500 0 {}
+N 860 30 860 60 {}
+N 860 60 920 60 {}
+N 920 60 980 60 {}
+N 980 60 980 30 {}
+N 860 0 920 0 {}
+N 920 0 980 0 {}
+N 920 60 920 200 {}
+N 920 200 920 260 {}
+N 920 200 970 200 {}
+N 1180 30 1180 60 {}
+N 1180 60 1240 60 {}
+N 1240 60 1300 60 {}
+N 1300 60 1300 30 {}
+N 1180 0 1240 0 {}
+N 1240 0 1300 0 {}
+N 1240 60 1240 200 {}
+N 1240 200 1240 260 {}
+N 1240 200 1290 200 {}
+N 860 -30 860 -100 {}
+N 1180 -30 1180 -100 {}
+N 980 -30 980 -70 {}
+N 1300 -30 1300 -70 {}
+N 1020 0 1080 0 {}
+N 1080 0 1140 0 {}
+N 820 0 780 0 {}
+N 780 0 780 120 {}
+N 780 120 1380 120 {}
+N 1380 120 1380 0 {}
+N 1380 0 1340 0 {}
+N 20 -100 340 -100 {}
+N 340 -100 600 -100 {}
+N 600 -100 860 -100 {}
+N 860 -100 1180 -100 {}
+N 1180 -100 1480 -100 {}
+N 1480 -100 1560 -100 {}
+N 140 -70 460 -70 {}
+N 460 -70 700 -70 {}
+N 700 -70 980 -70 {}
+N 980 -70 1300 -70 {}
+N 1300 -70 1420 -70 {}
+N 1420 -70 1560 -70 {}
+N 600 -140 600 -100 {}
+N 700 -140 700 -70 {}
+N 600 -200 600 -230 {}
+N 700 -200 700 -230 {}
+N -900 -230 600 -230 {}
+N 600 -230 700 -230 {}
+N -900 340 -830 340 {}
+N -770 340 -680 340 {}
+N -680 340 -610 340 {}
+N -610 340 -540 340 {}
+N -540 280 -360 280 {}
+N -900 490 -830 490 {}
+N -770 490 -680 490 {}
+N -680 490 -610 490 {}
+N -610 490 -540 490 {}
+N -540 430 -360 430 {}
+N -900 640 -830 640 {}
+N -770 640 -680 640 {}
+N -680 640 -610 640 {}
+N -610 640 -540 640 {}
+N -540 580 -360 580 {}
+N -900 790 -830 790 {}
+N -770 790 -680 790 {}
+N -680 790 -610 790 {}
+N -610 790 -540 790 {}
+N -540 730 -360 730 {}
+N -360 280 -360 430 {}
+N -360 430 -360 580 {}
+N -360 580 -360 730 {}
+N -360 730 -360 840 {}
+N -900 -170 -840 -170 {}
+T {275 Ohm loads, 1.9 mA a side, sized for 0.3 V} 560 -330 0 0 0.2 0.2 {}
+T {at the LO port at slow_cold} 560 -310 0 0 0.2 0.2 {}
+T {estimated wiring} 1400 10 0 0 0.2 0.2 {}
+T {150 fF, about 10x the base node} -900 230 0 0 0.2 0.2 {}
+T {base bias from vbq, about 5 kOhm} -900 255 0 0 0.2 0.2 {}
+T {VGA CORE} -900 -400 0 0 0.5 0.5 {}
+T {LO INPUT COUPLING} -900 180 0 0 0.3 0.3 {}
+T {I QUAD} 160 -200 0 0 0.4 0.4 {}
+T {Q QUAD} 1000 -200 0 0 0.4 0.4 {}
+T {Nx=1 for least emitter capacitance} 100 330 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -900 340 0 0 {name=p22 lab=ip}
+C {devices/ipin.sym} -900 490 0 0 {name=p25 lab=in}
+C {devices/ipin.sym} -900 640 0 0 {name=p28 lab=qp}
+C {devices/ipin.sym} -900 790 0 0 {name=p31 lab=qn}
+C {devices/ipin.sym} 80 260 3 0 {name=p2 lab=ei1}
+C {devices/ipin.sym} 400 260 3 0 {name=p5 lab=ei2}
+C {devices/ipin.sym} 920 260 3 0 {name=p10 lab=eq1}
+C {devices/ipin.sym} 1240 260 3 0 {name=p13 lab=eq2}
+C {devices/ipin.sym} -360 840 3 0 {name=p34 lab=vbq}
+C {devices/opin.sym} 1560 -70 0 0 {name=p17 lab=outp}
+C {devices/opin.sym} 1560 -100 0 0 {name=p18 lab=outn}
+C {devices/iopin.sym} -900 -230 0 1 {name=p19 lab=vdd}
+C {devices/iopin.sym} -900 -170 0 1 {name=p35 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l18 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l19 sig_type=std_logic lab=bip}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l20 sig_type=std_logic lab=ei1}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l21 sig_type=std_logic lab=gnd}
-T {I quad, Nx=1 for least emitter capacitance} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l22 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l23 sig_type=std_logic lab=bin}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l24 sig_type=std_logic lab=ei1}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l25 sig_type=std_logic lab=gnd}
-T {I quad, Nx=1 for least emitter capacitance} 340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=bip}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l28 sig_type=std_logic lab=ei2}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l29 sig_type=std_logic lab=gnd}
-T {I quad, Nx=1 for least emitter capacitance} 640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l30 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l31 sig_type=std_logic lab=bin}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l32 sig_type=std_logic lab=ei2}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l33 sig_type=std_logic lab=gnd}
-T {I quad, Nx=1 for least emitter capacitance} 940 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l35 sig_type=std_logic lab=bqp}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l36 sig_type=std_logic lab=eq1}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l37 sig_type=std_logic lab=gnd}
-T {Q quad, Nx=1 for least emitter capacitance} 1240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l38 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l39 sig_type=std_logic lab=bqn}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l40 sig_type=std_logic lab=eq1}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l41 sig_type=std_logic lab=gnd}
-T {Q quad, Nx=1 for least emitter capacitance} 1540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l42 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l43 sig_type=std_logic lab=bqp}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l44 sig_type=std_logic lab=eq2}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l45 sig_type=std_logic lab=gnd}
-T {Q quad, Nx=1 for least emitter capacitance} 1840 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l46 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l47 sig_type=std_logic lab=bqn}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l48 sig_type=std_logic lab=eq2}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l49 sig_type=std_logic lab=gnd}
-T {Q quad, Nx=1 for least emitter capacitance} 2140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l50 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l51 sig_type=std_logic lab=bip}
-T {150 fF, about 10x the base node} 20 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 300 0 0 {name=R3 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 150 270 0 0 {name=l52 sig_type=std_logic lab=vbq}
-C {devices/lab_pin.sym} 150 330 0 0 {name=l53 sig_type=std_logic lab=bip}
-T {base bias, about 5 kOhm} 170 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l54 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l55 sig_type=std_logic lab=bin}
-T {150 fF, about 10x the base node} 320 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 300 0 0 {name=R4 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 450 270 0 0 {name=l56 sig_type=std_logic lab=vbq}
-C {devices/lab_pin.sym} 450 330 0 0 {name=l57 sig_type=std_logic lab=bin}
-T {base bias, about 5 kOhm} 470 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l58 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l59 sig_type=std_logic lab=bqp}
-T {150 fF, about 10x the base node} 620 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 300 0 0 {name=R5 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 750 270 0 0 {name=l60 sig_type=std_logic lab=vbq}
-C {devices/lab_pin.sym} 750 330 0 0 {name=l61 sig_type=std_logic lab=bqp}
-T {base bias, about 5 kOhm} 770 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l62 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l63 sig_type=std_logic lab=bqn}
-T {150 fF, about 10x the base node} 920 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1050 300 0 0 {name=R6 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1050 270 0 0 {name=l64 sig_type=std_logic lab=vbq}
-C {devices/lab_pin.sym} 1050 330 0 0 {name=l65 sig_type=std_logic lab=bqn}
-T {base bias, about 5 kOhm} 1070 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l66 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l67 sig_type=std_logic lab=gnd}
-T {estimated wiring} 20 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 600 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 150 570 0 0 {name=l68 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 150 630 0 0 {name=l69 sig_type=std_logic lab=gnd}
-T {estimated wiring} 170 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l70 sig_type=std_logic lab=ei1}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l71 sig_type=std_logic lab=gnd}
-T {estimated wiring} 320 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 450 570 0 0 {name=l72 sig_type=std_logic lab=ei2}
-C {devices/lab_pin.sym} 450 630 0 0 {name=l73 sig_type=std_logic lab=gnd}
-T {estimated wiring} 470 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l74 sig_type=std_logic lab=eq1}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l75 sig_type=std_logic lab=gnd}
-T {estimated wiring} 620 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 600 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 750 570 0 0 {name=l76 sig_type=std_logic lab=eq2}
-C {devices/lab_pin.sym} 750 630 0 0 {name=l77 sig_type=std_logic lab=gnd}
-T {estimated wiring} 770 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l78 sig_type=std_logic lab=bip}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l79 sig_type=std_logic lab=gnd}
-T {estimated wiring} 920 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1050 570 0 0 {name=l80 sig_type=std_logic lab=bin}
-C {devices/lab_pin.sym} 1050 630 0 0 {name=l81 sig_type=std_logic lab=gnd}
-T {estimated wiring} 1070 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l82 sig_type=std_logic lab=bqp}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l83 sig_type=std_logic lab=gnd}
-T {estimated wiring} 1220 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 600 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1350 570 0 0 {name=l84 sig_type=std_logic lab=bqn}
-C {devices/lab_pin.sym} 1350 630 0 0 {name=l85 sig_type=std_logic lab=gnd}
-T {estimated wiring} 1370 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 160 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l1 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 130 230 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 130 260 0 1 {name=l3 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 400 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 450 230 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 450 260 0 1 {name=l6 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 240 0 0 1 {name=l7 sig_type=std_logic lab=bin}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l8 sig_type=std_logic lab=bip}
+C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1160 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1320 0 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l9 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 970 230 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 970 260 0 1 {name=l11 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1240 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1290 230 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1290 260 0 1 {name=l14 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1080 0 0 1 {name=l15 sig_type=std_logic lab=bqn}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l16 sig_type=std_logic lab=bqp}
+C {sg13g2_pr/rppd.sym} 600 -170 0 0 {name=R2 w=2u l=1.85u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -170 0 0 {name=R1 w=2u l=1.85u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 1420 -40 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -10 0 1 {name=l20 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1480 -130 2 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -160 0 1 {name=l21 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -800 340 3 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -540 310 0 0 {name=R3 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -610 340 0 1 {name=l23 sig_type=std_logic lab=bip}
+C {sg13g2_pr/cap_cpara.sym} -680 370 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -680 400 0 0 {name=l24 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -800 490 3 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -540 460 0 0 {name=R4 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -610 490 0 1 {name=l26 sig_type=std_logic lab=bin}
+C {sg13g2_pr/cap_cpara.sym} -680 520 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -680 550 0 0 {name=l27 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -800 640 3 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -540 610 0 0 {name=R5 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -610 640 0 1 {name=l29 sig_type=std_logic lab=bqp}
+C {sg13g2_pr/cap_cpara.sym} -680 670 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -680 700 0 0 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -800 790 3 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -540 760 0 0 {name=R6 w=0.5u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -610 790 0 1 {name=l32 sig_type=std_logic lab=bqn}
+C {sg13g2_pr/cap_cpara.sym} -680 820 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -680 850 0 0 {name=l33 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -840 -170 0 1 {name=l36 sig_type=std_logic lab=gnd}
