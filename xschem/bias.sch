@@ -1,203 +1,279 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=iref}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=vbq}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=vcas}
-C {iopin.sym} -400 -480 0 0 {name=p4 lab=vvar}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=vb_vco}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=vb_buf}
-C {iopin.sym} -400 -360 0 0 {name=p7 lab=vb_pd}
-C {iopin.sym} -400 -320 0 0 {name=p8 lab=iref_i}
-C {iopin.sym} -400 -280 0 0 {name=p9 lab=iref_q}
-C {iopin.sym} -400 -240 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=gnd}
-C {lab_pin.sym} 20 -230 0 1 {name=l12 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 -200 0 0 {name=l13 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -170 0 1 {name=l14 sig_type=std_logic lab=cref}
-C {lab_pin.sym} 20 -200 0 1 {name=l15 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
-T {diode: Q1 V_CE is one V_BE at any current, ramp included} 40 -215 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -130 0 1 {name=l16 sig_type=std_logic lab=cref}
-C {lab_pin.sym} -20 -100 0 0 {name=l17 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 20 -70 0 1 {name=l18 sig_type=std_logic lab=eref}
-C {lab_pin.sym} 20 -100 0 1 {name=l19 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-T {100 uA reference} 40 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l20 sig_type=std_logic lab=eref}
-C {lab_pin.sym} 20 30 0 0 {name=l21 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R2 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.35 V degeneration} 60 -15 0 0 0.2 0.2 {}
-C {lab_pin.sym} -120 -230 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -120 -170 0 0 {name=l23 sig_type=std_logic lab=iref}
-C {sg13g2_pr/cap_cmim.sym} -120 -200 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-T {2 pF kick from the vdd ramp} -80 -215 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -330 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -270 0 0 {name=l25 sig_type=std_logic lab=ch_ref}
-C {sg13g2_pr/rppd.sym} 220 -300 0 0 {name=Rc_ref w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {V_CE margin at fast_hot} 260 -315 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -230 0 1 {name=l26 sig_type=std_logic lab=ch_ref}
-C {lab_pin.sym} 180 -200 0 0 {name=l27 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 220 -170 0 1 {name=l28 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 220 -200 0 1 {name=l29 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=Qh_ref model=npn13G2 spiceprefix=X Nx=1}
-T {beta helper} 240 -215 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -130 0 0 {name=l30 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 220 -70 0 0 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 -100 0 0 {name=Rp_ref w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {helper bias} 260 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 -130 0 0 {name=l32 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 300 -70 0 0 {name=l33 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=Cl_ref model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {line decoupling} 340 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -330 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -270 0 0 {name=l35 sig_type=std_logic lab=ch_vco}
-C {sg13g2_pr/rppd.sym} 420 -300 0 0 {name=Rc_vco w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {V_CE margin at fast_hot} 460 -315 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -230 0 1 {name=l36 sig_type=std_logic lab=ch_vco}
-C {lab_pin.sym} 380 -200 0 0 {name=l37 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 420 -170 0 1 {name=l38 sig_type=std_logic lab=vb_vco}
-C {lab_pin.sym} 420 -200 0 1 {name=l39 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 400 -200 0 0 {name=Qh_vco model=npn13G2 spiceprefix=X Nx=1}
-T {beta helper} 440 -215 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -130 0 0 {name=l40 sig_type=std_logic lab=vb_vco}
-C {lab_pin.sym} 420 -70 0 0 {name=l41 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 420 -100 0 0 {name=Rp_vco w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {helper bias} 460 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 -130 0 0 {name=l42 sig_type=std_logic lab=vb_vco}
-C {lab_pin.sym} 500 -70 0 0 {name=l43 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=Cl_vco model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {line decoupling} 540 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -330 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -270 0 0 {name=l45 sig_type=std_logic lab=ch_buf}
-C {sg13g2_pr/rppd.sym} 620 -300 0 0 {name=Rc_buf w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {V_CE margin at fast_hot} 660 -315 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -230 0 1 {name=l46 sig_type=std_logic lab=ch_buf}
-C {lab_pin.sym} 580 -200 0 0 {name=l47 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 620 -170 0 1 {name=l48 sig_type=std_logic lab=vb_buf}
-C {lab_pin.sym} 620 -200 0 1 {name=l49 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 600 -200 0 0 {name=Qh_buf model=npn13G2 spiceprefix=X Nx=1}
-T {beta helper} 640 -215 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -130 0 0 {name=l50 sig_type=std_logic lab=vb_buf}
-C {lab_pin.sym} 620 -70 0 0 {name=l51 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=Rp_buf w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {helper bias} 660 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -130 0 0 {name=l52 sig_type=std_logic lab=vb_buf}
-C {lab_pin.sym} 700 -70 0 0 {name=l53 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cl_buf model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {line decoupling} 740 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -330 0 0 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -270 0 0 {name=l55 sig_type=std_logic lab=ch_pd}
-C {sg13g2_pr/rppd.sym} 820 -300 0 0 {name=Rc_pd w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {V_CE margin at fast_hot} 860 -315 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -230 0 1 {name=l56 sig_type=std_logic lab=ch_pd}
-C {lab_pin.sym} 780 -200 0 0 {name=l57 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 820 -170 0 1 {name=l58 sig_type=std_logic lab=vb_pd}
-C {lab_pin.sym} 820 -200 0 1 {name=l59 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 -200 0 0 {name=Qh_pd model=npn13G2 spiceprefix=X Nx=1}
-T {beta helper} 840 -215 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -130 0 0 {name=l60 sig_type=std_logic lab=vb_pd}
-C {lab_pin.sym} 820 -70 0 0 {name=l61 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 -100 0 0 {name=Rp_pd w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {helper bias} 860 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -130 0 0 {name=l62 sig_type=std_logic lab=vb_pd}
-C {lab_pin.sym} 900 -70 0 0 {name=l63 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=Cl_pd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {line decoupling} 940 -115 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 170 0 1 {name=l64 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -20 200 0 0 {name=l65 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 20 230 0 1 {name=l66 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 20 200 0 1 {name=l67 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-T {cascode, base on vbq} 40 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 1 {name=l68 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -20 300 0 0 {name=l69 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 20 330 0 1 {name=l70 sig_type=std_logic lab=em}
-C {lab_pin.sym} 20 300 0 1 {name=l71 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-T {mirror of the reference} 40 285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 370 0 0 {name=l72 sig_type=std_logic lab=em}
-C {lab_pin.sym} 20 430 0 0 {name=l73 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=R4 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 230 0 1 {name=l74 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 180 200 0 0 {name=l75 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 220 170 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 200 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+N -120 -320 -120 -520 {}
+N 0 -230 0 -260 {}
+N 0 -260 -40 -260 {}
+N -40 -260 -40 -200 {}
+N -120 -260 -40 -260 {}
+N -120 -260 -260 -260 {}
+N 0 -170 0 -150 {}
+N 0 -150 0 -130 {}
+N 0 -70 0 -40 {}
+N 0 20 0 120 {}
+N 0 -260 60 -260 {}
+N 60 -260 60 -220 {}
+N 60 -220 200 -220 {}
+N 200 -220 500 -220 {}
+N 500 -220 800 -220 {}
+N 800 -220 1100 -220 {}
+N 260 -420 260 -520 {}
+N 260 -360 260 -340 {}
+N 260 -340 260 -310 {}
+N 200 -220 200 -280 {}
+N 200 -280 220 -280 {}
+N 260 -250 260 -170 {}
+N 260 -170 260 -150 {}
+N 260 -90 260 120 {}
+N 260 -170 340 -170 {}
+N 340 -170 340 -150 {}
+N 340 -90 340 120 {}
+N 260 -170 180 -170 {}
+N 180 -170 180 -100 {}
+N 180 -100 40 -100 {}
+N 560 -420 560 -520 {}
+N 560 -360 560 -340 {}
+N 560 -340 560 -310 {}
+N 500 -220 500 -280 {}
+N 500 -280 520 -280 {}
+N 560 -250 560 -170 {}
+N 560 -170 560 -150 {}
+N 560 -90 560 120 {}
+N 560 -170 640 -170 {}
+N 640 -170 640 -150 {}
+N 640 -90 640 120 {}
+N 640 -170 720 -170 {}
+N 860 -420 860 -520 {}
+N 860 -360 860 -340 {}
+N 860 -340 860 -310 {}
+N 800 -220 800 -280 {}
+N 800 -280 820 -280 {}
+N 860 -250 860 -170 {}
+N 860 -170 860 -150 {}
+N 860 -90 860 120 {}
+N 860 -170 940 -170 {}
+N 940 -170 940 -150 {}
+N 940 -90 940 120 {}
+N 940 -170 1020 -170 {}
+N 1160 -420 1160 -520 {}
+N 1160 -360 1160 -340 {}
+N 1160 -340 1160 -310 {}
+N 1100 -220 1100 -280 {}
+N 1100 -280 1120 -280 {}
+N 1160 -250 1160 -170 {}
+N 1160 -170 1160 -150 {}
+N 1160 -90 1160 120 {}
+N 1160 -170 1240 -170 {}
+N 1240 -170 1240 -150 {}
+N 1240 -90 1240 120 {}
+N 1240 -170 1320 -170 {}
+N 1500 -450 1500 -520 {}
+N 1500 -420 1470 -420 {}
+N 1470 -420 1470 -520 {}
+N 1720 -450 1720 -520 {}
+N 1720 -420 1750 -420 {}
+N 1750 -420 1750 -520 {}
+N 1900 -450 1900 -520 {}
+N 1900 -420 1930 -420 {}
+N 1930 -420 1930 -520 {}
+N 1540 -420 1640 -420 {}
+N 1640 -420 1680 -420 {}
+N 1720 -390 1720 -360 {}
+N 1720 -360 1640 -360 {}
+N 1640 -360 1640 -420 {}
+N 1720 -360 1820 -360 {}
+N 1820 -360 1820 -420 {}
+N 1820 -420 1860 -420 {}
+N 1720 -360 1720 -300 {}
+N 1720 -300 1720 -230 {}
+N 1720 -170 1720 -150 {}
+N 1720 -150 1720 -130 {}
+N 1720 -70 1720 -40 {}
+N 1720 20 1720 120 {}
+N 1500 -390 1500 -330 {}
+N 1500 -330 1500 -300 {}
+N 1420 -360 1420 -520 {}
+N 1420 -300 1500 -300 {}
+N 1500 -240 1500 -200 {}
+N 1900 -390 1900 -330 {}
+N 1900 -330 1900 -300 {}
+N 1980 -360 1980 -520 {}
+N 1980 -300 1900 -300 {}
+N 1900 -240 1900 -200 {}
+N 2200 -460 2200 -520 {}
+N 2200 -400 2200 -380 {}
+N 2200 -380 2200 -360 {}
+N 2200 -300 2200 -280 {}
+N 2200 -280 2200 -260 {}
+N 2200 -280 2140 -280 {}
+N 2140 -280 2140 -230 {}
+N 2140 -230 2160 -230 {}
+N 2200 -200 2200 -180 {}
+N 2200 -180 2200 120 {}
+N 2200 -230 2230 -230 {}
+N 2230 -230 2230 -180 {}
+N 2230 -180 2200 -180 {}
+N 2200 -380 2280 -380 {}
+N 2280 -380 2280 -370 {}
+N 2280 -310 2280 120 {}
+N 2280 -380 2340 -380 {}
+N 2560 -460 2560 -520 {}
+N 2560 -400 2560 -380 {}
+N 2560 -380 2560 -360 {}
+N 2560 -300 2560 120 {}
+N 2560 -380 2640 -380 {}
+N 2640 -380 2640 -370 {}
+N 2640 -310 2640 120 {}
+N 2640 -380 2700 -380 {}
+N 2880 -460 2880 -520 {}
+N 2880 -400 2880 -380 {}
+N 2880 -380 2880 -360 {}
+N 2880 -300 2880 120 {}
+N 2880 -380 2960 -380 {}
+N 2960 -380 3040 -380 {}
+N 2960 -380 2960 -370 {}
+N 3040 -380 3040 -370 {}
+N 2960 -310 2960 120 {}
+N 3040 -310 3040 120 {}
+N 3040 -380 3100 -380 {}
+N -260 -520 -120 -520 {}
+N -120 -520 260 -520 {}
+N 260 -520 560 -520 {}
+N 560 -520 860 -520 {}
+N 860 -520 1160 -520 {}
+N 1160 -520 1420 -520 {}
+N 1420 -520 1470 -520 {}
+N 1470 -520 1500 -520 {}
+N 1500 -520 1720 -520 {}
+N 1720 -520 1750 -520 {}
+N 1750 -520 1900 -520 {}
+N 1900 -520 1930 -520 {}
+N 1930 -520 1980 -520 {}
+N 1980 -520 2200 -520 {}
+N 2200 -520 2560 -520 {}
+N 2560 -520 2880 -520 {}
+N -260 120 0 120 {}
+N 0 120 260 120 {}
+N 260 120 340 120 {}
+N 340 120 560 120 {}
+N 560 120 640 120 {}
+N 640 120 860 120 {}
+N 860 120 940 120 {}
+N 940 120 1160 120 {}
+N 1160 120 1240 120 {}
+N 1240 120 1720 120 {}
+N 1720 120 2200 120 {}
+N 2200 120 2280 120 {}
+N 2280 120 2560 120 {}
+N 2560 120 2640 120 {}
+N 2640 120 2880 120 {}
+N 2880 120 2960 120 {}
+N 2960 120 3040 120 {}
+T {2 pF kick from the vdd ramp} -300 -360 0 0 0.2 0.2 {}
+T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -420 0 0 0.2 0.2 {}
+T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
+T {R2: 0.35 V degeneration} -300 -35 0 0 0.2 0.2 {}
+T {BETA HELPERS} 200 -640 0 0 0.3 0.3 {}
+T {Rc: V_CE margin at fast_hot} 200 -600 0 0 0.2 0.2 {}
+T {Rp: helper bias.  Cl: line decoupling} 200 -575 0 0 0.2 0.2 {}
+T {MIRROR TO THE DACS} 1420 -640 0 0 0.3 0.3 {}
+T {Q2: mirror of the reference.  Q4: cascode, base on vbq} 1420 -600 0 0 0.2 0.2 {}
+T {M1: 0.3 V overdrive at 100 uA, small gate charge for a fast start} 1420 -575 0 0 0.2 0.2 {}
+T {R5, R6: take the drop that would overstress M2 and M3} 1420 100 0 0 0.2 0.2 {}
+T {C6, C7: 1 pF start-up kick} 1420 125 0 0 0.2 0.2 {}
+T {VCAS} 2160 -640 0 0 0.3 0.3 {}
+T {R7: 100 uA at tt} 2160 -600 0 0 0.2 0.2 {}
+T {R8: 0.38 V at 100 uA} 2160 -575 0 0 0.2 0.2 {}
+T {M5: 37.5 uA/um, the cascodes' density} 2160 180 0 0 0.2 0.2 {}
+T {VVAR} 2520 -640 0 0 0.3 0.3 {}
+T {vvar = vdd / 2, 100 uA} 2520 -600 0 0 0.2 0.2 {}
+T {VBQ} 2840 -640 0 0 0.3 0.3 {}
+T {vbq = 0.7 vdd, 300 uA, 1.75 kOhm source} 2840 -600 0 0 0.2 0.2 {}
+T {C4, C5: quad base decoupling} 2840 -575 0 0 0.2 0.2 {}
+T {BIAS} -260 -780 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -260 -260 0 1 {name=p1 lab=iref}
+C {devices/iopin.sym} 3100 -380 0 0 {name=p32 lab=vbq}
+C {devices/iopin.sym} 2340 -380 0 0 {name=p30 lab=vcas}
+C {devices/iopin.sym} 2700 -380 0 0 {name=p31 lab=vvar}
+C {devices/iopin.sym} 720 -170 0 0 {name=p11 lab=vb_vco}
+C {devices/iopin.sym} 1020 -170 0 0 {name=p14 lab=vb_buf}
+C {devices/iopin.sym} 1320 -170 0 0 {name=p17 lab=vb_pd}
+C {devices/iopin.sym} 1500 -200 1 0 {name=p26 lab=iref_i}
+C {devices/iopin.sym} 1900 -200 1 0 {name=p28 lab=iref_q}
+C {devices/iopin.sym} -260 -520 0 1 {name=p33 lab=vdd}
+C {devices/iopin.sym} -260 120 0 1 {name=p34 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -120 -290 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 0 -200 0 1 {name=l2 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 0 -150 0 0 {name=l3 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 0 -10 0 0 {name=R2 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -40 0 0 {name=l5 sig_type=std_logic lab=eref}
+C {sg13g2_pr/rppd.sym} 260 -390 0 0 {name=Rc_ref w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 240 -280 0 0 {name=Qh_ref model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 260 -340 0 0 {name=l6 sig_type=std_logic lab=ch_ref}
+C {devices/lab_pin.sym} 260 -280 0 1 {name=l7 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rp_ref w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 340 -120 0 0 {name=Cl_ref model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -170 0 0 {name=l8 sig_type=std_logic lab=vref}
+C {sg13g2_pr/rppd.sym} 560 -390 0 0 {name=Rc_vco w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 540 -280 0 0 {name=Qh_vco model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 560 -340 0 0 {name=l9 sig_type=std_logic lab=ch_vco}
+C {devices/lab_pin.sym} 560 -280 0 1 {name=l10 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 560 -120 0 0 {name=Rp_vco w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 -120 0 0 {name=Cl_vco model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 860 -390 0 0 {name=Rc_buf w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 840 -280 0 0 {name=Qh_buf model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 860 -340 0 0 {name=l12 sig_type=std_logic lab=ch_buf}
+C {devices/lab_pin.sym} 860 -280 0 1 {name=l13 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 860 -120 0 0 {name=Rp_buf w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -120 0 0 {name=Cl_buf model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1160 -390 0 0 {name=Rc_pd w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1140 -280 0 0 {name=Qh_pd model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1160 -340 0 0 {name=l15 sig_type=std_logic lab=ch_pd}
+C {devices/lab_pin.sym} 1160 -280 0 1 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1160 -120 0 0 {name=Rp_pd w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1240 -120 0 0 {name=Cl_pd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -420 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
-T {0.3 V overdrive at 100 uA, small gate charge for a fast start} 240 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 230 0 1 {name=l78 sig_type=std_logic lab=di}
-C {lab_pin.sym} 380 200 0 0 {name=l79 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 420 170 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 200 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -420 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
-C {lab_pin.sym} 420 270 0 0 {name=l82 sig_type=std_logic lab=di}
-C {lab_pin.sym} 420 330 0 0 {name=l83 sig_type=std_logic lab=iref_i}
-C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R5 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {takes the drop that would overstress M2} 460 285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 230 0 1 {name=l84 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 580 200 0 0 {name=l85 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 620 170 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 200 0 1 {name=l87 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M3 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -420 0 0 {name=M3 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
-C {lab_pin.sym} 620 270 0 0 {name=l88 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 620 330 0 0 {name=l89 sig_type=std_logic lab=iref_q}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R6 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 70 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 130 0 0 {name=l91 sig_type=std_logic lab=di}
-C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1 pF start-up kick} 540 85 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 130 0 0 {name=l93 sig_type=std_logic lab=dq}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 330 0 0 {name=l95 sig_type=std_logic lab=vcas}
-C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=R7 w=0.5u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {100 uA at tt} 860 285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 370 0 0 {name=l96 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 820 430 0 0 {name=l97 sig_type=std_logic lab=dn}
-C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R8 w=0.5u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.38 V at 100 uA} 860 385 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 470 0 1 {name=l98 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 780 500 0 0 {name=l99 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 820 530 0 1 {name=l100 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 820 500 0 1 {name=l101 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M5 l=0.13u w=2.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l18 sig_type=std_logic lab=dp}
+C {sg13g2_pr/npn13G2.sym} 1700 -200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l19 sig_type=std_logic lab=vbq}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l20 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1700 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1720 -150 0 1 {name=l21 sig_type=std_logic lab=cm}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l22 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1720 -10 0 0 {name=R4 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l24 sig_type=std_logic lab=em}
+C {sg13g2_pr/rppd.sym} 1500 -270 0 0 {name=R5 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l25 sig_type=std_logic lab=di}
+C {sg13g2_pr/cap_cmim.sym} 1420 -330 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 -270 0 0 {name=R6 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l27 sig_type=std_logic lab=dq}
+C {sg13g2_pr/cap_cmim.sym} 1980 -330 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 -430 0 0 {name=R7 w=0.5u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 -330 0 0 {name=R8 w=0.5u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=M5 l=0.13u w=2.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.766p ad=0.766p ps=5.86u pd=5.86u}
-T {37.5 uA/um, the cascodes' density} 840 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 370 0 0 {name=l102 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 920 430 0 0 {name=l103 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 920 400 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 30 0 0 {name=l105 sig_type=std_logic lab=vvar}
-C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {vvar = vdd / 2, 100 uA} 1060 -15 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 70 0 0 {name=l106 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 1020 130 0 0 {name=l107 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1020 100 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 70 0 0 {name=l108 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 1120 130 0 0 {name=l109 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1120 100 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l110 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 230 0 0 {name=l111 sig_type=std_logic lab=vbq}
-C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=R10 w=1u l=9.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {vbq = 0.7 vdd, 300 uA, 1.75 kOhm source} 1060 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 270 0 0 {name=l112 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1020 330 0 0 {name=l113 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R11 w=1u l=22.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 270 0 0 {name=l114 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1120 330 0 0 {name=l115 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1120 300 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {quad base decoupling} 1160 285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l116 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1220 330 0 0 {name=l117 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1220 300 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -280 0 1 {name=l29 sig_type=std_logic lab=dn}
+C {sg13g2_pr/cap_cmim.sym} 2280 -340 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2560 -430 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 -330 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2640 -340 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2880 -430 0 0 {name=R10 w=1u l=9.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2880 -330 0 0 {name=R11 w=1u l=22.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2960 -340 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3040 -340 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
