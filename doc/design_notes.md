@@ -88,6 +88,10 @@ bench or run where it showed.
 - **xschem read the sky130A settings.** The kit's xschemrc follows $PDK, which is sky130A on this
   machine, and stopped part way with an error while still writing netlists. The Makefile sets
   PDK=ihp-sg13g2 for xschem.
+- **DAC netlist without its bit drivers (make).** Run from the repository root, xschem did not find
+  the project's own dac_driver symbol, marked each driver as missing in the DAC netlist and exited
+  10, and make then took the cut-off netlist as current. xschem now runs in xschem/, and make
+  deletes a target whose recipe fails.
 
 - **d_cosim outputs two states late (ngspice, scratch deck).** The adc_bridge and d_cosim each
   default to a 1 ns delay. They are 10 ps and 100 ps.
