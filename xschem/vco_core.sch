@@ -21,14 +21,14 @@ N 300 -600 900 -600 {}
 N 0 -530 80 -530 {}
 N 900 -530 820 -530 {}
 N 80 -470 140 -470 {}
-N 140 -470 210 -470 {}
-N 210 -470 280 -470 {}
-N 280 -470 390 -470 {}
+N 140 -470 220 -470 {}
+N 220 -470 290 -470 {}
+N 290 -470 390 -470 {}
 N 390 -470 410 -470 {}
 N 490 -470 510 -470 {}
-N 510 -470 620 -470 {}
-N 620 -470 690 -470 {}
-N 690 -470 760 -470 {}
+N 510 -470 610 -470 {}
+N 610 -470 680 -470 {}
+N 680 -470 760 -470 {}
 N 760 -470 820 -470 {}
 N 450 -500 450 -530 {}
 N 450 -440 450 -420 {}
@@ -60,26 +60,26 @@ N 0 0 450 0 {}
 N 450 0 900 0 {}
 N 900 0 900 -70 {}
 N 450 80 400 80 {}
-N -120 -130 -120 -160 {}
-N -120 -160 0 -160 {}
-N 1020 -130 1020 -160 {}
-N 1020 -160 900 -160 {}
-N -120 -70 -120 40 {}
-N -120 40 960 40 {}
-N 960 40 1020 40 {}
-N 1020 40 1020 -70 {}
-N -680 -220 -580 -220 {}
-N -580 -100 -490 -100 {}
-N -490 -100 -410 -100 {}
-N -410 -100 -320 -100 {}
-N -320 -100 -210 -100 {}
-N -210 -100 -160 -100 {}
-N 1580 -220 1480 -220 {}
-N 1480 -100 1390 -100 {}
-N 1390 -100 1310 -100 {}
-N 1310 -100 1220 -100 {}
-N 1220 -100 1110 -100 {}
-N 1110 -100 1060 -100 {}
+N -180 -130 -180 -160 {}
+N -180 -160 0 -160 {}
+N 1080 -130 1080 -160 {}
+N 1080 -160 900 -160 {}
+N -180 -70 -180 40 {}
+N -180 40 960 40 {}
+N 960 40 1080 40 {}
+N 1080 40 1080 -70 {}
+N -740 -220 -640 -220 {}
+N -640 -100 -550 -100 {}
+N -550 -100 -470 -100 {}
+N -470 -100 -380 -100 {}
+N -380 -100 -270 -100 {}
+N -270 -100 -220 -100 {}
+N 1640 -220 1540 -220 {}
+N 1540 -100 1450 -100 {}
+N 1450 -100 1370 -100 {}
+N 1370 -100 1280 -100 {}
+N 1280 -100 1170 -100 {}
+N 1170 -100 1120 -100 {}
 N 450 0 450 80 {}
 N 450 80 450 100 {}
 N 450 100 450 120 {}
@@ -91,30 +91,30 @@ N 530 150 530 320 {}
 N 450 180 450 210 {}
 N 450 210 610 210 {}
 N 610 210 610 180 {}
-N -120 40 -120 100 {}
-N -120 100 -120 120 {}
-N 40 120 40 100 {}
-N 40 100 -120 100 {}
-N -80 150 -40 150 {}
-N -40 150 0 150 {}
-N -40 150 -40 320 {}
-N -120 180 -120 210 {}
-N -120 210 40 210 {}
-N 40 210 40 180 {}
-N -40 320 250 320 {}
+N -180 40 -180 100 {}
+N -180 100 -180 120 {}
+N -20 120 -20 100 {}
+N -20 100 -180 100 {}
+N -140 150 -100 150 {}
+N -100 150 -60 150 {}
+N -100 150 -100 320 {}
+N -180 180 -180 210 {}
+N -180 210 -20 210 {}
+N -20 210 -20 180 {}
+N -100 320 250 320 {}
 N 250 320 530 320 {}
 N 250 320 250 380 {}
-N 1000 100 1000 130 {}
-N 1000 190 1000 220 {}
-N 1000 220 1000 250 {}
-N 1000 310 1000 340 {}
-N 1000 340 1000 370 {}
-N 1000 190 1140 190 {}
-N 1000 310 1220 310 {}
-N 1140 130 1140 100 {}
-N 1140 100 1000 100 {}
-N 1220 250 1220 100 {}
-N 1220 100 1140 100 {}
+N 1160 100 1160 130 {}
+N 1160 190 1160 220 {}
+N 1160 220 1160 250 {}
+N 1160 310 1160 340 {}
+N 1160 340 1160 370 {}
+N 1160 190 1300 190 {}
+N 1160 310 1380 310 {}
+N 1300 130 1300 100 {}
+N 1300 100 1160 100 {}
+N 1380 250 1380 100 {}
+N 1380 100 1300 100 {}
 N -760 -720 -700 -720 {}
 N -760 -680 -700 -680 {}
 T {QUADRATURE VCO CORE} -760 -840 0 0 0.5 0.5 {}
@@ -145,8 +145,8 @@ T {from the first volt of the ramp} 1700 225 0 0 0.2 0.2 {}
 T {C7, C8: bias bypass to vdd} 1700 250 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -700 3 0 {name=p1 lab=tp}
 C {devices/iopin.sym} 900 -700 3 0 {name=p2 lab=tn}
-C {devices/ipin.sym} -680 -220 0 0 {name=p27 lab=cp}
-C {devices/ipin.sym} 1580 -220 0 1 {name=p33 lab=cn}
+C {devices/ipin.sym} -740 -220 0 0 {name=p27 lab=cp}
+C {devices/ipin.sym} 1640 -220 0 1 {name=p33 lab=cn}
 C {devices/ipin.sym} 450 -530 1 0 {name=p5 lab=vtune}
 C {devices/ipin.sym} 450 -330 3 0 {name=p7 lab=vvar}
 C {devices/ipin.sym} 250 380 3 0 {name=p47 lab=vb}
@@ -162,14 +162,14 @@ C {devices/lab_pin.sym} 510 -470 0 1 {name=l4 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 450 -420 0 1 {name=l6 sig_type=std_logic lab=vtune}
 C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=0.5u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=0.5u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 210 -440 0 0 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 210 -410 0 0 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 280 -440 0 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 280 -410 0 0 {name=l9 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 620 -440 0 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 620 -410 0 1 {name=l10 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 690 -440 0 0 {name=C13 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 690 -410 0 1 {name=l11 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 220 -500 2 0 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -530 0 0 {name=l8 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 290 -500 2 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 290 -530 0 0 {name=l9 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 610 -500 2 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 610 -530 0 1 {name=l10 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 680 -500 2 0 {name=C13 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -530 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -60 -370 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} -60 -340 0 0 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 -370 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
@@ -192,33 +192,33 @@ C {devices/lab_pin.sym} 900 -100 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l21 sig_type=std_logic lab=es}
 C {sg13g2_pr/cap_cpara.sym} 400 110 0 0 {name=CP7 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -140 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1040 -100 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -120 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l24 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1100 -100 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -180 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l24 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 70 0 0 {name=CP8 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l25 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1020 40 0 1 {name=l26 sig_type=std_logic lab=ec}
-C {sg13g2_pr/cap_cmim.sym} -580 -190 0 0 {name=C3 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -580 -130 0 0 {name=R3 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -580 -160 0 0 {name=l28 sig_type=std_logic lab=xp}
-C {sg13g2_pr/cap_cmim.sym} -490 -70 0 0 {name=C5 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -490 -40 0 0 {name=l29 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -410 -70 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -410 -40 0 0 {name=l30 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -320 -70 2 0 {name=R5 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -320 -40 0 0 {name=l31 sig_type=std_logic lab=cbias}
-C {devices/lab_pin.sym} -210 -100 0 0 {name=l32 sig_type=std_logic lab=cbp}
-C {sg13g2_pr/cap_cmim.sym} 1480 -190 0 0 {name=C4 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1480 -130 0 0 {name=R4 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1480 -160 0 1 {name=l34 sig_type=std_logic lab=xn}
-C {sg13g2_pr/cap_cmim.sym} 1390 -70 0 0 {name=C6 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1390 -40 0 1 {name=l35 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1310 -70 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1310 -40 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1220 -70 2 0 {name=R6 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1220 -40 0 1 {name=l37 sig_type=std_logic lab=cbias}
-C {devices/lab_pin.sym} 1110 -100 0 1 {name=l38 sig_type=std_logic lab=cbn}
+C {devices/lab_pin.sym} 1080 40 0 1 {name=l26 sig_type=std_logic lab=ec}
+C {sg13g2_pr/cap_cmim.sym} -640 -190 0 0 {name=C3 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -640 -130 0 0 {name=R3 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -640 -160 0 0 {name=l28 sig_type=std_logic lab=xp}
+C {sg13g2_pr/cap_cmim.sym} -550 -70 0 0 {name=C5 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -550 -40 0 0 {name=l29 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -470 -70 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -470 -40 0 0 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} -380 -70 2 0 {name=R5 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -380 -40 0 0 {name=l31 sig_type=std_logic lab=cbias}
+C {devices/lab_pin.sym} -270 -100 0 0 {name=l32 sig_type=std_logic lab=cbp}
+C {sg13g2_pr/cap_cmim.sym} 1540 -190 0 0 {name=C4 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 -130 0 0 {name=R4 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1540 -160 0 1 {name=l34 sig_type=std_logic lab=xn}
+C {sg13g2_pr/cap_cmim.sym} 1450 -70 0 0 {name=C6 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 -40 0 1 {name=l35 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1370 -70 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -40 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1280 -70 2 0 {name=R6 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1280 -40 0 1 {name=l37 sig_type=std_logic lab=cbias}
+C {devices/lab_pin.sym} 1170 -100 0 1 {name=l38 sig_type=std_logic lab=cbn}
 C {sg13g2_pr/npn13G2.sym} 470 150 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/npn13G2.sym} 590 150 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=6}
 C {devices/lab_pin.sym} 450 150 0 0 {name=l39 sig_type=std_logic lab=gnd}
@@ -226,21 +226,21 @@ C {devices/lab_pin.sym} 610 150 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=1.81u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 450 270 0 0 {name=l41 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 450 210 0 0 {name=l42 sig_type=std_logic lab=ts}
-C {sg13g2_pr/npn13G2.sym} -100 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} 20 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} -120 150 0 0 {name=l43 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 40 150 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -120 240 0 0 {name=R8 w=2u l=1.81u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -120 270 0 0 {name=l45 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -120 210 0 0 {name=l46 sig_type=std_logic lab=tc}
-C {sg13g2_pr/rppd.sym} 1000 160 0 0 {name=R9 w=0.5u l=4.59u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 280 0 0 {name=R10 w=0.5u l=2.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R11 w=0.5u l=40.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 100 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 430 0 1 {name=l49 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1000 220 0 0 {name=l50 sig_type=std_logic lab=cbias}
-C {devices/lab_pin.sym} 1000 340 0 0 {name=l51 sig_type=std_logic lab=sbias}
-C {sg13g2_pr/cap_cmim.sym} 1140 160 2 0 {name=C7 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1220 280 2 0 {name=C8 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -160 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} -40 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
+C {devices/lab_pin.sym} -180 150 0 0 {name=l43 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -20 150 0 1 {name=l44 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=1.81u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -180 270 0 0 {name=l45 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -180 210 0 0 {name=l46 sig_type=std_logic lab=tc}
+C {sg13g2_pr/rppd.sym} 1160 160 0 0 {name=R9 w=0.5u l=4.59u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 280 0 0 {name=R10 w=0.5u l=2.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 400 0 0 {name=R11 w=0.5u l=40.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1160 100 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1160 430 0 1 {name=l49 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1160 220 0 0 {name=l50 sig_type=std_logic lab=cbias}
+C {devices/lab_pin.sym} 1160 340 0 0 {name=l51 sig_type=std_logic lab=sbias}
+C {sg13g2_pr/cap_cmim.sym} 1300 160 2 0 {name=C7 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 280 2 0 {name=C8 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -720 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 -680 0 1 {name=l55 sig_type=std_logic lab=gnd}
