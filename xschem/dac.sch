@@ -334,7 +334,7 @@ T {16 + 16 half units of 22.6 uA, each its own mismatch draw} 2700 530 0 0 0.2 0
 T {switches 24 um, 1.5 um a half unit, triode} 2700 555 0 0 0.2 0.2 {}
 T {100 uA diode} -760 530 0 0 0.2 0.2 {}
 T {0.25 mA keep-alive} -560 555 0 0 0.2 0.2 {}
-T {estimated wiring} -460 80 0 0 0.2 0.2 {}
+T {C1 to C4: estimated wiring} -460 80 0 0 0.2 0.2 {}
 T {body on source for a 1.5 V drain,} 3420 95 0 0 0.2 0.2 {}
 T {about 21 fF at the drain} 3420 118 0 0 0.2 0.2 {}
 T {SIGN-MAGNITUDE CURRENT DAC} -880 -760 0 0 0.5 0.5 {}

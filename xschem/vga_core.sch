@@ -107,7 +107,6 @@ N -360 730 -360 840 {}
 N -900 -170 -840 -170 {}
 T {275 Ohm loads, 1.9 mA a side, sized for 0.3 V} 560 -330 0 0 0.2 0.2 {}
 T {at the LO port at slow_cold} 560 -310 0 0 0.2 0.2 {}
-T {estimated wiring} 1400 10 0 0 0.2 0.2 {}
 T {150 fF, about 10x the base node} -900 230 0 0 0.2 0.2 {}
 T {base bias from vbq, about 5 kOhm} -900 255 0 0 0.2 0.2 {}
 T {VGA CORE} -900 -400 0 0 0.5 0.5 {}
@@ -115,6 +114,7 @@ T {LO INPUT COUPLING} -900 180 0 0 0.3 0.3 {}
 T {I QUAD} 160 -200 0 0 0.4 0.4 {}
 T {Q QUAD} 1000 -200 0 0 0.4 0.4 {}
 T {Nx=1 for least emitter capacitance} 100 330 0 0 0.2 0.2 {}
+T {C11 to C20: estimated wiring} 100 355 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -900 340 0 0 {name=p22 lab=ip}
 C {devices/ipin.sym} -900 490 0 0 {name=p25 lab=in}
 C {devices/ipin.sym} -900 640 0 0 {name=p28 lab=qp}
