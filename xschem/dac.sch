@@ -319,19 +319,19 @@ N -880 -640 -820 -640 {}
 N -880 -600 -820 -600 {}
 T {BIT 0} -20 -440 0 0 0.4 0.4 {}
 T {1 + 1 half units of 22.6 uA, each its own mismatch draw} -20 530 0 0 0.2 0.2 {}
-T {switches 1.5 um, 1.5 um a half unit, triode} -20 555 0 0 0.2 0.2 {}
+T {switches 1.5 um wide, 1.5 um per half unit, triode} -20 555 0 0 0.2 0.2 {}
 T {BIT 1} 660 -440 0 0 0.4 0.4 {}
 T {2 + 2 half units of 22.6 uA, each its own mismatch draw} 660 530 0 0 0.2 0.2 {}
-T {switches 3 um, 1.5 um a half unit, triode} 660 555 0 0 0.2 0.2 {}
+T {switches 3 um wide, 1.5 um per half unit, triode} 660 555 0 0 0.2 0.2 {}
 T {BIT 2} 1340 -440 0 0 0.4 0.4 {}
 T {4 + 4 half units of 22.6 uA, each its own mismatch draw} 1340 530 0 0 0.2 0.2 {}
-T {switches 6 um, 1.5 um a half unit, triode} 1340 555 0 0 0.2 0.2 {}
+T {switches 6 um wide, 1.5 um per half unit, triode} 1340 555 0 0 0.2 0.2 {}
 T {BIT 3} 2020 -440 0 0 0.4 0.4 {}
 T {8 + 8 half units of 22.6 uA, each its own mismatch draw} 2020 530 0 0 0.2 0.2 {}
-T {switches 12 um, 1.5 um a half unit, triode} 2020 555 0 0 0.2 0.2 {}
+T {switches 12 um wide, 1.5 um per half unit, triode} 2020 555 0 0 0.2 0.2 {}
 T {BIT 4} 2700 -440 0 0 0.4 0.4 {}
 T {16 + 16 half units of 22.6 uA, each its own mismatch draw} 2700 530 0 0 0.2 0.2 {}
-T {switches 24 um, 1.5 um a half unit, triode} 2700 555 0 0 0.2 0.2 {}
+T {switches 24 um wide, 1.5 um per half unit, triode} 2700 555 0 0 0.2 0.2 {}
 T {100 uA diode} -760 530 0 0 0.2 0.2 {}
 T {0.25 mA keep-alive} -560 555 0 0 0.2 0.2 {}
 T {C1 to C4: estimated wiring} -460 80 0 0 0.2 0.2 {}
