@@ -160,28 +160,47 @@ C {lab_pin.sym} 700 130 0 0 {name=l93 sig_type=std_logic lab=dq}
 C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 330 0 0 {name=l95 sig_type=std_logic lab=vcas}
-C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=R7 w=0.5u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {100 uA at tt} 860 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=R7 w=2u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {400 uA at tt, 8 ns into the cascode gates} 860 285 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 370 0 0 {name=l96 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 820 430 0 0 {name=l97 sig_type=std_logic lab=dn}
-C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R8 w=0.5u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.38 V at 100 uA} 860 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R8 w=2u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.38 V at 400 uA} 860 385 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 470 0 1 {name=l98 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 780 500 0 0 {name=l99 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 820 530 0 1 {name=l100 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 820 500 0 1 {name=l101 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M5 l=0.13u w=2.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M5 l=0.13u w=10.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.766p ad=0.766p ps=5.86u pd=5.86u}
+as=3.06p ad=3.06p ps=21.7u pd=21.7u}
 T {37.5 uA/um, the cascodes' density} 840 485 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 370 0 0 {name=l102 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 920 430 0 0 {name=l103 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 920 400 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 30 0 0 {name=l105 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1020 30 0 0 {name=l105 sig_type=std_logic lab=vvb}
 C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {vvar = vdd / 2, 100 uA} 1060 -15 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 70 0 0 {name=l106 sig_type=std_logic lab=vvar}
+T {vvb = vdd / 2 + one V_BE, 36 uA} 1060 -15 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 -210 0 1 {name=l210 sig_type=std_logic lab=vvb}
+C {lab_pin.sym} 1000 -180 0 0 {name=l211 sig_type=std_logic lab=vvb}
+C {lab_pin.sym} 1040 -150 0 1 {name=l212 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 1040 -180 0 1 {name=l213 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1020 -180 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1140 -210 0 1 {name=l214 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 1100 -180 0 0 {name=l215 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 1140 -150 0 1 {name=l216 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1140 -180 0 1 {name=l217 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1120 -180 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1240 -210 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 -180 0 0 {name=l219 sig_type=std_logic lab=vvb}
+C {lab_pin.sym} 1240 -150 0 1 {name=l220 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1240 -180 0 1 {name=l221 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1220 -180 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
+T {vvar follower, 200 uA at the diodes' density, so the gate networks settle with the ramp} 1280 -195 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 -110 0 0 {name=l222 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1240 -50 0 0 {name=l223 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1240 -80 0 0 {name=R12 w=0.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 70 0 0 {name=l106 sig_type=std_logic lab=vd2}
 C {lab_pin.sym} 1020 130 0 0 {name=l107 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1020 100 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 70 0 0 {name=l108 sig_type=std_logic lab=vvar}
@@ -189,11 +208,23 @@ C {lab_pin.sym} 1120 130 0 0 {name=l109 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1120 100 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 230 0 0 {name=l111 sig_type=std_logic lab=vbq}
-C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=R10 w=1u l=9.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {vbq = 0.7 vdd, 300 uA, 1.75 kOhm source} 1060 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 270 0 0 {name=l112 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 1020 330 0 0 {name=l113 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R11 w=1u l=22.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=R10 w=2u l=12.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {vbq = vdd - 0.64 V at tt, 400 uA of the reference} 1060 185 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 240 0 1 {name=l112 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1000 270 0 0 {name=l113 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1040 300 0 1 {name=l200 sig_type=std_logic lab=sbq}
+C {lab_pin.sym} 1040 270 0 1 {name=l201 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1020 270 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4}
+T {keeps the sink's V_CE low} 1060 255 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 340 0 1 {name=l202 sig_type=std_logic lab=sbq}
+C {lab_pin.sym} 1000 370 0 0 {name=l203 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1040 400 0 1 {name=l204 sig_type=std_logic lab=ebq}
+C {lab_pin.sym} 1040 370 0 1 {name=l205 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1020 370 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4}
+T {four reference units} 1060 355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 430 0 0 {name=l206 sig_type=std_logic lab=ebq}
+C {lab_pin.sym} 1040 490 0 0 {name=l207 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1040 460 0 0 {name=R11 w=2u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 270 0 0 {name=l114 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 1120 330 0 0 {name=l115 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1120 300 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
