@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/rtl/pipit_ctrl_cosim.so
-SAVES := build/saves/top.spice build/saves/selftest.spice
+SAVES := build/saves/pipit.spice
 
-.PHONY: all netlist rtl typ test signoff clean
+.PHONY: all netlist rtl typ test signoff crossings clean
 
 all: netlist rtl $(SAVES)
 
@@ -28,18 +28,27 @@ $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv
 	@test -f $@
 
 # the transient benches keep only the nodes that their figures need
-build/saves/%.spice: benches/%.sp $(NETLISTS) $(wildcard spice/*.spice) pipit/netlist.py
+build/saves/pipit.spice: benches/pipit_bench.inc $(NETLISTS) $(wildcard spice/*.spice) pipit/netlist.py
 	$(PYTHON) -m pipit.netlist $< $@
 
 typ: all
 	signoff sim signoff/pipit.toml top --corner tt --out build/signoff/typ
-	@cat build/signoff/typ/spec/top/tt/post.log
+	@cat build/signoff/typ/spec/top/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/pipit.toml
+
+# outside CI: the crossings of the ranges that the locked corners leave out
+CROSSINGS := cold_high,hot_low,fast_passives,slow_passives
+crossings: all
+	signoff sim benches/crossings.toml vco vco_start vm pd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	signoff sim benches/crossings.toml top --corner cold_high --samples 0 --out build/signoff/crossings_top
+	$(PYTHON) -m pipit.crossings "signoff sim benches/crossings.toml vco vco_start vm pd, every crossing" build/signoff/crossings \
+	  "signoff sim benches/crossings.toml top, cold_high" build/signoff/crossings_top > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 clean:
 	rm -rf build

@@ -1,24 +1,10 @@
 Pipit normal mode, 16 phase states in one transient
 .param vtune_set=1.52 first=40n dwell=3n
-.include $ROOT/spice/tank_inductor.spice
-.include $ROOT/spice/qvco.spice
-.include $ROOT/spice/vector_modulator.spice
-.include $ROOT/spice/phase_detector.spice
-.include $ROOT/spice/pipit.spice
-
-* SUPPLIES
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vlogic vlogic 0 pwl(0 0 10n {vlogic})
-
-* REFERENCE AND TUNING
-Iref 0 iref pwl(0 0 1n 100u)
-Rref iref 0 1meg
-Cref iref 0 1p
-Vtune vtune_source 0 {vtune_set}
-Rtune vtune_source vtune 1k
+.include $ROOT/benches/pipit_bench.inc
 
 * CONTROL INPUTS
-* code counts up one state a dwell from first; tclk stays static, as in the array
+* code counts up one state a dwell from first and wraps to state 0 for a second reading; tclk stays
+* static, as in the array
 Vcode0 code0_source 0 pulse(0 {vlogic} {first + dwell} 50p 50p {dwell - 50p} {2 * dwell})
 Vcode1 code1_source 0 pulse(0 {vlogic} {first + 2 * dwell} 50p 50p {2 * dwell - 50p} {4 * dwell})
 Vcode2 code2_source 0 pulse(0 {vlogic} {first + 4 * dwell} 50p 50p {4 * dwell - 50p} {8 * dwell})
@@ -32,33 +18,9 @@ Vtclk tclk 0 0
 Vrst rst_n_source 0 pwl(0 0 5n 0 5.05n {vlogic})
 Rrst rst_n_source rst_n 100
 
-* DUT
-xpipit vdd vlogic 0 iref vtune code3 code2 code1 code0 test_mode tclk rst_n lop lon stip stin stqp stqn pipit
-
-* LOADS
-* LO port of the up-converter
-Rlo lop lon 500
-Clop lop 0 150f
-Clon lon 0 150f
-* self-test pads and tester
-Cstip stip 0 2p
-Rstip stip 0 1meg
-Cstin stin 0 2p
-Rstin stin 0 1meg
-Cstqp stqp 0 2p
-Rstqp stqp 0 1meg
-Cstqn stqn 0 2p
-Rstqn stqn 0 1meg
-
-* NOISE START
-Inoise 0 xpipit.ip dc 0 trrandom(2 5p 0 7u 0)
-
-* SAVED NODES
-.include $ROOT/build/saves/top.spice
-.save v(lop) v(lon) v(xpipit.ip) v(xpipit.in) v(stip) v(stin) v(stqp) v(stqn) v(vdd) v(vlogic) i(vdd) i(vlogic)
-
 .control
-tran 2p 88n
+set num_threads=1
+tran 4p 91n
 write top.raw
 .endc
 .end

@@ -1,37 +1,10 @@
 Pipit qvco start-up from the supply ramp
-.param noise_ip=0 noise_in=0 noise_qp=0 noise_qn=0
+.param vtune_set=1.25 noise_ip=0 noise_in=0 noise_qp=0 noise_qn=0
 .option method=gear reltol=1e-4
 .include $ROOT/spice/tank_inductor.spice
 .include $ROOT/spice/qvco.spice
 
-* SUPPLIES
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vlogic vlogic 0 pwl(0 0 10n {vlogic})
-
-* BIAS
-Iref 0 iref pwl(0 0 1n 100u)
-Rref iref 0 1meg
-Cref iref 0 1p
-XBIAS iref vbq vcas vvar vb_vco vb_buf vb_pd iref_i iref_q vdd 0 bias
-Riref_i iref_i 0 5k
-Riref_q iref_q 0 5k
-Vtune vtune_source 0 1.25
-Rtune vtune_source vtune 1k
-
-* DUT
-XDUT ip in qp qn vtune vvar vb_vco vdd 0 qvco
-
-* LOADS
-XCORE ip in qp qn ei1 ei2 eq1 eq2 vbq outp outn vdd 0 vga_core
-Iei1 ei1 0 1.65m
-Iei2 ei2 0 0.25m
-Ieq1 eq1 0 0.95m
-Ieq2 eq2 0 0.95m
-XPDI lop lon ip in 0 vb_pd vbq vcas stip stin vdd vlogic 0 pd_mixer
-XPDQ lop lon qp qn 0 vb_pd vbq vcas stqp stqn vdd vlogic 0 pd_mixer
-Vlo lo_source 0 pwl(0 0 10n 1.15)
-Rlop lo_source lop 250
-Rlon lo_source lon 250
+.include $ROOT/benches/qvco_loads.inc
 
 * STIMULI
 * One source per run, 25 uA held 5 ps (80 pA/rtHz at 5.8 GHz from .noise of the biased qvco).
@@ -44,6 +17,9 @@ Inoise_qn 0 qn dc 0 trrandom(2 5p 0 {noise_qn} 0)
 
 * MEASUREMENTS
 .control
+* A core that does not oscillate still shows noise and a start time, so each final peak
+* differential amplitude must reach half the nominal 0.28 V of tt.
+let amplitude_floor = 0.14
 let start = vector(4) * 0
 let run = 0
 foreach node ip in qp qn
@@ -82,6 +58,10 @@ foreach node ip in qp qn
   let start_now = (t_up - t_supply) * 1e9
   if abs(lag - 90) > 20
     echo "noise into $node: Q does not lag I, lag $&lag deg"
+    let start_now = 1000
+  end
+  if ai_final < amplitude_floor or aq_final < amplitude_floor
+    echo "noise into $node: final amplitude $&ai_final V (I), $&aq_final V (Q), below $&amplitude_floor V"
     let start_now = 1000
   end
   let start[run] = start_now

@@ -1,7 +1,4 @@
-import argparse
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -10,6 +7,8 @@ from . import netlist, raw
 STATES = 16
 STEP_DEG = 360.0 / STATES
 LO_MIN_V = 0.3
+REPEAT_DEG = 0.2
+REPEAT_DB = 0.1
 
 
 class MeasureError(Exception):
@@ -124,6 +123,17 @@ def stress(vectors, deck):
     return result
 
 
+def repeat_check(lags, amplitudes):
+    """State 0 is read again after state 15, and the two readings must agree, so that no state is read before the bias settles."""
+    if len(lags) != STATES + 1:
+        raise MeasureError(f"need {STATES + 1} readings, state 0 last again")
+    drift_deg = float(wrap(lags[-1] - lags[0]))
+    drift_db = 20 * math.log10(amplitudes[-1] / amplitudes[0])
+    if abs(drift_deg) > REPEAT_DEG or abs(drift_db) > REPEAT_DB:
+        raise MeasureError(f"state 0 moved {drift_deg:+.3f} deg and {drift_db:+.3f} dB between its two readings")
+    return drift_deg, drift_db
+
+
 def _states(vectors, windows):
     """Each state's lag of the LO port behind VCO I, and its amplitude."""
     time = vectors["time"]
@@ -147,8 +157,11 @@ def top(folder, first, dwell, settle):
     """Figures of the normal-mode bench from its raw file."""
     vectors = raw.read(folder / "top.raw")
     time = vectors["time"]
-    hertz, lags, amplitudes = _states(vectors, state_windows(first, dwell, settle))
+    hertz, lags, amplitudes = _states(vectors, state_windows(first, dwell, settle, STATES + 1))
+    drift_deg, drift_db = repeat_check(lags, amplitudes)
+    lags, amplitudes = lags[:STATES], amplitudes[:STATES]
     figures, error = phase_figures(lags, amplitudes)
+    figures.update(repeat_deg=drift_deg, repeat_db=drift_db)
     supply = _node(vectors, "i(vdd)") * _node(vectors, "vdd") + _node(vectors, "i(vlogic)") * _node(vectors, "vlogic")
     power = []
     for start, stop in state_windows(first, dwell, 0.0):
@@ -156,7 +169,7 @@ def top(folder, first, dwell, settle):
         power.append(np.trapezoid(p, t) / (t[-1] - t[0]))
     figures["power_mw"] = 1e3 * max(power)
     figures["f_ghz"] = hertz / 1e9
-    worst = stress(vectors, folder / "run.sp")
+    worst = stress(vectors, folder / "top.sp")
     figures.update({key: value for key, (value, _) in worst.items()})
     return figures, _rows(lags, error, amplitudes), worst
 
@@ -165,8 +178,9 @@ def selftest(folder, first, dwell, settle):
     """Figures of the test-mode bench: detector phase against the transient's own phase, state by state."""
     vectors = raw.read(folder / "selftest.raw")
     time = vectors["time"]
-    windows = state_windows(first, dwell, settle)
+    windows = state_windows(first, dwell, settle, STATES + 1)
     hertz, lags, amplitudes = _states(vectors, windows)
+    drift_deg, drift_db = repeat_check(lags, amplitudes)
     detector_i = _node(vectors, "stip") - _node(vectors, "stin")
     detector_q = _node(vectors, "stqp") - _node(vectors, "stqn")
     v_i, v_q = [], []
@@ -174,35 +188,25 @@ def selftest(folder, first, dwell, settle):
         for level, store in ((detector_i, v_i), (detector_q, v_q)):
             t, v = _window(time, level, stop - 1e-9, stop)
             store.append(np.trapezoid(v, t) / (t[-1] - t[0]))
+    lags, amplitudes, v_i, v_q = lags[:STATES], amplitudes[:STATES], v_i[:STATES], v_q[:STATES]
     figures, error = phase_figures(lags, amplitudes)
     figures = {"selftest_error_deg": selftest_error(v_i, v_q, lags), "detector_min_mv": 1e3 * float(np.min(np.hypot(v_i, v_q))),
-               "states_ok": figures["states_ok"], "f_ghz": hertz / 1e9}
-    worst = stress(vectors, folder / "run.sp")
+               "states_ok": figures["states_ok"], "f_ghz": hertz / 1e9, "repeat_deg": drift_deg, "repeat_db": drift_db}
+    worst = stress(vectors, folder / "selftest.sp")
     figures.update({key: value for key, (value, _) in worst.items()})
     return figures, _rows(lags, error, amplitudes), worst
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pipit.measure")
-    parser.add_argument("bench", choices=["top", "selftest"])
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--first", type=float, required=True, help="start of state 0, s")
-    parser.add_argument("--dwell", type=float, required=True, help="time a state, s")
-    parser.add_argument("--settle", type=float, required=True, help="time left out after each step, s")
-    args = parser.parse_args(argv)
-    try:
-        figures, states, worst = {"top": top, "selftest": selftest}[args.bench](args.folder, args.first, args.dwell, args.settle)
-    except (MeasureError, raw.RawError, netlist.NetlistError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def ramp(folder):
+    """Largest device voltages of the power-up bench."""
+    worst = stress(raw.read(folder / "ramp.raw"), folder / "ramp.sp")
+    return {key: value for key, (value, _) in worst.items()}, [], worst
+
+
+def report(figures, states, worst):
     for k, relative, error, amplitude in states:
         print(f"state {k:2d}: lag {relative % 360:7.2f} deg, error {error:+6.2f} deg, amplitude {amplitude:.3f} V")
     for name, (value, device) in worst.items():
         print(f"worst {name.split('_')[0]}: {device} at {value:.3f} V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,6 +2,7 @@ import os
 import re
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 GROUND = {"0", "gnd"}
 NPN = {"npn13g2"}
 LV_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -42,7 +43,7 @@ def _instance(words):
     return plain[:-1], plain[-1].lower()
 
 
-def devices(path, kinds=NPN | LV_MOS, root=None, cells=()):
+def devices(path, kinds=NPN | LV_MOS, root=ROOT, cells=()):
     """(instance path, model, terminal nodes) of every kit device of these kinds under the deck's top level.
 
     root stands for $ROOT in the deck's includes, and cells are more files of subcircuits."""
@@ -91,6 +92,6 @@ if __name__ == "__main__":
     import sys
 
     deck, out = Path(sys.argv[1]), Path(sys.argv[2])
-    root = Path(__file__).resolve().parents[1]
+    root = ROOT
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(saves(deck, root, sorted((root / "build" / "xschem").glob("*.spice"))))

@@ -1,0 +1,21 @@
+Pipit power-up, the supply ramp with the quads and the VCO starting
+.param vtune_set=1.5
+.include $ROOT/benches/pipit_bench.inc
+
+* CONTROL INPUTS
+* state 0 throughout, tclk static
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 0
+Vtest test_mode 0 0
+Vtclk tclk 0 0
+Vrst rst_n_source 0 pwl(0 0 5n 0 5.05n {vlogic})
+Rrst rst_n_source rst_n 100
+
+.control
+set num_threads=1
+tran 4p 30n
+write ramp.raw
+.endc
+.end

@@ -1,0 +1,134 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, raw
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET_HZ = 5.8e9
+TOLERANCE_HZ = 5e6
+FIRST_GUESSES = (0.6, 1.4, 2.2)
+REFINEMENTS = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this through signoff")
+    return value
+
+
+def expand(text):
+    """The project's own includes written out, with $ROOT filled in, because ngspice does not expand it
+    inside a model's parameters (the d_cosim library path)."""
+    def include(match):
+        return expand((ROOT / match[1]).read_text())
+    text = re.sub(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$", include, text)
+    return text.replace("$ROOT", str(ROOT))
+
+
+class Runner:
+    """ngspice runs in the corner's folder, each deck with the corner's header and cells."""
+
+    def __init__(self):
+        self.folder = Path(_environment("SIGNOFF_DIR"))
+        self.header = Path(_environment("SIGNOFF_HEADER"))
+        self.cells = Path(_environment("SIGNOFF_NETLIST"))
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        shutil.copy(kit, self.folder / ".spiceinit")
+        self.environment = dict(os.environ, PDK="ihp-sg13g2")
+
+    def run(self, bench, name, **params):
+        """Run benches/BENCH.sp with its .param values replaced, and return its log."""
+        lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+        body = expand("\n".join(lines[1:]))
+        for key, value in params.items():
+            body, count = re.subn(rf"(?m)^(\.param .*\b{key})=\S+", rf"\g<1>={value:.6g}", body)
+            if count != 1:
+                raise BenchError(f"benches/{bench}.sp has no .param {key}")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{lines[0]}\n.include {self.header}\n.include {self.cells}\n{body}\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                                  stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        failed = re.search(r"(?im)^.*(error|aborted|timestep too small).*$", text)
+        if done.returncode or failed:
+            raise BenchError(f"{deck.name} failed: {failed[0].strip() if failed else f'exit {done.returncode}'}")
+        return text
+
+
+def frequency(runner, vtune, step):
+    log = runner.run("tune", f"tune_{step}", vtune_set=vtune)
+    match = re.search(r"(?m)^f_ghz\s*=\s*(\S+)", log)
+    if not match:
+        raise BenchError(f"tune_{step}.log has no f_ghz")
+    return float(match[1]) * 1e9
+
+
+def search(frequency_at):
+    """Tuning voltage for 5.8 GHz: a quadratic through three points, then secant steps from the nearest two.
+
+    frequency_at(vtune, step) runs the VCO and returns its frequency in Hz."""
+    points = [(vtune, frequency_at(vtune, step)) for step, vtune in enumerate(FIRST_GUESSES)]
+    for step, (vtune, hertz) in enumerate(points):
+        print(f"search {step}: vtune {vtune:.4f} V, {hertz / 1e9:.4f} GHz")
+    volts, hertz = np.array(points).T
+    roots = np.roots(np.polyfit(volts, hertz - TARGET_HZ, 2))
+    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 3.0]
+    if not roots:
+        raise BenchError("5.8 GHz lies outside the tuning range")
+    guess = min(roots, key=lambda root: abs(root - 1.25))
+    for step in range(len(points), len(points) + REFINEMENTS):
+        guess = float(np.clip(guess, 0.0, 2.5))
+        points.append((guess, frequency_at(guess, step)))
+        print(f"search {step}: vtune {guess:.4f} V, {points[-1][1] / 1e9:.4f} GHz")
+        if abs(points[-1][1] - TARGET_HZ) <= TOLERANCE_HZ:
+            return points[-1]
+        (v1, f1), (v2, f2) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
+        if f1 == f2:
+            raise BenchError("the tuning search stalled")
+        guess = v1 + (TARGET_HZ - f1) * (v2 - v1) / (f2 - f1)
+    raise BenchError(f"no tuning voltage within {TOLERANCE_HZ / 1e6:.0f} MHz of 5.8 GHz after {len(points)} runs")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pipit.bench")
+    parser.add_argument("bench", choices=["top", "selftest", "ramp"])
+    parser.add_argument("--first", type=float, help="start of state 0, s")
+    parser.add_argument("--dwell", type=float, help="time a state, s")
+    parser.add_argument("--settle", type=float, help="time left out after each step, s")
+    args = parser.parse_args(argv)
+    timing = (args.first, args.dwell, args.settle)
+    if args.bench != "ramp" and None in timing:
+        parser.error(f"{args.bench} needs --first, --dwell and --settle")
+    try:
+        runner = Runner()
+        if args.bench == "ramp":
+            runner.run("ramp", "ramp")
+            figures, states, worst = measure.ramp(runner.folder)
+        else:
+            vtune, hertz = search(lambda vtune, step: frequency(runner, vtune, step))
+            runner.run(args.bench, args.bench, vtune_set=vtune)
+            figures, states, worst = getattr(measure, args.bench)(runner.folder, *timing)
+            figures = {"vtune_v": vtune, "search_f_ghz": hertz / 1e9, **figures}
+    except (BenchError, measure.MeasureError, raw.RawError, netlist.NetlistError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    measure.report(figures, states, worst)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

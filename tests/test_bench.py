@@ -1,0 +1,41 @@
+import math
+
+import pytest
+
+from pipit import bench
+
+
+def curve(low, high):
+    """A varactor-like tuning curve from low to high over 0 to 2.5 V, steepest mid-range."""
+    def frequency_at(vtune, step):
+        return low + (high - low) * (0.5 + 0.5 * math.tanh((vtune - 1.3) / 0.9) / math.tanh(1.3 / 0.9))
+    return frequency_at
+
+
+@pytest.mark.parametrize("low, high", [(5.53e9, 6.03e9), (5.38e9, 5.94e9), (5.71e9, 6.14e9)])
+def test_search_lands_within_tolerance(low, high):
+    vtune, hertz = bench.search(curve(low, high))
+    assert abs(hertz - 5.8e9) <= bench.TOLERANCE_HZ
+    assert 0.0 <= vtune <= 2.5
+
+
+def test_search_fails_when_5_8_ghz_is_out_of_range():
+    with pytest.raises(bench.BenchError):
+        bench.search(curve(5.9e9, 6.3e9))
+
+
+def test_runner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.Runner()
+
+
+def test_crossings_needs_every_table(tmp_path, capsys):
+    from pipit import crossings
+
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text("| Row |\n|---|\n| a |\n")
+    assert crossings.main(["first", str(folder)]) == 0
+    assert "## first" in capsys.readouterr().out
+    assert crossings.main(["first", str(folder), "second", str(tmp_path / "absent")]) == 1
