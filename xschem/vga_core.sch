@@ -106,43 +106,3 @@ C {sg13g2_pr/rppd.sym} 1050 300 0 0 {name=R6 w=0.5u l=9u model=rppd body=gnd spi
 C {devices/lab_pin.sym} 1050 270 0 0 {name=l64 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 1050 330 0 0 {name=l65 sig_type=std_logic lab=bqn}
 T {base bias, about 5 kOhm} 1070 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l66 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l67 sig_type=std_logic lab=gnd}
-T {estimated wiring} 20 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 600 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 150 570 0 0 {name=l68 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 150 630 0 0 {name=l69 sig_type=std_logic lab=gnd}
-T {estimated wiring} 170 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l70 sig_type=std_logic lab=ei1}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l71 sig_type=std_logic lab=gnd}
-T {estimated wiring} 320 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 450 570 0 0 {name=l72 sig_type=std_logic lab=ei2}
-C {devices/lab_pin.sym} 450 630 0 0 {name=l73 sig_type=std_logic lab=gnd}
-T {estimated wiring} 470 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l74 sig_type=std_logic lab=eq1}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l75 sig_type=std_logic lab=gnd}
-T {estimated wiring} 620 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 600 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 750 570 0 0 {name=l76 sig_type=std_logic lab=eq2}
-C {devices/lab_pin.sym} 750 630 0 0 {name=l77 sig_type=std_logic lab=gnd}
-T {estimated wiring} 770 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l78 sig_type=std_logic lab=bip}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l79 sig_type=std_logic lab=gnd}
-T {estimated wiring} 920 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1050 570 0 0 {name=l80 sig_type=std_logic lab=bin}
-C {devices/lab_pin.sym} 1050 630 0 0 {name=l81 sig_type=std_logic lab=gnd}
-T {estimated wiring} 1070 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l82 sig_type=std_logic lab=bqp}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l83 sig_type=std_logic lab=gnd}
-T {estimated wiring} 1220 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 600 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1350 570 0 0 {name=l84 sig_type=std_logic lab=bqn}
-C {devices/lab_pin.sym} 1350 630 0 0 {name=l85 sig_type=std_logic lab=gnd}
-T {estimated wiring} 1370 550 0 0 0.2 0.2 {}
