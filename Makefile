@@ -1,19 +1,23 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/rtl/pipit_ctrl_cosim.so
 SAVES := build/saves/top.spice build/saves/selftest.spice
+GDS := build/gds/vga_core.gds
 
-.PHONY: all netlist rtl typ test signoff clean
+.PHONY: all netlist rtl layout layout-image typ test signoff clean
 
-all: netlist rtl $(SAVES)
+all: netlist rtl layout $(SAVES)
 
 netlist: $(NETLISTS)
 
 rtl: $(COSIM)
+
+layout: $(GDS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -26,6 +30,16 @@ $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv
 	@mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen -- -sv -Wall -I$(abspath rtl) $(abspath rtl/pipit_ctrl_cosim.v)
 	@test -f $@
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@
+
+# committed picture of the drawn core, remade from the GDS
+layout-image: doc/vga_core_layout.png
+
+doc/vga_core_layout.png: $(GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # the transient benches keep only the nodes that their figures need
 build/saves/%.spice: benches/%.sp $(NETLISTS) $(wildcard spice/*.spice) pipit/netlist.py

@@ -60,7 +60,6 @@ def place(name, params, x, y, rotate=False):
 # Two rows, I and Q in a checkerboard, row b turned by 180 degrees so that every
 # pair and both quads are point symmetric about the origin. Columns 0 and 5 hold dummies.
 PITCH = 6.7
-ROW_Y = 10.5
 QUADS = {  # (row, column): (name, collector, base, emitter)
     ("a", 1): ("Q1", "outn", "bip", "ei1"),
     ("a", 2): ("Q7", "outp", "bqp", "eq2"),
@@ -72,20 +71,30 @@ QUADS = {  # (row, column): (name, collector, base, emitter)
     ("b", 4): ("Q2", "outp", "bin", "ei1"),
 }
 
-# middle channel tracks on Metal3, top to bottom, with ground shields between base nets
-TRACKS = ["gnd", "bip", "gnd", "bqp", "gnd", "ei1", "ei2", "eq2", "eq1", "gnd", "bqn", "gnd", "bin", "gnd"]
-TRACK_PITCH = 1.0
-track_y = {}
-for index, net in enumerate(TRACKS):
-    track_y.setdefault(net, []).append((len(TRACKS) - 1) / 2 * TRACK_PITCH - index * TRACK_PITCH)
-
-# collector buses on Metal3 above row a and below row b
-BUS_Y = {"outn": 15.0, "outp": 16.0}
-
 
 def column_x(column):
     return (column - 2.5) * PITCH
 
+
+# middle channel tracks on Metal3, top to bottom, with ground shields beside every base net
+TRACKS = ["gnd", "bip", "gnd", "bqp", "gnd", "ei1", "ei2", "eq2", "eq1", "gnd", "bqn", "gnd", "bin", "gnd"]
+TRACK_PITCH = 1.4
+TRACK_WIDTH = 0.45
+track_y = {}
+for index, net in enumerate(TRACKS):
+    track_y.setdefault(net, []).append((len(TRACKS) - 1) / 2 * TRACK_PITCH - index * TRACK_PITCH)
+FAR_BASE = {"a": track_y["bqp"][0], "b": track_y["bqn"][0]}
+
+ROW_Y = round(track_y["gnd"][0] + 0.3 + 3.33 + 0.4, 1)
+BUS_Y = {"outn": ROW_Y + 4.5, "outp": ROW_Y + 6.0}  # collector buses on Metal3 outside each row
+
+ARRAY_EDGE = 3 * PITCH
+SHIELD_X = ARRAY_EDGE + 0.9
+INNER_BASE_X = ARRAY_EDGE + 1.9   # bin and bqn
+OUTER_BASE_X = ARRAY_EDGE + 3.9   # bip and bqp
+OUTPUT_X = {"outn": -0.75, "outp": 0.75}
+COLLECTOR_REACH = 1.5 * PITCH
+BASE_EXIT = {"bip": -OUTER_BASE_X, "bin": -INNER_BASE_X, "bqp": OUTER_BASE_X, "bqn": INNER_BASE_X}
 
 for row in ("a", "b"):
     sign = 1 if row == "a" else -1
@@ -114,36 +123,29 @@ for row in ("a", "b"):
         box(2, x0 - 0.3, collector_y - sign * 0.105, x0 + 0.3, bus + sign * 0.25)
         via(2, x0, bus)
 
-        # base into the middle channel
-        base_track = track_y[base][0]
+        # Every base strap runs on to the row's far base track, so that both base nets
+        # of a row cross the same shields and each other once.
         via(1, x0, base_y, pads=False)
-        box(2, x0 - 0.3, base_y + sign * 0.105, x0 + 0.3, base_track - sign * 0.25)
-        via(2, x0, base_track)
+        box(2, x0 - 0.3, base_y + sign * 0.105, x0 + 0.3, FAR_BASE[row] - sign * 0.225)
+        via(2, x0, track_y[base][0])
 
-        # emitter through Metal3 pad and a Metal4 strap into the middle channel
+        # emitter through a Metal3 pad and a Metal4 strap into the middle channel
         offset = -side * 0.6 if row == "a" else side * 0.6
         emitter_track = track_y[emitter][0]
         stack(2, 4, x0 + offset, y0)
         wire(4, x0 + offset, y0, x0 + offset, emitter_track)
         via(3, x0 + offset, emitter_track)
 
-# channel tracks span the array, base tracks run on to their side verticals
-ARRAY_EDGE = 3 * PITCH
-SHIELD_X = ARRAY_EDGE + 0.9
-OUTER_BASE_X = ARRAY_EDGE + 2.9   # bip and bqp
-INNER_BASE_X = ARRAY_EDGE + 1.9   # bin and bqn
+# base tracks span their own devices and run out to their side verticals
 for net, ys in track_y.items():
     for y in ys:
         if net == "gnd":
-            wire(3, -SHIELD_X, y, SHIELD_X, y)
-        elif net in ("bip", "bqp"):
-            reach = OUTER_BASE_X if net == "bqp" else -OUTER_BASE_X
-            wire(3, min(reach, -ARRAY_EDGE), y, max(reach, ARRAY_EDGE), y)
-        elif net in ("bin", "bqn"):
-            reach = INNER_BASE_X if net == "bqn" else -INNER_BASE_X
-            wire(3, min(reach, -ARRAY_EDGE), y, max(reach, ARRAY_EDGE), y)
+            wire(3, -SHIELD_X, y, SHIELD_X, y, TRACK_WIDTH)
+        elif net in BASE_EXIT:
+            devices = [column_x(column) for (row, column), quad in QUADS.items() if quad[2] == net]
+            wire(3, min(devices + [BASE_EXIT[net]]), y, max(devices + [BASE_EXIT[net]]), y, TRACK_WIDTH)
         else:
-            wire(3, -ARRAY_EDGE, y, ARRAY_EDGE, y)
+            wire(3, -ARRAY_EDGE, y, ARRAY_EDGE, y, TRACK_WIDTH)
             label(3, net, 0, y)
 
 # SUBSTRATE TAPS AND SHIELD JOINS
@@ -157,21 +159,20 @@ for side in (-1, 1):
 label(1, "gnd", -SHIELD_X, 0)
 
 # OUTPUT BUSES
-OUTPUT_X = {"outn": ARRAY_EDGE + 4.4, "outp": ARRAY_EDGE + 5.4}
+# Top and bottom buses are joined by Metal5 straps through the middle of the array,
+# which keeps them short and crosses every base track alike.
 for net, y in BUS_Y.items():
     x = OUTPUT_X[net]
     for sign in (1, -1):
-        wire(3, -x, sign * y, x, sign * y)
-        via(3, -x, sign * y)
-        via(3, x, sign * y)
-    wire(4, -x, -y, -x, y)
-    wire(4, x, -y, x, y)
-    label(3, net, 0, y)
+        wire(3, -COLLECTOR_REACH, sign * y, COLLECTOR_REACH, sign * y)
+        stack(3, 5, x, sign * y)
+    wire(5, x, -y, x, y)
+    label(3, net, -x, y)
 
 # LOAD RESISTORS
 # Each load is two w = 1 um segments in parallel, laid A B B A between shorted dummies.
 LOAD_PITCH = 3.0
-LOAD_Y = 18.0
+LOAD_Y = ROW_Y + 8.0
 LOADS = [None, "outp", "outn", "outn", "outp", None]
 for index, net in enumerate(LOADS):
     x0 = (index - 2.5) * LOAD_PITCH
@@ -188,7 +189,7 @@ label(1, "vdd", 0, LOAD_Y + 2.13)
 
 # COUPLING CAPACITORS AND BASE BIAS
 # One row, ip in qn qp, so that the Q half is the mirror image of the I half.
-CAP_TOP = -18.5
+CAP_TOP = -(ROW_Y + 8.0)
 CAP_ORIGIN_Y = CAP_TOP - 10.6
 LANDING_Y = CAP_TOP - 0.25
 CAPS = [("ip", "bip", -19.5), ("in", "bin", -6.5), ("qn", "bqn", 6.5), ("qp", "bqp", 19.5)]
@@ -199,7 +200,7 @@ for port, base, x in CAPS:
     label(6, port, x, CAP_ORIGIN_Y + 5.0)
 
     base_y = track_y[base][0]
-    vertical_x = side * (OUTER_BASE_X if base in ("bip", "bqp") else INNER_BASE_X)
+    vertical_x = BASE_EXIT[base]
     via(3, vertical_x, base_y)
     if base in ("bip", "bqp"):
         wire(4, vertical_x, base_y, vertical_x, LANDING_Y)
