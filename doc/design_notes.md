@@ -94,3 +94,32 @@ bench or run where it showed.
 - **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
   generated .save list keeps only the terminals of every npn13G2 and lv MOS and the nodes that the
   figures read.
+
+## Drawn core
+
+vga_core is drawn by layout/vga_core.py, which places the kit's npn13G2, rppd and cmim cells and
+wires them. The eight quad transistors sit in two rows of four in an I/Q checkerboard, with row b
+turned by 180 deg, so every pair, both quads and both outputs share the array's centre. A dummy
+npn13G2 (all terminals on gnd) ends each row. Each load is two w = 1 um rppd segments in parallel,
+laid A B B A between two dummies shorted to vdd. The four coupling capacitors form one row in the
+order ip, in, qn, qp with their bias resistors below them, so the Q half of the routing is the
+mirror image of the I half. The base and emitter nets run on Metal3 tracks between the rows, with
+a gnd shield on each side of every base track.
+
+- **Notches at every via on a wire drawn downwards (DRC, M2.b, M4.b, M5.b).** The wire helper
+  added its half width before sorting the end points, so a wire from top to bottom came out
+  shorter than its end pads. It sorts first now.
+- **I and Q input capacitance 0.56 fF apart (core_input, tt, first layout).** The base tracks ran
+  the whole array, and only the straps of the far base net in each row crossed the near base
+  track. Every base strap now runs on to the row's far base track, so both nets of a row cross
+  the same shields and each other once, and each base track spans only its own devices, which
+  the checkerboard makes equal in length for I and Q. The difference is 0.20 fF at tt.
+- **29 fF on outp, 16.9 fF of it to outn (extraction, first layout).** The top and bottom
+  collector buses were joined by Metal4 straps beside the array, 1 um apart and next to the base
+  verticals (1.15 fF from bip to outn). Two Metal5 straps through the middle of the array now join
+  them, the buses span only the collectors, and they are 1.5 um apart.
+- **Base nodes near 12 fF against the 2 fF estimated.** About 8 fF of each goes to gnd. The
+  capacitor's Metal5 bottom plate gives about 2 fF of it (Magic's area and perimeter capacitance
+  for 125 um2 of Metal5), and it is on the base side because the schematic puts the input on the
+  top plate. The rest is the base tracks beside their shields and the Metal4 verticals to the
+  capacitor row. The input capacitance is 19 fF where the schematic gave 8.7 fF.
