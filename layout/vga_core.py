@@ -33,7 +33,10 @@ def wire(level, x1, y1, x2, y2, width=0.5):
 
 
 def via(lower, x, y, pads=True):
-    """Via from metal `lower` to the metal above, with 0.45 um pads."""
+    """Via from metal `lower` to the metal above, with 0.45 um pads.
+
+    Metal1 gets no pad, because every Via1 here lands on a device's own Metal1.
+    """
     top.shapes(layer(VIA[lower])).insert(pya.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
     if pads:
         for level in (lower, lower + 1):
@@ -114,7 +117,7 @@ for row in ("a", "b"):
             via(2, x0, shield)
             continue
 
-        name, collector, base, emitter = QUADS[(row, column)]
+        collector, base, emitter = QUADS[(row, column)][1:]
         side = -1 if column < 2.5 else 1
 
         # collector up (row a) or down (row b) to its bus
