@@ -82,7 +82,7 @@ def column_x(column):
 # middle channel tracks on Metal3, top to bottom, with ground shields beside every base net
 TRACKS = ["gnd", "bip", "gnd", "bqp", "gnd", "ei1", "ei2", "eq2", "eq1", "gnd", "bqn", "gnd", "bin", "gnd"]
 TRACK_PITCH = 1.4
-TRACK_WIDTH = 0.45
+TRACK_WIDTH = 0.3  # base wiring kept narrow for its capacitance
 track_y = {}
 for index, net in enumerate(TRACKS):
     track_y.setdefault(net, []).append((len(TRACKS) - 1) / 2 * TRACK_PITCH - index * TRACK_PITCH)
@@ -95,7 +95,7 @@ ARRAY_EDGE = 3 * PITCH
 SHIELD_X = ARRAY_EDGE + 0.9
 INNER_BASE_X = ARRAY_EDGE + 1.9   # bin and bqn
 OUTER_BASE_X = ARRAY_EDGE + 3.9   # bip and bqp
-OUTPUT_X = {"outn": -0.75, "outp": 0.75}
+OUTPUT_X = {"outn": -1.75, "outp": 1.75}
 COLLECTOR_REACH = 1.5 * PITCH
 BASE_EXIT = {"bip": -OUTER_BASE_X, "bin": -INNER_BASE_X, "bqp": OUTER_BASE_X, "bqn": INNER_BASE_X}
 
@@ -129,7 +129,7 @@ for row in ("a", "b"):
         # Every base strap runs on to the row's far base track, so that both base nets
         # of a row cross the same shields and each other once.
         via(1, x0, base_y, pads=False)
-        box(2, x0 - 0.3, base_y + sign * 0.105, x0 + 0.3, FAR_BASE[row] - sign * 0.225)
+        box(2, x0 - 0.2, base_y + sign * 0.105, x0 + 0.2, FAR_BASE[row] - sign * 0.225)
         via(2, x0, track_y[base][0])
 
         # emitter through a Metal3 pad and a Metal4 strap into the middle channel
@@ -206,13 +206,13 @@ for port, base, x in CAPS:
     vertical_x = BASE_EXIT[base]
     via(3, vertical_x, base_y)
     if base in ("bip", "bqp"):
-        wire(4, vertical_x, base_y, vertical_x, LANDING_Y)
+        wire(4, vertical_x, base_y, vertical_x, LANDING_Y, TRACK_WIDTH)
     else:
         run_y = CAP_TOP + 1.0
         landing_x = x + side * 5.0
-        wire(4, vertical_x, base_y, vertical_x, run_y)
-        wire(4, vertical_x, run_y, landing_x, run_y)
-        wire(4, landing_x, run_y, landing_x, LANDING_Y)
+        wire(4, vertical_x, base_y, vertical_x, run_y, TRACK_WIDTH)
+        wire(4, vertical_x, run_y, landing_x, run_y, TRACK_WIDTH)
+        wire(4, landing_x, run_y, landing_x, LANDING_Y, TRACK_WIDTH)
         vertical_x = landing_x
     via(4, vertical_x, LANDING_Y)
 
