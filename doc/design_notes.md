@@ -113,13 +113,16 @@ a gnd shield on each side of every base track.
   the whole array, and only the straps of the far base net in each row crossed the near base
   track. Every base strap now runs on to the row's far base track, so both nets of a row cross
   the same shields and each other once, and each base track spans only its own devices, which
-  the checkerboard makes equal in length for I and Q. The difference is 0.20 fF at tt.
+  the checkerboard makes equal in length for I and Q. The difference is 0.20 fF at every corner.
 - **29 fF on outp, 16.9 fF of it to outn (extraction, first layout).** The top and bottom
   collector buses were joined by Metal4 straps beside the array, 1 um apart and next to the base
-  verticals (1.15 fF from bip to outn). Two Metal5 straps through the middle of the array now join
-  them, the buses span only the collectors, and they are 1.5 um apart.
-- **Base nodes near 12 fF against the 2 fF estimated.** About 8 fF of each goes to gnd. The
+  verticals (1.15 fF from bip to outn). Two Metal5 straps 3.5 um apart through the middle of the
+  array now join them, and the buses span only the collectors, 1.5 um apart. outp carries
+  11.2 fF, 3.3 fF of it to outn.
+- **Base nodes near 11 fF against the 2 fF estimated.** About 7.5 fF of each goes to gnd. The
   capacitor's Metal5 bottom plate gives about 2 fF of it (Magic's area and perimeter capacitance
   for 125 um2 of Metal5), and it is on the base side because the schematic puts the input on the
   top plate. The rest is the base tracks beside their shields and the Metal4 verticals to the
-  capacitor row. The input capacitance is 19 fF where the schematic gave 8.7 fF.
+  capacitor row. Narrowing the base wiring to 0.3 um took off 0.8 fF, and dropping the shields
+  between the two base tracks of a row would save only 0.5 fF more while coupling I into Q, so
+  they stay. The input capacitance is 18.2 fF where the schematic gave 8.7 fF.
