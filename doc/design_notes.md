@@ -126,3 +126,12 @@ a gnd shield on each side of every base track.
   capacitor row. Narrowing the base wiring to 0.3 um took off 0.8 fF, and dropping the shields
   between the two base tracks of a row would save only 0.5 fF more while coupling I into Q, so
   they stay. The input capacitance is 18.2 fF where the schematic gave 8.7 fF.
+- **LO-port amplitude lower with the core extracted (top and vm, tt).** The top bench gives
+  0.349 V as the smallest state at tt, against 0.36 V on the schematic, with 16 states in place.
+  The vm bench, on its ideal quadrature source, loses more: 0.381 V against 0.412 V at tt, and
+  0.355 V against 0.393 V at slow_cold (with the first layout, whose base wiring was 0.8 fF
+  heavier). The schematic left only 0.31 V at slow_cold, so the function row at slow_cold is at
+  risk. The top bench has not been run at slow_cold or fast_hot with the extracted core.
+- **The VCO runs about 20 MHz lower (top and vco, tt).** The larger input capacitance loads the
+  tanks. At vtune = 1.52 V the top bench runs at 5.779 GHz instead of 5.80 GHz, and the tuning
+  range at tt is 5.51 to 6.01 GHz.
