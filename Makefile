@@ -1,20 +1,24 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/rtl/pipit_ctrl_cosim.so
-SAVES := build/saves/top.spice build/saves/selftest.spice
+SAVES := build/saves/pipit.spice
+GDS := build/gds/vga_core.gds
 
-.PHONY: all netlist rtl typ test signoff clean
+.PHONY: all netlist rtl layout layout-image typ test signoff crossings clean
 .DELETE_ON_ERROR:
 
-all: netlist rtl $(SAVES)
+all: netlist rtl layout $(SAVES)
 
 netlist: $(NETLISTS)
 
 rtl: $(COSIM)
+
+layout: $(GDS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 # it runs in xschem/ so that the project's own symbols are found
@@ -32,19 +36,38 @@ $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv
 	cd $(@D) && ngspice vlnggen -- -sv -Wall -I$(abspath rtl) $(abspath rtl/pipit_ctrl_cosim.v)
 	@test -f $@
 
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@
+
+# committed picture of the drawn core, remade from the GDS
+layout-image: doc/vga_core_layout.png
+
+doc/vga_core_layout.png: $(GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 # the transient benches keep only the nodes that their figures need
-build/saves/%.spice: benches/%.sp $(NETLISTS) $(wildcard spice/*.spice) pipit/netlist.py
+build/saves/pipit.spice: benches/pipit_bench.inc $(NETLISTS) $(wildcard spice/*.spice) pipit/netlist.py
 	$(PYTHON) -m pipit.netlist $< $@
 
 typ: all
 	signoff sim signoff/pipit.toml top --corner tt --out build/signoff/typ
-	@cat build/signoff/typ/spec/top/tt/post.log
+	@cat build/signoff/typ/spec/top/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/pipit.toml
+
+# outside CI: the crossings of the ranges that the locked corners leave out
+CROSSINGS := cold_high,hot_low,fast_passives,slow_passives
+crossings: all
+	signoff sim benches/crossings.toml vco vco_start vm pd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	signoff sim benches/crossings.toml top --corner cold_high --samples 0 --out build/signoff/crossings_top
+	$(PYTHON) -m pipit.crossings "signoff sim benches/crossings.toml vco vco_start vm pd, every crossing" build/signoff/crossings \
+	  "signoff sim benches/crossings.toml top, cold_high" build/signoff/crossings_top > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 clean:
 	rm -rf build

@@ -123,22 +123,44 @@ N 2280 -380 2340 -380 {}
 N 2560 -460 2560 -520 {}
 N 2560 -400 2560 -380 {}
 N 2560 -380 2560 -360 {}
-N 2560 -300 2560 120 {}
-N 2560 -380 2640 -380 {}
-N 2640 -380 2640 -370 {}
-N 2640 -310 2640 120 {}
-N 2640 -380 2700 -380 {}
-N 2880 -460 2880 -520 {}
-N 2880 -400 2880 -380 {}
-N 2880 -380 2880 -360 {}
-N 2880 -300 2880 120 {}
-N 2880 -380 2960 -380 {}
-N 2960 -380 3040 -380 {}
-N 2960 -380 2960 -370 {}
-N 3040 -380 3040 -370 {}
-N 2960 -310 2960 120 {}
-N 3040 -310 3040 120 {}
-N 3040 -380 3100 -380 {}
+N 2560 -380 2500 -380 {}
+N 2500 -380 2500 -330 {}
+N 2500 -330 2520 -330 {}
+N 2560 -300 2560 -280 {}
+N 2560 -280 2560 -260 {}
+N 2560 -280 2500 -280 {}
+N 2500 -280 2500 -230 {}
+N 2500 -230 2520 -230 {}
+N 2560 -200 2560 -160 {}
+N 2560 -100 2560 120 {}
+N 2560 -380 2660 -380 {}
+N 2660 -380 2660 -330 {}
+N 2660 -330 2680 -330 {}
+N 2720 -360 2720 -520 {}
+N 2720 -300 2720 -280 {}
+N 2720 -280 2720 -260 {}
+N 2720 -200 2720 120 {}
+N 2720 -280 2800 -280 {}
+N 2800 -280 2800 -260 {}
+N 2800 -200 2800 120 {}
+N 2800 -280 2860 -280 {}
+N 3080 -460 3080 -520 {}
+N 3080 -400 3080 -380 {}
+N 3080 -380 3080 -360 {}
+N 3080 -380 3020 -380 {}
+N 3020 -380 3020 -330 {}
+N 3020 -330 3040 -330 {}
+N 3080 -300 3080 -280 {}
+N 3080 -280 3080 -260 {}
+N 3080 -200 3080 -160 {}
+N 3080 -100 3080 120 {}
+N 3080 -400 3160 -400 {}
+N 3160 -400 3240 -400 {}
+N 3160 -400 3160 -370 {}
+N 3240 -400 3240 -370 {}
+N 3160 -310 3160 120 {}
+N 3240 -310 3240 120 {}
+N 3240 -400 3300 -400 {}
 N -260 -520 -120 -520 {}
 N -120 -520 260 -520 {}
 N 260 -520 560 -520 {}
@@ -154,7 +176,8 @@ N 1900 -520 1930 -520 {}
 N 1930 -520 1980 -520 {}
 N 1980 -520 2200 -520 {}
 N 2200 -520 2560 -520 {}
-N 2560 -520 2880 -520 {}
+N 2560 -520 2720 -520 {}
+N 2720 -520 3080 -520 {}
 N -260 120 0 120 {}
 N 0 120 260 120 {}
 N 260 120 340 120 {}
@@ -168,10 +191,11 @@ N 1240 120 1720 120 {}
 N 1720 120 2200 120 {}
 N 2200 120 2280 120 {}
 N 2280 120 2560 120 {}
-N 2560 120 2640 120 {}
-N 2640 120 2880 120 {}
-N 2880 120 2960 120 {}
-N 2960 120 3040 120 {}
+N 2560 120 2720 120 {}
+N 2720 120 2800 120 {}
+N 2800 120 3080 120 {}
+N 3080 120 3160 120 {}
+N 3160 120 3240 120 {}
 T {2 pF kick from the vdd ramp} -300 -360 0 0 0.2 0.2 {}
 T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -420 0 0 0.2 0.2 {}
 T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
@@ -185,26 +209,29 @@ T {M1: 0.3 V overdrive at 100 uA, small gate charge for a fast start} 1420 -575 
 T {R5, R6: take the drop that would overstress M2 and M3} 1420 100 0 0 0.2 0.2 {}
 T {C6, C7: 1 pF start-up kick} 1420 125 0 0 0.2 0.2 {}
 T {VCAS} 2160 -640 0 0 0.3 0.3 {}
-T {R7: 100 uA at tt} 2160 -600 0 0 0.2 0.2 {}
-T {R8: 0.38 V at 100 uA} 2160 -575 0 0 0.2 0.2 {}
+T {R7: 400 uA at tt, 8 ns into the cascode gates} 2160 -600 0 0 0.2 0.2 {}
+T {R8: 0.38 V at 400 uA} 2160 -575 0 0 0.2 0.2 {}
 T {M5: 37.5 uA/um, the cascodes' density} 2160 180 0 0 0.2 0.2 {}
 T {VVAR} 2520 -640 0 0 0.3 0.3 {}
-T {vvar = vdd / 2, 100 uA} 2520 -600 0 0 0.2 0.2 {}
-T {VBQ} 2840 -640 0 0 0.3 0.3 {}
-T {vbq = 0.7 vdd, 300 uA, 1.75 kOhm source} 2840 -600 0 0 0.2 0.2 {}
-T {C4, C5: quad base decoupling} 2840 -575 0 0 0.2 0.2 {}
+T {R9: vvb = vdd / 2 + one V_BE, 36 uA} 2520 -600 0 0 0.2 0.2 {}
+T {Q13: vvar follower, 200 uA at the diodes' density,} 2520 -575 0 0 0.2 0.2 {}
+T {so the gate networks settle with the ramp} 2520 -555 0 0 0.2 0.2 {}
+T {VBQ} 3040 -640 0 0 0.3 0.3 {}
+T {R10: vbq = vdd - 0.64 V at tt, 400 uA of the reference} 3040 -600 0 0 0.2 0.2 {}
+T {Q9: keeps the sink's V_CE low.  Q10: four reference units} 3040 -575 0 0 0.2 0.2 {}
+T {C4, C5: quad base decoupling} 3040 180 0 0 0.2 0.2 {}
 T {BIAS} -260 -780 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -260 -260 0 1 {name=p1 lab=iref}
-C {devices/iopin.sym} 3100 -380 0 0 {name=p32 lab=vbq}
+C {devices/iopin.sym} 3300 -400 0 0 {name=p43 lab=vbq}
 C {devices/iopin.sym} 2340 -380 0 0 {name=p30 lab=vcas}
-C {devices/iopin.sym} 2700 -380 0 0 {name=p31 lab=vvar}
+C {devices/iopin.sym} 2860 -280 0 0 {name=p37 lab=vvar}
 C {devices/iopin.sym} 720 -170 0 0 {name=p11 lab=vb_vco}
 C {devices/iopin.sym} 1020 -170 0 0 {name=p14 lab=vb_buf}
 C {devices/iopin.sym} 1320 -170 0 0 {name=p17 lab=vb_pd}
 C {devices/iopin.sym} 1500 -200 1 0 {name=p26 lab=iref_i}
 C {devices/iopin.sym} 1900 -200 1 0 {name=p28 lab=iref_q}
-C {devices/iopin.sym} -260 -520 0 1 {name=p33 lab=vdd}
-C {devices/iopin.sym} -260 120 0 1 {name=p34 lab=gnd}
+C {devices/iopin.sym} -260 -520 0 1 {name=p44 lab=vdd}
+C {devices/iopin.sym} -260 120 0 1 {name=p45 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -120 -290 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=l2 sig_type=std_logic lab=gnd}
@@ -263,17 +290,34 @@ C {sg13g2_pr/cap_cmim.sym} 1420 -330 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1
 C {sg13g2_pr/rppd.sym} 1900 -270 0 0 {name=R6 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1900 -330 0 1 {name=l27 sig_type=std_logic lab=dq}
 C {sg13g2_pr/cap_cmim.sym} 1980 -330 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2200 -430 0 0 {name=R7 w=0.5u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2200 -330 0 0 {name=R8 w=0.5u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=M5 l=0.13u w=2.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} 2200 -430 0 0 {name=R7 w=2u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 -330 0 0 {name=R8 w=2u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=M5 l=0.13u w=10.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.766p ad=0.766p ps=5.86u pd=5.86u}
+as=3.06p ad=3.06p ps=21.7u pd=21.7u}
 C {devices/lab_pin.sym} 2200 -280 0 1 {name=l29 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 2280 -340 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2560 -430 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2560 -330 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2640 -340 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2880 -430 0 0 {name=R10 w=1u l=9.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2880 -330 0 0 {name=R11 w=1u l=22.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2960 -340 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3040 -340 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 2540 -330 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2560 -380 0 1 {name=l31 sig_type=std_logic lab=vvb}
+C {devices/lab_pin.sym} 2560 -330 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2540 -230 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2560 -280 0 1 {name=l33 sig_type=std_logic lab=vd1}
+C {devices/lab_pin.sym} 2560 -230 0 1 {name=l34 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 2560 -130 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 -160 0 1 {name=l35 sig_type=std_logic lab=vd2}
+C {sg13g2_pr/npn13G2.sym} 2700 -330 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=0.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2800 -230 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3080 -430 0 0 {name=R10 w=2u l=12.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 3060 -330 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 3080 -330 0 1 {name=l38 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3060 -230 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 3080 -280 0 1 {name=l39 sig_type=std_logic lab=sbq}
+C {devices/lab_pin.sym} 3040 -230 0 0 {name=l40 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 3080 -230 0 1 {name=l41 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 3080 -130 0 0 {name=R11 w=2u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3080 -160 0 1 {name=l42 sig_type=std_logic lab=ebq}
+C {sg13g2_pr/cap_cmim.sym} 3160 -340 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3240 -340 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}

@@ -98,3 +98,44 @@ bench or run where it showed.
 - **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
   generated .save list keeps only the terminals of every npn13G2 and lv MOS and the nodes that the
   figures read.
+
+## Drawn core
+
+vga_core is drawn by layout/vga_core.py, which places the kit's npn13G2, rppd and cmim cells and
+wires them. The eight quad transistors sit in two rows of four in an I/Q checkerboard, with row b
+turned by 180 deg, so every pair, both quads and both outputs share the array's centre. A dummy
+npn13G2 (all terminals on gnd) ends each row. Each load is two w = 1 um rppd segments in parallel,
+laid A B B A between two dummies shorted to vdd. The four coupling capacitors form one row in the
+order ip, in, qn, qp with their bias resistors below them, so the Q half of the routing is the
+mirror image of the I half. The base and emitter nets run on Metal3 tracks between the rows, with
+a gnd shield on each side of every base track.
+
+- **Notches at every via on a wire drawn downwards (DRC, M2.b, M4.b, M5.b).** The wire helper
+  added its half width before sorting the end points, so a wire from top to bottom came out
+  shorter than its end pads. It sorts first now.
+- **I and Q input capacitance 0.56 fF apart (core_input, tt, first layout).** The base tracks ran
+  the whole array, and only the straps of the far base net in each row crossed the near base
+  track. Every base strap now runs on to the row's far base track, so both nets of a row cross
+  the same shields and each other once, and each base track spans only its own devices, which
+  the checkerboard makes equal in length for I and Q. The difference is 0.20 fF at every corner.
+- **29 fF on outp, 16.9 fF of it to outn (extraction, first layout).** The top and bottom
+  collector buses were joined by Metal4 straps beside the array, 1 um apart and next to the base
+  verticals (1.15 fF from bip to outn). Two Metal5 straps 3.5 um apart through the middle of the
+  array now join them, and the buses span only the collectors, 1.5 um apart. outp carries
+  11.2 fF, 3.3 fF of it to outn.
+- **Base nodes near 11 fF against the 2 fF estimated.** About 7.5 fF of each goes to gnd. The
+  capacitor's Metal5 bottom plate gives about 2 fF of it (Magic's area and perimeter capacitance
+  for 125 um2 of Metal5), and it is on the base side because the schematic puts the input on the
+  top plate. The rest is the base tracks beside their shields and the Metal4 verticals to the
+  capacitor row. Narrowing the base wiring to 0.3 um took off 0.8 fF, and dropping the shields
+  between the two base tracks of a row would save only 0.5 fF more while coupling I into Q, so
+  they stay. The input capacitance is 18.2 fF where the schematic gave 8.7 fF.
+- **LO-port amplitude lower with the core extracted (top and vm, tt).** The top bench gives
+  0.349 V as the smallest state at tt, against 0.36 V on the schematic, with 16 states in place.
+  The vm bench, on its ideal quadrature source, loses more: 0.381 V against 0.412 V at tt, and
+  0.355 V against 0.393 V at slow_cold (with the first layout, whose base wiring was 0.8 fF
+  heavier). The schematic left only 0.31 V at slow_cold, so the function row at slow_cold is at
+  risk. The top bench has not been run at slow_cold or fast_hot with the extracted core.
+- **The VCO runs about 20 MHz lower (top and vco, tt).** The larger input capacitance loads the
+  tanks. At vtune = 1.52 V the top bench runs at 5.779 GHz instead of 5.80 GHz, and the tuning
+  range at tt is 5.51 to 6.01 GHz.
