@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -45,7 +44,7 @@ class Runner:
         self.header = Path(_environment("SIGNOFF_HEADER"))
         self.cells = Path(_environment("SIGNOFF_NETLIST"))
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        shutil.copy(kit, self.folder / ".spiceinit")
+        (self.folder / ".spiceinit").write_text("set norefvalue\n" + kit.read_text())
         self.environment = dict(os.environ, PDK="ihp-sg13g2")
 
     def run(self, bench, name, **params):
@@ -123,10 +122,12 @@ def main(argv=None):
             runner.run(args.bench, args.bench, vtune_set=vtune)
             figures, states, worst = getattr(measure, args.bench)(runner.folder, *timing)
             figures = {"vtune_v": vtune, "search_f_ghz": hertz / 1e9, **figures}
+        measure.report(figures, states, worst)
+        if args.bench != "ramp":
+            measure.repeat_check(figures)
     except (BenchError, measure.MeasureError, raw.RawError, netlist.NetlistError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    measure.report(figures, states, worst)
     return 0
 
 

@@ -123,15 +123,18 @@ def stress(vectors, deck):
     return result
 
 
-def repeat_check(lags, amplitudes):
-    """State 0 is read again after state 15, and the two readings must agree, so that no state is read before the bias settles."""
+def repeat_drift(lags, amplitudes):
+    """How far state 0 moved between its reading before state 1 and its second reading after state 15."""
     if len(lags) != STATES + 1:
         raise MeasureError(f"need {STATES + 1} readings, state 0 last again")
-    drift_deg = float(wrap(lags[-1] - lags[0]))
-    drift_db = 20 * math.log10(amplitudes[-1] / amplitudes[0])
+    return float(wrap(lags[-1] - lags[0])), 20 * math.log10(amplitudes[-1] / amplitudes[0])
+
+
+def repeat_check(figures):
+    """The two readings of state 0 must agree, so that no state is read before the bias settles."""
+    drift_deg, drift_db = figures["repeat_deg"], figures["repeat_db"]
     if abs(drift_deg) > REPEAT_DEG or abs(drift_db) > REPEAT_DB:
         raise MeasureError(f"state 0 moved {drift_deg:+.3f} deg and {drift_db:+.3f} dB between its two readings")
-    return drift_deg, drift_db
 
 
 def _states(vectors, windows):
@@ -158,7 +161,7 @@ def top(folder, first, dwell, settle):
     vectors = raw.read(folder / "top.raw")
     time = vectors["time"]
     hertz, lags, amplitudes = _states(vectors, state_windows(first, dwell, settle, STATES + 1))
-    drift_deg, drift_db = repeat_check(lags, amplitudes)
+    drift_deg, drift_db = repeat_drift(lags, amplitudes)
     lags, amplitudes = lags[:STATES], amplitudes[:STATES]
     figures, error = phase_figures(lags, amplitudes)
     figures.update(repeat_deg=drift_deg, repeat_db=drift_db)
@@ -180,7 +183,7 @@ def selftest(folder, first, dwell, settle):
     time = vectors["time"]
     windows = state_windows(first, dwell, settle, STATES + 1)
     hertz, lags, amplitudes = _states(vectors, windows)
-    drift_deg, drift_db = repeat_check(lags, amplitudes)
+    drift_deg, drift_db = repeat_drift(lags, amplitudes)
     detector_i = _node(vectors, "stip") - _node(vectors, "stin")
     detector_q = _node(vectors, "stqp") - _node(vectors, "stqn")
     v_i, v_q = [], []

@@ -175,19 +175,21 @@ def test_ascii_raw_round_trip(tmp_path):
 def test_repeat_check_passes_a_settled_state():
     lags = [10.0] + [0.0] * 15 + [10.1]
     amplitudes = [0.35] * 16 + [0.35 * 10 ** (0.05 / 20)]
-    drift_deg, drift_db = measure.repeat_check(lags, amplitudes)
+    drift_deg, drift_db = measure.repeat_drift(lags, amplitudes)
     assert drift_deg == pytest.approx(0.1)
     assert drift_db == pytest.approx(0.05)
+    measure.repeat_check({"repeat_deg": drift_deg, "repeat_db": drift_db})
 
 
 @pytest.mark.parametrize("last_lag, last_db", [(10.3, 0.0), (9.7, 0.0), (10.0, 0.15), (10.0, -0.15)])
 def test_repeat_check_fails_a_drifting_state(last_lag, last_db):
     lags = [10.0] + [0.0] * 15 + [last_lag]
     amplitudes = [0.35] * 16 + [0.35 * 10 ** (last_db / 20)]
+    drift_deg, drift_db = measure.repeat_drift(lags, amplitudes)
     with pytest.raises(measure.MeasureError):
-        measure.repeat_check(lags, amplitudes)
+        measure.repeat_check({"repeat_deg": drift_deg, "repeat_db": drift_db})
 
 
-def test_repeat_check_needs_the_second_reading():
+def test_repeat_drift_needs_the_second_reading():
     with pytest.raises(measure.MeasureError):
-        measure.repeat_check([0.0] * 16, [0.35] * 16)
+        measure.repeat_drift([0.0] * 16, [0.35] * 16)

@@ -33,8 +33,8 @@ C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R2 w=0.5u l=6.54u model=rppd body=gnd spic
 T {0.35 V degeneration} 60 -15 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 -230 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 -170 0 0 {name=l23 sig_type=std_logic lab=iref}
-C {sg13g2_pr/cap_cmim.sym} -120 -200 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-T {2 pF kick from the vdd ramp} -80 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -120 -200 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF kick from the vdd ramp, small so that the reference loop settles in 5 ns} -80 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -330 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -270 0 0 {name=l25 sig_type=std_logic lab=ch_ref}
 C {sg13g2_pr/rppd.sym} 220 -300 0 0 {name=Rc_ref w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -137,9 +137,9 @@ C {lab_pin.sym} 420 200 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
-C {lab_pin.sym} 420 270 0 0 {name=l82 sig_type=std_logic lab=di}
+C {lab_pin.sym} 420 270 0 0 {name=l82 sig_type=std_logic lab=xdi}
 C {lab_pin.sym} 420 330 0 0 {name=l83 sig_type=std_logic lab=iref_i}
-C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R5 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R5 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {takes the drop that would overstress M2} 460 285 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 230 0 1 {name=l84 sig_type=std_logic lab=dq}
 C {lab_pin.sym} 580 200 0 0 {name=l85 sig_type=std_logic lab=dp}
@@ -148,9 +148,9 @@ C {lab_pin.sym} 620 200 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M3 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
-C {lab_pin.sym} 620 270 0 0 {name=l88 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 620 270 0 0 {name=l88 sig_type=std_logic lab=xdq}
 C {lab_pin.sym} 620 330 0 0 {name=l89 sig_type=std_logic lab=iref_q}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R6 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R6 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 130 0 0 {name=l91 sig_type=std_logic lab=di}
 C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
@@ -208,23 +208,23 @@ C {lab_pin.sym} 1120 130 0 0 {name=l109 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1120 100 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 230 0 0 {name=l111 sig_type=std_logic lab=vbq}
-C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=R10 w=2u l=12.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {vbq = vdd - 0.64 V at tt, 400 uA of the reference} 1060 185 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=R10 w=2u l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 1060 185 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 240 0 1 {name=l112 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 1000 270 0 0 {name=l113 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 1040 300 0 1 {name=l200 sig_type=std_logic lab=sbq}
 C {lab_pin.sym} 1040 270 0 1 {name=l201 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1020 270 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1020 270 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
 T {keeps the sink's V_CE low} 1060 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 340 0 1 {name=l202 sig_type=std_logic lab=sbq}
 C {lab_pin.sym} 1000 370 0 0 {name=l203 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1040 400 0 1 {name=l204 sig_type=std_logic lab=ebq}
 C {lab_pin.sym} 1040 370 0 1 {name=l205 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1020 370 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4}
-T {four reference units} 1060 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1020 370 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
+T {two reference units} 1060 355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 430 0 0 {name=l206 sig_type=std_logic lab=ebq}
 C {lab_pin.sym} 1040 490 0 0 {name=l207 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1040 460 0 0 {name=R11 w=2u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 460 0 0 {name=R11 w=1u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 270 0 0 {name=l114 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 1120 330 0 0 {name=l115 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1120 300 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
@@ -232,3 +232,18 @@ T {quad base decoupling} 1160 285 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 270 0 0 {name=l116 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 1220 330 0 0 {name=l117 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1220 300 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 140 0 1 {name=l230 sig_type=std_logic lab=di}
+C {lab_pin.sym} 400 170 0 0 {name=l231 sig_type=std_logic lab=di}
+C {lab_pin.sym} 440 200 0 1 {name=l232 sig_type=std_logic lab=xdi}
+C {lab_pin.sym} 440 170 0 1 {name=l233 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 420 170 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 640 140 0 1 {name=l240 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 600 170 0 0 {name=l241 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 640 200 0 1 {name=l242 sig_type=std_logic lab=xdq}
+C {lab_pin.sym} 640 170 0 1 {name=l243 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 620 170 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+T {One V_BE and 2.5 kOhm keep the PMOS V_SD between 0.5 and 1.2 V, and let the kick capacitor settle in 4 ns} 420 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1140 430 0 0 {name=l250 sig_type=std_logic lab=vbq}
+C {lab_pin.sym} 1140 490 0 0 {name=l251 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1140 460 0 0 {name=R15 w=1u l=33.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {holds vbq below the collectors while the reference starts} 1180 445 0 0 0.2 0.2 {}
