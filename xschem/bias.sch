@@ -70,16 +70,16 @@ N 1160 -170 1240 -170 {}
 N 1240 -170 1240 -150 {}
 N 1240 -90 1240 120 {}
 N 1240 -170 1320 -170 {}
-N 1500 -450 1500 -520 {}
-N 1500 -420 1470 -420 {}
-N 1470 -420 1470 -520 {}
+N 1460 -450 1460 -520 {}
+N 1460 -420 1430 -420 {}
+N 1430 -420 1430 -520 {}
 N 1720 -450 1720 -520 {}
 N 1720 -420 1750 -420 {}
 N 1750 -420 1750 -520 {}
 N 1900 -450 1900 -520 {}
 N 1900 -420 1930 -420 {}
 N 1930 -420 1930 -520 {}
-N 1540 -420 1640 -420 {}
+N 1500 -420 1640 -420 {}
 N 1640 -420 1680 -420 {}
 N 1720 -390 1720 -360 {}
 N 1720 -360 1640 -360 {}
@@ -93,16 +93,28 @@ N 1720 -170 1720 -150 {}
 N 1720 -150 1720 -130 {}
 N 1720 -70 1720 -40 {}
 N 1720 20 1720 120 {}
-N 1500 -390 1500 -330 {}
-N 1500 -330 1500 -300 {}
-N 1420 -360 1420 -520 {}
-N 1420 -300 1500 -300 {}
-N 1500 -240 1500 -200 {}
-N 1900 -390 1900 -330 {}
-N 1900 -330 1900 -300 {}
-N 1980 -360 1980 -520 {}
-N 1980 -300 1900 -300 {}
-N 1900 -240 1900 -200 {}
+N 1320 -420 1320 -520 {}
+N 1320 -360 1460 -360 {}
+N 1460 -390 1460 -375 {}
+N 1460 -375 1460 -360 {}
+N 1460 -360 1460 -330 {}
+N 1460 -330 1460 -320 {}
+N 1460 -330 1420 -330 {}
+N 1420 -330 1420 -290 {}
+N 1460 -260 1460 -245 {}
+N 1460 -245 1460 -230 {}
+N 1460 -170 1460 -120 {}
+N 1980 -420 1980 -520 {}
+N 1980 -360 1900 -360 {}
+N 1900 -390 1900 -375 {}
+N 1900 -375 1900 -360 {}
+N 1900 -360 1900 -330 {}
+N 1900 -330 1900 -320 {}
+N 1900 -330 1860 -330 {}
+N 1860 -330 1860 -290 {}
+N 1900 -260 1900 -245 {}
+N 1900 -245 1900 -230 {}
+N 1900 -170 1900 -120 {}
 N 2200 -460 2200 -520 {}
 N 2200 -400 2200 -380 {}
 N 2200 -380 2200 -360 {}
@@ -160,16 +172,19 @@ N 3160 -400 3160 -370 {}
 N 3240 -400 3240 -370 {}
 N 3160 -310 3160 120 {}
 N 3240 -310 3240 120 {}
-N 3240 -400 3300 -400 {}
+N 3240 -400 3320 -400 {}
+N 3320 -400 3320 -370 {}
+N 3320 -310 3320 120 {}
+N 3320 -400 3380 -400 {}
 N -260 -520 -120 -520 {}
 N -120 -520 260 -520 {}
 N 260 -520 560 -520 {}
 N 560 -520 860 -520 {}
 N 860 -520 1160 -520 {}
-N 1160 -520 1420 -520 {}
-N 1420 -520 1470 -520 {}
-N 1470 -520 1500 -520 {}
-N 1500 -520 1720 -520 {}
+N 1160 -520 1320 -520 {}
+N 1320 -520 1430 -520 {}
+N 1430 -520 1460 -520 {}
+N 1460 -520 1720 -520 {}
 N 1720 -520 1750 -520 {}
 N 1750 -520 1900 -520 {}
 N 1900 -520 1930 -520 {}
@@ -196,7 +211,9 @@ N 2720 120 2800 120 {}
 N 2800 120 3080 120 {}
 N 3080 120 3160 120 {}
 N 3160 120 3240 120 {}
-T {2 pF kick from the vdd ramp} -300 -360 0 0 0.2 0.2 {}
+N 3240 120 3320 120 {}
+T {C1: 0.5 pF kick from the vdd ramp, small so that} -300 -385 0 0 0.2 0.2 {}
+T {the reference loop settles in 5 ns} -300 -365 0 0 0.2 0.2 {}
 T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -420 0 0 0.2 0.2 {}
 T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
 T {R2: 0.35 V degeneration} -300 -35 0 0 0.2 0.2 {}
@@ -206,8 +223,9 @@ T {Rp: helper bias.  Cl: line decoupling} 200 -575 0 0 0.2 0.2 {}
 T {MIRROR TO THE DACS} 1420 -640 0 0 0.3 0.3 {}
 T {Q2: mirror of the reference.  Q4: cascode, base on vbq} 1420 -600 0 0 0.2 0.2 {}
 T {M1: 0.3 V overdrive at 100 uA, small gate charge for a fast start} 1420 -575 0 0 0.2 0.2 {}
-T {R5, R6: take the drop that would overstress M2 and M3} 1420 100 0 0 0.2 0.2 {}
-T {C6, C7: 1 pF start-up kick} 1420 125 0 0 0.2 0.2 {}
+T {Q14, Q15 and R5, R6: one V_BE and 2.5 kOhm keep the PMOS V_SD between 0.5 and 1.2 V,} 1420 180 0 0 0.2 0.2 {}
+T {and let the kick capacitor settle in 4 ns} 1420 205 0 0 0.2 0.2 {}
+T {C6, C7: 1 pF start-up kick} 1420 230 0 0 0.2 0.2 {}
 T {VCAS} 2160 -640 0 0 0.3 0.3 {}
 T {R7: 400 uA at tt, 8 ns into the cascode gates} 2160 -600 0 0 0.2 0.2 {}
 T {R8: 0.38 V at 400 uA} 2160 -575 0 0 0.2 0.2 {}
@@ -217,22 +235,23 @@ T {R9: vvb = vdd / 2 + one V_BE, 36 uA} 2520 -600 0 0 0.2 0.2 {}
 T {Q13: vvar follower, 200 uA at the diodes' density,} 2520 -575 0 0 0.2 0.2 {}
 T {so the gate networks settle with the ramp} 2520 -555 0 0 0.2 0.2 {}
 T {VBQ} 3040 -640 0 0 0.3 0.3 {}
-T {R10: vbq = vdd - 0.64 V at tt, 400 uA of the reference} 3040 -600 0 0 0.2 0.2 {}
-T {Q9: keeps the sink's V_CE low.  Q10: four reference units} 3040 -575 0 0 0.2 0.2 {}
+T {R10: vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 3040 -600 0 0 0.2 0.2 {}
+T {Q9: keeps the sink's V_CE low.  Q10: two reference units} 3040 -575 0 0 0.2 0.2 {}
+T {R15: holds vbq below the collectors while the reference starts} 3040 -555 0 0 0.2 0.2 {}
 T {C4, C5: quad base decoupling} 3040 180 0 0 0.2 0.2 {}
 T {BIAS} -260 -780 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -260 -260 0 1 {name=p1 lab=iref}
-C {devices/iopin.sym} 3300 -400 0 0 {name=p43 lab=vbq}
-C {devices/iopin.sym} 2340 -380 0 0 {name=p30 lab=vcas}
-C {devices/iopin.sym} 2860 -280 0 0 {name=p37 lab=vvar}
+C {devices/iopin.sym} 3380 -400 0 0 {name=p47 lab=vbq}
+C {devices/iopin.sym} 2340 -380 0 0 {name=p34 lab=vcas}
+C {devices/iopin.sym} 2860 -280 0 0 {name=p41 lab=vvar}
 C {devices/iopin.sym} 720 -170 0 0 {name=p11 lab=vb_vco}
 C {devices/iopin.sym} 1020 -170 0 0 {name=p14 lab=vb_buf}
 C {devices/iopin.sym} 1320 -170 0 0 {name=p17 lab=vb_pd}
-C {devices/iopin.sym} 1500 -200 1 0 {name=p26 lab=iref_i}
-C {devices/iopin.sym} 1900 -200 1 0 {name=p28 lab=iref_q}
-C {devices/iopin.sym} -260 -520 0 1 {name=p44 lab=vdd}
-C {devices/iopin.sym} -260 120 0 1 {name=p45 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -120 -290 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {devices/iopin.sym} 1460 -120 1 0 {name=p28 lab=iref_i}
+C {devices/iopin.sym} 1900 -120 1 0 {name=p32 lab=iref_q}
+C {devices/iopin.sym} -260 -520 0 1 {name=p48 lab=vdd}
+C {devices/iopin.sym} -260 120 0 1 {name=p49 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -120 -290 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=l2 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -265,7 +284,7 @@ C {devices/lab_pin.sym} 1160 -340 0 0 {name=l15 sig_type=std_logic lab=ch_pd}
 C {devices/lab_pin.sym} 1160 -280 0 1 {name=l16 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1160 -120 0 0 {name=Rp_pd w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1240 -120 0 0 {name=Cl_pd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -420 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -420 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -420 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -284,40 +303,47 @@ C {devices/lab_pin.sym} 1680 -100 0 0 {name=l22 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1720 -10 0 0 {name=R4 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1720 -40 0 1 {name=l24 sig_type=std_logic lab=em}
-C {sg13g2_pr/rppd.sym} 1500 -270 0 0 {name=R5 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 -330 0 0 {name=l25 sig_type=std_logic lab=di}
-C {sg13g2_pr/cap_cmim.sym} 1420 -330 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1900 -270 0 0 {name=R6 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1900 -330 0 1 {name=l27 sig_type=std_logic lab=dq}
-C {sg13g2_pr/cap_cmim.sym} 1980 -330 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 -390 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1440 -290 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1460 -375 0 0 {name=l25 sig_type=std_logic lab=di}
+C {devices/lab_pin.sym} 1460 -290 0 1 {name=l26 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1460 -200 0 0 {name=R5 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1460 -245 0 0 {name=l27 sig_type=std_logic lab=xdi}
+C {sg13g2_pr/cap_cmim.sym} 1980 -390 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1880 -290 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1900 -375 0 1 {name=l29 sig_type=std_logic lab=dq}
+C {devices/lab_pin.sym} 1900 -290 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=R6 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 -245 0 1 {name=l31 sig_type=std_logic lab=xdq}
 C {sg13g2_pr/rppd.sym} 2200 -430 0 0 {name=R7 w=2u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2200 -330 0 0 {name=R8 w=2u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=M5 l=0.13u w=10.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.06p ad=3.06p ps=21.7u pd=21.7u}
-C {devices/lab_pin.sym} 2200 -280 0 1 {name=l29 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2200 -280 0 1 {name=l33 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 2280 -340 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2560 -430 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2540 -330 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2560 -380 0 1 {name=l31 sig_type=std_logic lab=vvb}
-C {devices/lab_pin.sym} 2560 -330 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2560 -380 0 1 {name=l35 sig_type=std_logic lab=vvb}
+C {devices/lab_pin.sym} 2560 -330 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 2540 -230 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2560 -280 0 1 {name=l33 sig_type=std_logic lab=vd1}
-C {devices/lab_pin.sym} 2560 -230 0 1 {name=l34 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2560 -280 0 1 {name=l37 sig_type=std_logic lab=vd1}
+C {devices/lab_pin.sym} 2560 -230 0 1 {name=l38 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 2560 -130 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2560 -160 0 1 {name=l35 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 2560 -160 0 1 {name=l39 sig_type=std_logic lab=vd2}
 C {sg13g2_pr/npn13G2.sym} 2700 -330 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=0.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2800 -230 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3080 -430 0 0 {name=R10 w=2u l=12.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 3060 -330 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4}
-C {devices/lab_pin.sym} 3080 -330 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 3060 -230 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4}
-C {devices/lab_pin.sym} 3080 -280 0 1 {name=l39 sig_type=std_logic lab=sbq}
-C {devices/lab_pin.sym} 3040 -230 0 0 {name=l40 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 3080 -230 0 1 {name=l41 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 3080 -130 0 0 {name=R11 w=2u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3080 -160 0 1 {name=l42 sig_type=std_logic lab=ebq}
+C {sg13g2_pr/rppd.sym} 3080 -430 0 0 {name=R10 w=2u l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 3060 -330 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 3080 -330 0 1 {name=l42 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 3060 -230 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 3080 -280 0 1 {name=l43 sig_type=std_logic lab=sbq}
+C {devices/lab_pin.sym} 3040 -230 0 0 {name=l44 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 3080 -230 0 1 {name=l45 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 3080 -130 0 0 {name=R11 w=1u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3080 -160 0 1 {name=l46 sig_type=std_logic lab=ebq}
 C {sg13g2_pr/cap_cmim.sym} 3160 -340 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3240 -340 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3320 -340 0 0 {name=R15 w=1u l=33.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
