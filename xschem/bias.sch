@@ -212,9 +212,9 @@ N 2800 120 3080 120 {}
 N 3080 120 3160 120 {}
 N 3160 120 3240 120 {}
 N 3240 120 3320 120 {}
-T {C1: 0.5 pF kick from the vdd ramp, small so that} -300 -385 0 0 0.2 0.2 {}
-T {the reference loop settles in 5 ns} -300 -365 0 0 0.2 0.2 {}
-T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -420 0 0 0.2 0.2 {}
+T {C1: 0.5 pF kick from the vdd ramp, small so that} -100 -385 0 0 0.2 0.2 {}
+T {the reference loop settles in 5 ns} -100 -365 0 0 0.2 0.2 {}
+T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -100 -450 0 0 0.2 0.2 {}
 T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
 T {R2: 0.35 V degeneration} -300 -35 0 0 0.2 0.2 {}
 T {BETA HELPERS} 200 -640 0 0 0.3 0.3 {}
