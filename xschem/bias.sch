@@ -32,9 +32,9 @@ C {lab_pin.sym} 20 30 0 0 {name=l21 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R2 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.35 V degeneration} 60 -15 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 -230 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -120 -170 0 0 {name=l23 sig_type=std_logic lab=iref}
-C {sg13g2_pr/cap_cmim.sym} -120 -200 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {0.5 pF kick from the vdd ramp, small so that the reference loop settles in 5 ns} -80 -215 0 0 0.2 0.2 {}
+C {lab_pin.sym} -120 -170 0 0 {name=l23 sig_type=std_logic lab=kick}
+C {sg13g2_pr/cap_cmim.sym} -120 -200 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {2 pF kick from the vdd ramp, steered through Q16 so that it leaves the reference loop once vdd is up} -80 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -330 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -270 0 0 {name=l25 sig_type=std_logic lab=ch_ref}
 C {sg13g2_pr/rppd.sym} 220 -300 0 0 {name=Rc_ref w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -153,11 +153,11 @@ C {lab_pin.sym} 620 330 0 0 {name=l89 sig_type=std_logic lab=iref_q}
 C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R6 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 130 0 0 {name=l91 sig_type=std_logic lab=di}
-C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1 pF start-up kick} 540 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C6 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
+T {0.25 pF holds the drain up in the ramp} 540 85 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 130 0 0 {name=l93 sig_type=std_logic lab=dq}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C7 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 330 0 0 {name=l95 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=R7 w=2u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -247,3 +247,12 @@ C {lab_pin.sym} 1140 430 0 0 {name=l250 sig_type=std_logic lab=vbq}
 C {lab_pin.sym} 1140 490 0 0 {name=l251 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1140 460 0 0 {name=R15 w=1u l=33.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {holds vbq below the collectors while the reference starts} 1180 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -330 0 1 {name=l260 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -240 -300 0 0 {name=l261 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -200 -270 0 1 {name=l262 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -200 -300 0 1 {name=l263 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} -220 -300 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -320 -230 0 0 {name=l264 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -320 -170 0 0 {name=l265 sig_type=std_logic lab=vvar}
+C {sg13g2_pr/rppd.sym} -320 -200 0 0 {name=R14 w=0.5u l=96u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {returns the kick node to vvar, 0.6 V of reverse V_BE on Q16} -280 -215 0 0 0.2 0.2 {}
