@@ -4,12 +4,19 @@ K {}
 V {}
 S {}
 E {}
-N -120 -320 -120 -520 {}
+N -120 -450 -120 -520 {}
+N -120 -390 -120 -380 {}
+N -120 -380 -120 -360 {}
+N -120 -360 -120 -350 {}
+N -120 -360 -160 -360 {}
+N -160 -360 -160 -320 {}
+N -120 -380 -300 -380 {}
 N 0 -230 0 -260 {}
 N 0 -260 -40 -260 {}
 N -40 -260 -40 -200 {}
+N -120 -290 -120 -260 {}
 N -120 -260 -40 -260 {}
-N -120 -260 -260 -260 {}
+N -120 -260 -420 -260 {}
 N 0 -170 0 -150 {}
 N 0 -150 0 -130 {}
 N 0 -70 0 -40 {}
@@ -176,7 +183,7 @@ N 3240 -400 3320 -400 {}
 N 3320 -400 3320 -370 {}
 N 3320 -310 3320 120 {}
 N 3320 -400 3380 -400 {}
-N -260 -520 -120 -520 {}
+N -420 -520 -120 -520 {}
 N -120 -520 260 -520 {}
 N 260 -520 560 -520 {}
 N 560 -520 860 -520 {}
@@ -193,7 +200,7 @@ N 1980 -520 2200 -520 {}
 N 2200 -520 2560 -520 {}
 N 2560 -520 2720 -520 {}
 N 2720 -520 3080 -520 {}
-N -260 120 0 120 {}
+N -420 120 0 120 {}
 N 0 120 260 120 {}
 N 260 120 340 120 {}
 N 340 120 560 120 {}
@@ -212,76 +219,83 @@ N 2800 120 3080 120 {}
 N 3080 120 3160 120 {}
 N 3160 120 3240 120 {}
 N 3240 120 3320 120 {}
-T {C1: 0.5 pF kick from the vdd ramp, small so that} -100 -385 0 0 0.2 0.2 {}
-T {the reference loop settles in 5 ns} -100 -365 0 0 0.2 0.2 {}
-T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -100 -450 0 0 0.2 0.2 {}
+T {REFERENCE} -300 -740 0 0 0.3 0.3 {}
+T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -700 0 0 0.2 0.2 {}
+T {C1: 2 pF kick from the vdd ramp, steered through Q16 so that} -300 -675 0 0 0.2 0.2 {}
+T {it leaves the reference loop once vdd is up} -300 -655 0 0 0.2 0.2 {}
+T {R14: returns the kick node to vvar, 0.6 V of reverse V_BE on Q16} -300 -630 0 0 0.2 0.2 {}
 T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
 T {R2: 0.35 V degeneration} -300 -35 0 0 0.2 0.2 {}
-T {BETA HELPERS} 200 -640 0 0 0.3 0.3 {}
-T {Rc: V_CE margin at fast_hot} 200 -600 0 0 0.2 0.2 {}
-T {Rp: helper bias.  Cl: line decoupling} 200 -575 0 0 0.2 0.2 {}
-T {MIRROR TO THE DACS} 1420 -640 0 0 0.3 0.3 {}
-T {Q2: mirror of the reference.  Q4: cascode, base on vbq} 1420 -600 0 0 0.2 0.2 {}
-T {M1: 0.3 V overdrive at 100 uA, small gate charge for a fast start} 1420 -575 0 0 0.2 0.2 {}
+T {BETA HELPERS} 200 -740 0 0 0.3 0.3 {}
+T {Rc: V_CE margin at fast_hot} 200 -700 0 0 0.2 0.2 {}
+T {Rp: helper bias.  Cl: line decoupling} 200 -675 0 0 0.2 0.2 {}
+T {MIRROR TO THE DACS} 1420 -740 0 0 0.3 0.3 {}
+T {Q2: mirror of the reference.  Q4: cascode, base on vbq} 1420 -700 0 0 0.2 0.2 {}
+T {M1: 0.3 V overdrive at 100 uA, small gate charge for a fast start} 1420 -675 0 0 0.2 0.2 {}
 T {Q14, Q15 and R5, R6: one V_BE and 2.5 kOhm keep the PMOS V_SD between 0.5 and 1.2 V,} 1420 180 0 0 0.2 0.2 {}
 T {and let the kick capacitor settle in 4 ns} 1420 205 0 0 0.2 0.2 {}
-T {C6, C7: 1 pF start-up kick} 1420 230 0 0 0.2 0.2 {}
-T {VCAS} 2160 -640 0 0 0.3 0.3 {}
-T {R7: 400 uA at tt, 8 ns into the cascode gates} 2160 -600 0 0 0.2 0.2 {}
-T {R8: 0.38 V at 400 uA} 2160 -575 0 0 0.2 0.2 {}
+T {C6, C7: 0.25 pF holds the drain up in the ramp} 1420 230 0 0 0.2 0.2 {}
+T {VCAS} 2160 -740 0 0 0.3 0.3 {}
+T {R7: 400 uA at tt, 8 ns into the cascode gates} 2160 -700 0 0 0.2 0.2 {}
+T {R8: 0.38 V at 400 uA} 2160 -675 0 0 0.2 0.2 {}
 T {M5: 37.5 uA/um, the cascodes' density} 2160 180 0 0 0.2 0.2 {}
-T {VVAR} 2520 -640 0 0 0.3 0.3 {}
-T {R9: vvb = vdd / 2 + one V_BE, 36 uA} 2520 -600 0 0 0.2 0.2 {}
-T {Q13: vvar follower, 200 uA at the diodes' density,} 2520 -575 0 0 0.2 0.2 {}
-T {so the gate networks settle with the ramp} 2520 -555 0 0 0.2 0.2 {}
-T {VBQ} 3040 -640 0 0 0.3 0.3 {}
-T {R10: vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 3040 -600 0 0 0.2 0.2 {}
-T {Q9: keeps the sink's V_CE low.  Q10: two reference units} 3040 -575 0 0 0.2 0.2 {}
-T {R15: holds vbq below the collectors while the reference starts} 3040 -555 0 0 0.2 0.2 {}
+T {VVAR} 2520 -740 0 0 0.3 0.3 {}
+T {R9: vvb = vdd / 2 + one V_BE, 36 uA} 2520 -700 0 0 0.2 0.2 {}
+T {Q13: vvar follower, 200 uA at the diodes' density,} 2520 -675 0 0 0.2 0.2 {}
+T {so the gate networks settle with the ramp} 2520 -655 0 0 0.2 0.2 {}
+T {VBQ} 3040 -740 0 0 0.3 0.3 {}
+T {R10: vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 3040 -700 0 0 0.2 0.2 {}
+T {Q9: keeps the sink's V_CE low.  Q10: two reference units} 3040 -675 0 0 0.2 0.2 {}
+T {R15: holds vbq below the collectors while the reference starts} 3040 -655 0 0 0.2 0.2 {}
 T {C4, C5: quad base decoupling} 3040 180 0 0 0.2 0.2 {}
-T {BIAS} -260 -780 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -260 -260 0 1 {name=p1 lab=iref}
-C {devices/iopin.sym} 3380 -400 0 0 {name=p47 lab=vbq}
-C {devices/iopin.sym} 2340 -380 0 0 {name=p34 lab=vcas}
-C {devices/iopin.sym} 2860 -280 0 0 {name=p41 lab=vvar}
-C {devices/iopin.sym} 720 -170 0 0 {name=p11 lab=vb_vco}
-C {devices/iopin.sym} 1020 -170 0 0 {name=p14 lab=vb_buf}
-C {devices/iopin.sym} 1320 -170 0 0 {name=p17 lab=vb_pd}
-C {devices/iopin.sym} 1460 -120 1 0 {name=p28 lab=iref_i}
-C {devices/iopin.sym} 1900 -120 1 0 {name=p32 lab=iref_q}
-C {devices/iopin.sym} -260 -520 0 1 {name=p48 lab=vdd}
-C {devices/iopin.sym} -260 120 0 1 {name=p49 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -120 -290 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {BIAS} -300 -880 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -420 -260 0 1 {name=p4 lab=iref}
+C {devices/iopin.sym} 3380 -400 0 0 {name=p50 lab=vbq}
+C {devices/iopin.sym} 2340 -380 0 0 {name=p37 lab=vcas}
+C {devices/iopin.sym} 2860 -280 0 0 {name=p44 lab=vvar}
+C {devices/iopin.sym} 720 -170 0 0 {name=p14 lab=vb_vco}
+C {devices/iopin.sym} 1020 -170 0 0 {name=p17 lab=vb_buf}
+C {devices/iopin.sym} 1320 -170 0 0 {name=p20 lab=vb_pd}
+C {devices/iopin.sym} 1460 -120 1 0 {name=p31 lab=iref_i}
+C {devices/iopin.sym} 1900 -120 1 0 {name=p35 lab=iref_q}
+C {devices/iopin.sym} -420 -520 0 1 {name=p51 lab=vdd}
+C {devices/iopin.sym} -420 120 0 1 {name=p52 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -120 -420 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -140 -320 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -120 -320 0 1 {name=l1 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -120 -380 0 1 {name=l2 sig_type=std_logic lab=kick}
+C {sg13g2_pr/rppd.sym} -300 -350 0 0 {name=R14 w=0.5u l=96u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 -320 0 0 {name=l3 sig_type=std_logic lab=vvar}
 C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 0 -200 0 1 {name=l2 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 0 -200 0 1 {name=l5 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 0 -150 0 0 {name=l3 sig_type=std_logic lab=cref}
-C {devices/lab_pin.sym} 0 -100 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 0 -150 0 0 {name=l6 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=l7 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 -10 0 0 {name=R2 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -40 0 0 {name=l5 sig_type=std_logic lab=eref}
+C {devices/lab_pin.sym} 0 -40 0 0 {name=l8 sig_type=std_logic lab=eref}
 C {sg13g2_pr/rppd.sym} 260 -390 0 0 {name=Rc_ref w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 240 -280 0 0 {name=Qh_ref model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 260 -340 0 0 {name=l6 sig_type=std_logic lab=ch_ref}
-C {devices/lab_pin.sym} 260 -280 0 1 {name=l7 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 260 -340 0 0 {name=l9 sig_type=std_logic lab=ch_ref}
+C {devices/lab_pin.sym} 260 -280 0 1 {name=l10 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rp_ref w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 340 -120 0 0 {name=Cl_ref model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -170 0 0 {name=l8 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 180 -170 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} 560 -390 0 0 {name=Rc_vco w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 540 -280 0 0 {name=Qh_vco model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 560 -340 0 0 {name=l9 sig_type=std_logic lab=ch_vco}
-C {devices/lab_pin.sym} 560 -280 0 1 {name=l10 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 560 -340 0 0 {name=l12 sig_type=std_logic lab=ch_vco}
+C {devices/lab_pin.sym} 560 -280 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 560 -120 0 0 {name=Rp_vco w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 640 -120 0 0 {name=Cl_vco model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 860 -390 0 0 {name=Rc_buf w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 840 -280 0 0 {name=Qh_buf model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 860 -340 0 0 {name=l12 sig_type=std_logic lab=ch_buf}
-C {devices/lab_pin.sym} 860 -280 0 1 {name=l13 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 860 -340 0 0 {name=l15 sig_type=std_logic lab=ch_buf}
+C {devices/lab_pin.sym} 860 -280 0 1 {name=l16 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 860 -120 0 0 {name=Rp_buf w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 940 -120 0 0 {name=Cl_buf model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1160 -390 0 0 {name=Rc_pd w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 1140 -280 0 0 {name=Qh_pd model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1160 -340 0 0 {name=l15 sig_type=std_logic lab=ch_pd}
-C {devices/lab_pin.sym} 1160 -280 0 1 {name=l16 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1160 -340 0 0 {name=l18 sig_type=std_logic lab=ch_pd}
+C {devices/lab_pin.sym} 1160 -280 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1160 -120 0 0 {name=Rp_pd w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1240 -120 0 0 {name=Cl_pd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -420 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -293,57 +307,57 @@ as=4.35p ad=4.35p ps=30.9u pd=30.9u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -420 0 0 {name=M3 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=4.35p ps=30.9u pd=30.9u}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l18 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l21 sig_type=std_logic lab=dp}
 C {sg13g2_pr/npn13G2.sym} 1700 -200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1680 -200 0 0 {name=l19 sig_type=std_logic lab=vbq}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l20 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l22 sig_type=std_logic lab=vbq}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1700 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1720 -150 0 1 {name=l21 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l22 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1720 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1720 -150 0 1 {name=l24 sig_type=std_logic lab=cm}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l25 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1720 -10 0 0 {name=R4 w=0.5u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1720 -40 0 1 {name=l24 sig_type=std_logic lab=em}
-C {sg13g2_pr/cap_cmim.sym} 1320 -390 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l27 sig_type=std_logic lab=em}
+C {sg13g2_pr/cap_cmim.sym} 1320 -390 0 0 {name=C6 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1440 -290 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1460 -375 0 0 {name=l25 sig_type=std_logic lab=di}
-C {devices/lab_pin.sym} 1460 -290 0 1 {name=l26 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1460 -375 0 0 {name=l28 sig_type=std_logic lab=di}
+C {devices/lab_pin.sym} 1460 -290 0 1 {name=l29 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1460 -200 0 0 {name=R5 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1460 -245 0 0 {name=l27 sig_type=std_logic lab=xdi}
-C {sg13g2_pr/cap_cmim.sym} 1980 -390 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -245 0 0 {name=l30 sig_type=std_logic lab=xdi}
+C {sg13g2_pr/cap_cmim.sym} 1980 -390 0 0 {name=C7 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1880 -290 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1900 -375 0 1 {name=l29 sig_type=std_logic lab=dq}
-C {devices/lab_pin.sym} 1900 -290 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1900 -375 0 1 {name=l32 sig_type=std_logic lab=dq}
+C {devices/lab_pin.sym} 1900 -290 0 1 {name=l33 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=R6 w=0.5u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1900 -245 0 1 {name=l31 sig_type=std_logic lab=xdq}
+C {devices/lab_pin.sym} 1900 -245 0 1 {name=l34 sig_type=std_logic lab=xdq}
 C {sg13g2_pr/rppd.sym} 2200 -430 0 0 {name=R7 w=2u l=26.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2200 -330 0 0 {name=R8 w=2u l=7.12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=M5 l=0.13u w=10.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.06p ad=3.06p ps=21.7u pd=21.7u}
-C {devices/lab_pin.sym} 2200 -280 0 1 {name=l33 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2200 -280 0 1 {name=l36 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 2280 -340 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2560 -430 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2540 -330 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2560 -380 0 1 {name=l35 sig_type=std_logic lab=vvb}
-C {devices/lab_pin.sym} 2560 -330 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2560 -380 0 1 {name=l38 sig_type=std_logic lab=vvb}
+C {devices/lab_pin.sym} 2560 -330 0 1 {name=l39 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 2540 -230 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2560 -280 0 1 {name=l37 sig_type=std_logic lab=vd1}
-C {devices/lab_pin.sym} 2560 -230 0 1 {name=l38 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2560 -280 0 1 {name=l40 sig_type=std_logic lab=vd1}
+C {devices/lab_pin.sym} 2560 -230 0 1 {name=l41 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 2560 -130 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2560 -160 0 1 {name=l39 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 2560 -160 0 1 {name=l42 sig_type=std_logic lab=vd2}
 C {sg13g2_pr/npn13G2.sym} 2700 -330 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l40 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=0.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2800 -230 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3080 -430 0 0 {name=R10 w=2u l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3060 -330 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 3080 -330 0 1 {name=l42 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 3080 -330 0 1 {name=l45 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 3060 -230 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 3080 -280 0 1 {name=l43 sig_type=std_logic lab=sbq}
-C {devices/lab_pin.sym} 3040 -230 0 0 {name=l44 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 3080 -230 0 1 {name=l45 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 3080 -280 0 1 {name=l46 sig_type=std_logic lab=sbq}
+C {devices/lab_pin.sym} 3040 -230 0 0 {name=l47 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 3080 -230 0 1 {name=l48 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 3080 -130 0 0 {name=R11 w=1u l=6.54u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3080 -160 0 1 {name=l46 sig_type=std_logic lab=ebq}
+C {devices/lab_pin.sym} 3080 -160 0 1 {name=l49 sig_type=std_logic lab=ebq}
 C {sg13g2_pr/cap_cmim.sym} 3160 -340 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3240 -340 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3320 -340 0 0 {name=R15 w=1u l=33.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
