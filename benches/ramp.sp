@@ -15,7 +15,7 @@ Rrst rst_n_source rst_n 100
 
 .control
 set num_threads=1
-tran 4p 30n
+tran 2p 30n
 write ramp.raw
 .endc
 .end

@@ -18,7 +18,7 @@ Vcode0 code0 0 0
 
 .control
 set num_threads=1
-tran 4p 153n
+tran 2p 153n
 write selftest.raw
 .endc
 .end

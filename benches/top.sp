@@ -20,7 +20,7 @@ Rrst rst_n_source rst_n 100
 
 .control
 set num_threads=1
-tran 4p 91n
+tran 2p 91n
 write top.raw
 .endc
 .end

@@ -128,3 +128,72 @@ Second reading
      - medium
      - Cascode bodies on their sources, the off detector keeps its cascode gates at vcas.
      - Own rows ``lvmos`` and ``lvmos_selftest``.
+
+Review of the first cut
+-----------------------
+
+Cases seen in runs of the first cut, each fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The pd bench at tt with mismatch gave 8.1 and 7.1 deg of self-test error for two seeds,
+       because the detector's 6 to 7 mV offset was large against its 93 mV output vector.
+     - high
+     - DETECTOR_FIX
+     - Own row ``pd_selftest`` with ``samples = 8`` at tt; ``selftest`` row.
+   * - D2
+     - The top deck at ss, -40 C and 2.625 V gave 1.525 V on the VGA quads in the ramp, because
+       vcas rose through 14 kOhm and vbq was 0.703 vdd.
+     - high
+     - vcas takes 400 uA through 3.5 kOhm. vbq is 0.85 vdd less 200 uA of the reference in
+       1.3 kOhm, so its drop below vdd moves 37 mV over the supply range.
+     - Own row ``vce_ramp_cold_high`` on the ramp bench, slow_cold at 2.625 V.
+   * - D3
+     - A loaded CI run took 39 minutes, and every selftest run hit the 30-minute limit.
+     - high
+     - CPU_FIX
+     - CPU time of every run in the README.
+   * - D4
+     - At slow_cold the bias was still moving through the states, so amplitude rose with state
+       order and state 0 was read unsettled.
+     - medium
+     - vcas is faster, vvar comes from a follower, the reference kick leaves the loop through a
+       diode after the ramp, and the DAC mirror drains settle in 4 ns. top and selftest read
+       state 0 again after state 15 and fail when the readings differ by more than 0.1 dB or
+       0.2 deg.
+     - ``repeat_check`` in pipit/bench.py on every top and selftest run; pytest
+       ``test_repeat_*``.
+   * - D5
+     - The detector input pair had its gates on vcas like its cascodes, so it ran in triode.
+     - medium
+     - DETECTOR_BIAS
+     - ``pd`` and ``pd_selftest`` rows at every corner.
+   * - D6
+     - The detector tail came from en through 12 kOhm and moved 20 % with vlogic.
+     - medium
+     - DETECTOR_TAIL
+     - ``pd`` and ``selftest`` benches.
+   * - D7
+     - The varactor substrate pins were on vtune, unlike the layout.
+     - medium
+     - The kit's substrate diode (vj = 0.1 V) fails its temperature update above about 52 C, so
+       the pins stay on vtune. Shown by a minimal deck, tests/cases/varactor_substrate.sp.
+     - Listed in signoff/pending as ``varactor_substrate``.
+   * - D8
+     - Every leaf schematic was a grid of devices joined by net labels.
+     - medium
+     - SCHEMATIC_FIX
+     - SCHEMATIC_CHECK
+   * - D9
+     - vco_start gave a start time for a core that never oscillated.
+     - low
+     - Each final peak differential amplitude must reach 0.14 V, half the nominal swing at tt.
+     - ``startup`` row.

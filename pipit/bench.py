@@ -12,7 +12,7 @@ from . import measure, netlist, raw
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_HZ = 5.8e9
 TOLERANCE_HZ = 5e6
-FIRST_GUESSES = (0.6, 1.4, 2.2)
+FIRST_GUESSES = (1.0, 1.5, 2.0)
 REFINEMENTS = 4
 
 

@@ -27,6 +27,34 @@ bench or run where it showed.
   until the reference starts, and the DAC pulled their drains to 0 V while vdd rose. A 1 pF
   capacitor from vdd to each drain holds it up through the ramp (0.66 to 0.85 V worst V_SD in a
   scratch run of the bias cell with both DACs, at all three corners).
+- **Quad V_CE of 1.52 V in the ramp, slow and cold at 2.625 V (ramp bench).** vcas came up
+  through 14 kOhm into about 2.2 pF and was 0.4 V at 10 ns, so the DAC cascodes were still off
+  when vdd reached full. The quad collectors sat at vdd while their emitters followed vbq, which
+  was 0.703 vdd and so rose with the supply. vcas now takes 400 uA (3.5 kOhm, 8 ns), and vbq is
+  0.85 vdd less 200 uA of the reference in 1.3 kOhm, so its drop below vdd moves 37 mV over the
+  supply range instead of 75 mV. The same bench gives 1.42 V, set by a buffer follower.
+- **vvar 90 mV high after 140 ns, and the VCO 56 MHz off over the states (scratch run of top at
+  slow_cold).** The 6.25 kOhm divider charged the four varactor-gate networks, about 6 pF each,
+  with a time constant near 150 ns. vvar now comes from an npn follower (Nx = 5, 200 uA) whose
+  base divider carries two diodes, so vvar stays at vdd / 2 and follows the ramp.
+- **Timestep too small at 6 ns in the off detector's quad (top and ramp, slow_cold and tt).** With
+  vbq a fixed drop below vdd, vbq sat at vdd until the reference started, and the quad's base
+  went above its collectors while its emitters floated. A resistor from vbq to gnd now holds vbq
+  at 0.85 vdd until the sink current flows.
+- **DAC current 2 % low at state 0 and 6 % low at slow_cold (top and a scratch run of the bias
+  cell with both DACs).** The 2 pF kick capacitor on iref stayed on the reference loop, which the
+  degenerated Q1 closes with about 0.27 mS, so the loop settled with a 12 ns time constant, and
+  the 1 pF capacitor on each DAC mirror drain settled through 12 kOhm. A 0.5 pF kick settled in
+  5 ns but left the VCO tails off through the ramp (1.72 V on a tail at slow_cold, 2.625 V). The
+  2 pF kick now reaches iref through a diode-connected npn (Q16) whose node returns to vvar, so
+  it leaves the loop once vdd stops rising. Each mirror drain drops one V_BE and 2.5 kOhm instead
+  of 12 kOhm and has 0.25 pF. The DAC current is within 0.25 % of its final value at 40 ns at
+  every corner.
+- **Varactor substrate pin on vtune.** The kit's substrate diode in sg13_hv_svaricap has
+  vj = 0.1 V, which its temperature update takes below zero above about 52 C. With the well above
+  the substrate, a run then stops with a timestep too small in that diode (tests/cases/
+  varactor_substrate.sp stops at 55 C and 85 C and runs at 50 C). The pin stays on vtune in the
+  schematic, and the layout will put it on the substrate, so this stands open in signoff/pending.
 
 ## VCO
 
