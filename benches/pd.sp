@@ -83,8 +83,12 @@ save v(xbuf.collector_p) v(xbuf.collector_n) v(xbuf.tail_p1) v(xbuf.tail_p2) v(x
 foreach path i q
   save v(xpd.x{$path}.gate_p) v(xpd.x{$path}.gate_n) v(xpd.x{$path}.source_p) v(xpd.x{$path}.source_n)
   save v(xpd.x{$path}.drain_p) v(xpd.x{$path}.drain_n) v(xpd.x{$path}.emitter_p) v(xpd.x{$path}.emitter_n)
-  save v(xpd.x{$path}.tail_bias) v(xpd.x{$path}.load_top)
+  save v(xpd.x{$path}.tail_bias) v(xpd.x{$path}.gate_bias) v(xpd.x{$path}.load_top) v(xpd.x{$path}.en_n)
+  save v(xpd.x{$path}.mirror_gate) v(xpd.x{$path}.mirror_drain) v(xpd.x{$path}.mirror_out)
+  save v(xpd.x{$path}.cascode_upper) v(xpd.x{$path}.cascode_lower)
+  save v(xpd.x{$path}.ref_collector) v(xpd.x{$path}.ref_emitter) v(xpd.x{$path}.ref_switch)
 end
+save v(vbq) v(vb_pd) v(vlogic)
 tran 2p 390n 0 4p
 
 * Projections on VCO I
@@ -100,6 +104,8 @@ let st_q = v(stqp) - v(stqn)
 * Self-test phase against LO-port phase, state by state
 let selftest_error_deg = 0
 let lo_amplitude_v = 10
+let sum_i = 0
+let sum_q = 0
 let k = 0
 dowhile k < 16
   let tb = 50n + (k+1)*20n
@@ -108,6 +114,8 @@ dowhile k < 16
   meas tran lo_s avg lo_sin from=$&ta to=$&tb > /dev/null
   meas tran det_i avg st_i from=$&ta to=$&tb > /dev/null
   meas tran det_q avg st_q from=$&ta to=$&tb > /dev/null
+  let sum_i = sum_i + det_i
+  let sum_q = sum_q + det_q
   let amplitude = 2*sqrt(lo_c^2 + lo_s^2)
   if amplitude < lo_amplitude_v
     let lo_amplitude_v = amplitude
@@ -124,7 +132,7 @@ dowhile k < 16
   let error = 180/pi*ph(rel_det*(real(rel_lo) - j(imag(rel_lo))))
   let theta = 180/pi*ph(rel_det)
   let phi = 180/pi*ph(rel_lo)
-  echo "state $&k phi $&phi theta $&theta error $&error amplitude $&amplitude"
+  echo "state $&k phi $&phi theta $&theta error $&error amplitude $&amplitude v_i $&det_i v_q $&det_q"
   if abs(error) > selftest_error_deg
     let selftest_error_deg = abs(error)
   end
@@ -132,6 +140,16 @@ dowhile k < 16
 end
 let lo_peak_v = vecmax(abs(lo))
 print selftest_error_deg lo_amplitude_v lo_peak_v
+
+* Turn-on: last time after en rises at 30 ns that the detector vector is 2 % away from its state 0 value
+let settle = sqrt((st_i - det_i0)^2 + (st_q - det_q0)^2)/sqrt(det_i0^2 + det_q0^2)
+meas tran turn_on_end when settle=0.02 cross=last from=30n to=70n > /dev/null
+let turn_on_ns = 1e9*(turn_on_end - 30n)
+let vector_mv = 1e3*sqrt(det_i0^2 + det_q0^2)
+
+* Offset: the mean over the 16 states, where the signal itself averages to zero
+let offset_mv = 1e3*sqrt(sum_i^2 + sum_q^2)/16
+print turn_on_ns vector_mv offset_mv
 
 * Input capacitance in state 0, per side
 let ta = 65n
@@ -185,22 +203,61 @@ foreach path i q
   let vce_mixer_v = max(vce_mixer_v, vecmax(outp - v(xpd.x{$path}.emitter_n)))
   let vce_mixer_v = max(vce_mixer_v, vecmax(outn - v(xpd.x{$path}.emitter_n)))
   let vce_mixer_v = max(vce_mixer_v, vecmax(v(vdd) - v(xpd.x{$path}.load_top)))
+  let vce_mixer_v = max(vce_mixer_v, vecmax(v(xpd.x{$path}.mirror_gate) - v(xpd.x{$path}.ref_collector)))
+  let vce_mixer_v = max(vce_mixer_v, vecmax(v(xpd.x{$path}.ref_collector) - v(xpd.x{$path}.ref_emitter)))
+
+* Tail reference, mirror and enable inverter
+  let gate = v(xpd.x{$path}.mirror_gate)
+  let reference = v(xpd.x{$path}.mirror_drain)
+  let copy = v(xpd.x{$path}.mirror_out)
+  let upper = v(xpd.x{$path}.cascode_upper)
+  let lower = v(xpd.x{$path}.cascode_lower)
+  let top = v(xpd.x{$path}.gate_bias)
+  let bias = v(xpd.x{$path}.tail_bias)
+  let emitter = v(xpd.x{$path}.ref_emitter)
+  let enable = v(xpd.x{$path}.en_n)
+  let switch = v(xpd.x{$path}.ref_switch)
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(v(vdd) - gate)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(v(vdd) - reference)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(v(vdd) - copy)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(reference - gate)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(copy - gate)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(reference - v(vbq))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(gate - v(vbq))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(copy - v(vbq))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(copy - upper)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(upper - v(vbq))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(upper - v(vcas))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(upper - lower)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(lower - v(vcas))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(lower - emitter)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(lower - top)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(top - emitter)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(bias)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(bias - enable)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(enable)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(enable - v(en))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(enable - v(vlogic))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(v(en) - v(vlogic))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(v(en))))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(switch)))
+  let lvmos_max_v = max(lvmos_max_v, vecmax(abs(switch - v(en))))
+
+* Input pair, tails and cascodes of each side
   foreach side p n
     let gate = v(xpd.x{$path}.gate_{$side})
     let source = v(xpd.x{$path}.source_{$side})
     let drain = v(xpd.x{$path}.drain_{$side})
     let emitter = v(xpd.x{$path}.emitter_{$side})
-    let bias = v(xpd.x{$path}.tail_bias)
 *   input device, body on gnd
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(drain - gate)))
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(drain - source)))
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(gate - source)))
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(drain)))
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(gate)))
-*   tail device and reference
+*   tail device
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(source - bias)))
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(source)))
-    let lvmos_max_v = max(lvmos_max_v, vecmax(abs(bias)))
 *   cascode, body on source
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(emitter - v(vcas))))
     let lvmos_max_v = max(lvmos_max_v, vecmax(abs(emitter - drain)))
