@@ -33,7 +33,9 @@ N -1670 -510 -1670 -480 {lab=ref_emitter}
 N -1670 -420 -1670 -380 {lab=ref_switch}
 N -1280 -20 -1280 -5 {lab=en_n}
 N -1280 -5 -1280 10 {lab=en_n}
-N -1280 -5 -1200 -5 {lab=en_n}
+N -1280 -5 -1220 -5 {lab=en_n}
+N -1220 -5 -1160 -5 {lab=en_n}
+N -1220 -5 -1220 10 {lab=en_n}
 N -1320 -50 -1340 -50 {lab=en}
 N -1340 -50 -1340 -5 {lab=en}
 N -1340 -5 -1340 40 {lab=en}
@@ -181,19 +183,19 @@ N 900 -620 900 -590 {lab=base_n}
 N 900 -620 820 -620 {lab=base_n}
 N 1080 -820 1160 -820 {lab=lop}
 N 1080 -620 1160 -620 {lab=lon}
-C {devices/ipin.sym} -560 -560 0 0 {name=p37 lab=rfp}
-C {devices/ipin.sym} 560 -560 2 0 {name=p44 lab=rfn}
-C {devices/ipin.sym} 1160 -820 2 0 {name=p75 lab=lop}
-C {devices/ipin.sym} 1160 -620 2 0 {name=p76 lab=lon}
-C {devices/ipin.sym} 1160 -260 0 0 {name=p79 lab=en}
-C {devices/ipin.sym} 1160 -220 0 0 {name=p80 lab=vb}
-C {devices/ipin.sym} 1160 -180 0 0 {name=p81 lab=vbq}
-C {devices/ipin.sym} 1160 -140 0 0 {name=p82 lab=vcas}
-C {devices/opin.sym} 500 -1100 0 0 {name=p69 lab=outp}
-C {devices/opin.sym} 700 -1140 0 0 {name=p70 lab=outn}
-C {devices/iopin.sym} 1160 -100 0 0 {name=p83 lab=vdd}
-C {devices/iopin.sym} 1160 -60 0 0 {name=p84 lab=vlogic}
-C {devices/iopin.sym} 1160 -20 0 0 {name=p85 lab=gnd}
+C {devices/ipin.sym} -560 -560 0 0 {name=p38 lab=rfp}
+C {devices/ipin.sym} 560 -560 2 0 {name=p45 lab=rfn}
+C {devices/ipin.sym} 1160 -820 2 0 {name=p76 lab=lop}
+C {devices/ipin.sym} 1160 -620 2 0 {name=p77 lab=lon}
+C {devices/ipin.sym} 1160 -260 0 0 {name=p80 lab=en}
+C {devices/ipin.sym} 1160 -220 0 0 {name=p81 lab=vb}
+C {devices/ipin.sym} 1160 -180 0 0 {name=p82 lab=vbq}
+C {devices/ipin.sym} 1160 -140 0 0 {name=p83 lab=vcas}
+C {devices/opin.sym} 500 -1100 0 0 {name=p70 lab=outp}
+C {devices/opin.sym} 700 -1140 0 0 {name=p71 lab=outn}
+C {devices/iopin.sym} 1160 -100 0 0 {name=p84 lab=vdd}
+C {devices/iopin.sym} 1160 -60 0 0 {name=p85 lab=vlogic}
+C {devices/iopin.sym} 1160 -20 0 0 {name=p86 lab=gnd}
 T {SELF-TEST MIXER} -1800 -1450 0 0 0.5 0.5 {}
 T {Off with en low: the reference npn has no emitter path and en_n holds the tail gates at gnd.} -1800 -1390 0 0 0.25 0.25 {}
 T {TAIL REFERENCE} -1800 -1010 0 0 0.3 0.3 {}
@@ -273,12 +275,15 @@ T {inverter on vlogic} -1260 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1300 40 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} -1200 -5 0 1 {name=l25 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} -1400 -5 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -1280 -80 0 1 {name=l27 sig_type=std_logic lab=vlogic}
-C {devices/lab_pin.sym} -1280 -50 0 1 {name=l28 sig_type=std_logic lab=vlogic}
-C {devices/lab_pin.sym} -1280 70 0 1 {name=l29 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -1280 40 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -1160 -5 0 1 {name=l25 sig_type=std_logic lab=en_n}
+C {sg13g2_pr/cap_cmim.sym} -1220 40 0 0 {name=C8 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+T {10 fF: en edges kick en_n less than 20 mV past vlogic} -1180 90 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} -1220 70 0 0 {name=l26 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -1400 -5 0 0 {name=l27 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -1280 -80 0 1 {name=l28 sig_type=std_logic lab=vlogic}
+C {devices/lab_pin.sym} -1280 -50 0 1 {name=l29 sig_type=std_logic lab=vlogic}
+C {devices/lab_pin.sym} -1280 70 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -1280 40 0 1 {name=l31 sig_type=std_logic lab=gnd}
 T {INPUT PAIR AND CASCODES} -660 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -700 0 0 {name=M6 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -292,16 +297,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -320 -420 0 0 {name=M3 l=0.3u w=60u ng=6 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=13.6p ad=10.2p ps=42.7u pd=32u}
 T {0.5 mA at 0.2 V V_DS} -560 -420 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} -300 -700 0 1 {name=l31 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} -340 -700 0 0 {name=l32 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} -300 -560 0 1 {name=l33 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -300 -420 0 1 {name=l34 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -300 -390 0 1 {name=l35 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -300 -700 0 1 {name=l32 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} -340 -700 0 0 {name=l33 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -300 -560 0 1 {name=l34 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -300 -420 0 1 {name=l35 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -300 -390 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -470 -560 1 0 {name=C1 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 T {80 fF from the LO port} -530 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 -500 0 0 {name=R1 w=0.5u l=38.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {20k from gate_bias} -550 -460 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} -400 -470 0 0 {name=l36 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} -400 -470 0 0 {name=l37 sig_type=std_logic lab=gate_bias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -700 0 1 {name=M7 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.5p ad=6.8p ps=28.4u pd=22.7u}
@@ -311,67 +316,67 @@ as=6.12p ad=4.08p ps=20u pd=13.4u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -420 0 1 {name=M4 l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=13.6p ad=10.2p ps=42.7u pd=32u}
-C {devices/lab_pin.sym} 300 -700 0 0 {name=l38 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 340 -700 0 1 {name=l39 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 300 -560 0 0 {name=l40 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 300 -420 0 0 {name=l41 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 300 -390 0 0 {name=l42 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 300 -700 0 0 {name=l39 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 340 -700 0 1 {name=l40 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 300 -560 0 0 {name=l41 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 300 -420 0 0 {name=l42 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 300 -390 0 0 {name=l43 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 470 -560 1 0 {name=C2 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=R2 w=0.5u l=38.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -470 0 1 {name=l43 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 400 -470 0 1 {name=l44 sig_type=std_logic lab=gate_bias}
 C {sg13g2_pr/rppd.sym} 0 -490 1 0 {name=R3 w=1u l=1.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {330 Ohm degeneration} -70 -570 0 0 0.25 0.25 {}
 T {QUAD, 4 npn13G2 in parallel at each position} -660 -1080 0 0 0.3 0.3 {}
 T {each instance draws its own area mismatch, so four halve the pair offset} -660 -1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -580 -920 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -560 -920 0 1 {name=l45 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -560 -920 0 1 {name=l46 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -510 -920 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -490 -920 0 1 {name=l46 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -490 -920 0 1 {name=l47 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -440 -920 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -420 -920 0 1 {name=l47 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -420 -920 0 1 {name=l48 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -370 -920 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -350 -920 0 1 {name=l48 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -600 -860 0 0 {name=l49 sig_type=std_logic lab=base_p}
+C {devices/lab_pin.sym} -350 -920 0 1 {name=l49 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -600 -860 0 0 {name=l50 sig_type=std_logic lab=base_p}
 C {sg13g2_pr/npn13G2.sym} -300 -920 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -280 -920 0 1 {name=l50 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -280 -920 0 1 {name=l51 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -230 -920 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -210 -920 0 1 {name=l51 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -210 -920 0 1 {name=l52 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -160 -920 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -140 -920 0 1 {name=l52 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -140 -920 0 1 {name=l53 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -90 -920 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -70 -920 0 1 {name=l53 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -320 -860 0 0 {name=l54 sig_type=std_logic lab=base_n}
+C {devices/lab_pin.sym} -70 -920 0 1 {name=l54 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -320 -860 0 0 {name=l55 sig_type=std_logic lab=base_n}
 C {sg13g2_pr/npn13G2.sym} 60 -920 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 80 -920 0 1 {name=l55 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 80 -920 0 1 {name=l56 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 130 -920 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 150 -920 0 1 {name=l56 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 150 -920 0 1 {name=l57 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 200 -920 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 220 -920 0 1 {name=l57 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 220 -920 0 1 {name=l58 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 270 -920 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 290 -920 0 1 {name=l58 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 40 -860 0 0 {name=l59 sig_type=std_logic lab=base_p}
+C {devices/lab_pin.sym} 290 -920 0 1 {name=l59 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 40 -860 0 0 {name=l60 sig_type=std_logic lab=base_p}
 C {sg13g2_pr/npn13G2.sym} 340 -920 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 360 -920 0 1 {name=l60 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 360 -920 0 1 {name=l61 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 410 -920 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 430 -920 0 1 {name=l61 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 430 -920 0 1 {name=l62 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 480 -920 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 500 -920 0 1 {name=l62 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 500 -920 0 1 {name=l63 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 550 -920 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 570 -920 0 1 {name=l63 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 320 -860 0 0 {name=l64 sig_type=std_logic lab=base_n}
+C {devices/lab_pin.sym} 570 -920 0 1 {name=l64 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 320 -860 0 0 {name=l65 sig_type=std_logic lab=base_n}
 T {LOAD AND FILTER} 660 -1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -560 -1200 0 0 {name=R8 w=4u l=5.92u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {420 Ohm, 24 um2 for 0.3 % matching} -980 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=R9 w=4u l=5.92u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} -260 -1320 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=10}
 T {diode Nx=10 tracks the quad V_BE} -220 -1350 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} -240 -1380 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -240 -1320 0 1 {name=l66 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -240 -1380 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -240 -1320 0 1 {name=l67 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 500 -1040 0 0 {name=C5 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {1 pF: with the 2 pF pad, 1.3 ns} 460 -980 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -1040 0 0 {name=C6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -1010 0 0 {name=l67 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 700 -1010 0 0 {name=l68 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 500 -1010 0 0 {name=l68 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 700 -1010 0 0 {name=l69 sig_type=std_logic lab=gnd}
 T {LO FROM THE VCO} 820 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1050 -820 1 0 {name=C3 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 T {300 fF keeps the VCO swing at the bases} 880 -910 0 0 0.25 0.25 {}
@@ -379,30 +384,30 @@ C {sg13g2_pr/cap_cmim.sym} 1050 -620 1 0 {name=C4 model=cap_cmim w=14u l=14u m=1
 C {sg13g2_pr/rppd.sym} 900 -760 0 0 {name=R6 w=0.5u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {10k from vbq} 930 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 900 -560 0 0 {name=R7 w=0.5u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 820 -820 0 0 {name=l71 sig_type=std_logic lab=base_p}
-C {devices/lab_pin.sym} 820 -620 0 0 {name=l72 sig_type=std_logic lab=base_n}
-C {devices/lab_pin.sym} 900 -730 0 0 {name=l73 sig_type=std_logic lab=vbq}
-C {devices/lab_pin.sym} 900 -530 0 0 {name=l74 sig_type=std_logic lab=vbq}
+C {devices/lab_pin.sym} 820 -820 0 0 {name=l72 sig_type=std_logic lab=base_p}
+C {devices/lab_pin.sym} 820 -620 0 0 {name=l73 sig_type=std_logic lab=base_n}
+C {devices/lab_pin.sym} 900 -730 0 0 {name=l74 sig_type=std_logic lab=vbq}
+C {devices/lab_pin.sym} 900 -530 0 0 {name=l75 sig_type=std_logic lab=vbq}
 C {sg13g2_pr/cap_cmim.sym} 1100 -420 0 0 {name=C7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {1 pF holds vcas against gate kicks} 1140 -430 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 1100 -450 0 0 {name=l77 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 1100 -390 0 0 {name=l78 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1100 -450 0 0 {name=l78 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1100 -390 0 0 {name=l79 sig_type=std_logic lab=gnd}
 T {PORTS} 1100 -300 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} -1300 -720 0 0 {name=l86 sig_type=std_logic lab=mirror_gate}
-C {devices/lab_pin.sym} -1670 -870 0 0 {name=l87 sig_type=std_logic lab=mirror_drain}
-C {devices/lab_pin.sym} -1180 -870 0 1 {name=l88 sig_type=std_logic lab=mirror_out}
-C {devices/lab_pin.sym} -1180 -750 0 1 {name=l89 sig_type=std_logic lab=cascode_upper}
-C {devices/lab_pin.sym} -1180 -630 0 1 {name=l90 sig_type=std_logic lab=cascode_lower}
-C {devices/lab_pin.sym} -1670 -620 0 0 {name=l91 sig_type=std_logic lab=ref_collector}
-C {devices/lab_pin.sym} -1670 -510 0 0 {name=l92 sig_type=std_logic lab=ref_emitter}
-C {devices/lab_pin.sym} -1670 -420 0 0 {name=l93 sig_type=std_logic lab=ref_switch}
-C {devices/lab_pin.sym} -400 -560 0 0 {name=l94 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} -300 -590 0 1 {name=l95 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 300 -590 0 0 {name=l96 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 400 -560 0 1 {name=l97 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} -300 -490 0 0 {name=l98 sig_type=std_logic lab=source_p}
-C {devices/lab_pin.sym} 300 -490 0 1 {name=l99 sig_type=std_logic lab=source_n}
-C {devices/lab_pin.sym} -300 -820 0 0 {name=l100 sig_type=std_logic lab=emitter_p}
-C {devices/lab_pin.sym} 300 -820 0 1 {name=l101 sig_type=std_logic lab=emitter_n}
-C {devices/lab_pin.sym} -240 -1250 0 1 {name=l102 sig_type=std_logic lab=load_top}
-C {devices/lab_pin.sym} -1060 -250 0 1 {name=l103 sig_type=std_logic lab=tail_bias}
+C {devices/lab_pin.sym} -1300 -720 0 0 {name=l87 sig_type=std_logic lab=mirror_gate}
+C {devices/lab_pin.sym} -1670 -870 0 0 {name=l88 sig_type=std_logic lab=mirror_drain}
+C {devices/lab_pin.sym} -1180 -870 0 1 {name=l89 sig_type=std_logic lab=mirror_out}
+C {devices/lab_pin.sym} -1180 -750 0 1 {name=l90 sig_type=std_logic lab=cascode_upper}
+C {devices/lab_pin.sym} -1180 -630 0 1 {name=l91 sig_type=std_logic lab=cascode_lower}
+C {devices/lab_pin.sym} -1670 -620 0 0 {name=l92 sig_type=std_logic lab=ref_collector}
+C {devices/lab_pin.sym} -1670 -510 0 0 {name=l93 sig_type=std_logic lab=ref_emitter}
+C {devices/lab_pin.sym} -1670 -420 0 0 {name=l94 sig_type=std_logic lab=ref_switch}
+C {devices/lab_pin.sym} -400 -560 0 0 {name=l95 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} -300 -590 0 1 {name=l96 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 300 -590 0 0 {name=l97 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 400 -560 0 1 {name=l98 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} -300 -490 0 0 {name=l99 sig_type=std_logic lab=source_p}
+C {devices/lab_pin.sym} 300 -490 0 1 {name=l100 sig_type=std_logic lab=source_n}
+C {devices/lab_pin.sym} -300 -820 0 0 {name=l101 sig_type=std_logic lab=emitter_p}
+C {devices/lab_pin.sym} 300 -820 0 1 {name=l102 sig_type=std_logic lab=emitter_n}
+C {devices/lab_pin.sym} -240 -1250 0 1 {name=l103 sig_type=std_logic lab=load_top}
+C {devices/lab_pin.sym} -1060 -250 0 1 {name=l104 sig_type=std_logic lab=tail_bias}

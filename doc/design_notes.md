@@ -66,13 +66,58 @@ bench or run where it showed.
 ## Buffer and detector
 
 - **State 0 read 1.7 deg off (pd, tt).** A 3 pF ramp capacitor slowed the detector current to about
-  30 ns. It is 1 pF now, and en rises 20 ns before state 0.
+  30 ns. It went to 1 pF, and en rises 20 ns before state 0. The tail reference that later replaced
+  it has no ramp capacitor.
 - **Quad V_CE of 1.49 V while the detector current ramps.** The collectors sat at vdd while the quad
   V_BE was already near full. A diode-connected npn between vdd and the loads tracks the quad V_BE.
 - **Quad saturation and "timestep too small".** The diode with 600 Ohm loads left 0.25 V of V_CE.
   The loads are 420 Ohm and the diode Nx = 10.
 - **Input-pair gate to body of 1.40 V at the end of the ramp.** The LO-port common-mode ramp
-  coupled through 100 fF gate capacitors. They are 30 fF, with 1 pF on vcas inside the cell.
+  coupled through 100 fF gate capacitors into gates that sat on vcas. They went to 30 fF, with 1 pF
+  on vcas inside the cell. Now that the gates sit on gate_bias, which is at gnd while the detector
+  is off, 80 fF stays within the lv limit.
+- **Self-test error of 8.1 and 7.1 deg under mismatch (pd, tt, samples 1 and 2).** The detector
+  offset was 6 to 7 mV against a 93 mV output vector, so it bent every state's angle. Scratch runs
+  of the pd bench with mismatch on one device group at a time put the offset in the quad (2 to
+  5 mV) and the load resistors (1 to 3 mV). The input pair, tails, cascodes, reference and buffer
+  gave none, because the quad commutates their DC imbalance away. The quad offset is a skew of the
+  switching instant: every npn13G2 instance draws 10 % area sigma whatever its Nx, and each pair's
+  DC current turns the skew into output DC. A 1.5 times larger VCO swing halved it, and a smaller
+  emitter-node capacitance did nothing. Each quad device is now four instances in parallel, the
+  loads have four times the area, and a 24 um input pair with 80 fF coupling and 330 Ohm
+  degeneration converts more of the LO port. In eight samples at tt the vector is 147 to 157 mV,
+  the offset 0.2 to 3.1 mV and the worst self-test error 3.8 deg. Four samples at slow_cold,
+  which the row does not ask for, reached 4.1 deg, so the margin is thin there. Besides the offset,
+  the two mixers' gain and phase mismatch leaves an image term of 0.5 to 1.9 % of the vector.
+- **Larger drive bends the states too (pd, slow_cold, no mismatch).** The input pair's third
+  harmonic mixes with the quad's and leaves a 90-deg-periodic error. It was 0.6 deg with the first
+  cut's drive and reached 2.6 deg at slow_cold with 250 Ohm degeneration and the four-instance
+  quad. At 330 Ohm it is 0.9 to 1.7 deg over the corners, about 2 % of the vector, and the larger
+  vector is worth it under mismatch.
+- **Input pair in triode (pd, slow_cold).** The input gates sat on vcas like the cascode gates, so
+  V_DS of the input pair was the difference of two V_GS (0.19 V on average, below zero on LO
+  peaks), and the self-test error showed a 45-deg pattern. The gates now sit on gate_bias, 0.4 V
+  above the tail reference diode, which gives V_DS of 0.31 V at tt and 0.20 V at slow_cold with
+  the bench's fixed vcas of 1.05 V.
+- **Tail current from the logic output.** The tail came from en through 12 kOhm, so it moved
+  about 20 % with vlogic and the corners and loaded the logic with 100 uA. A unit npn on vb (the
+  bias cell's vb_pd line) now sets 100 uA as in the bias cell, with its emitter resistor returned
+  to gnd through an NMOS on en. A cascoded PMOS mirror turns the current round into the tail
+  reference diode, 1:5 to each tail. en drives gates only, and en_n from an inverter on vlogic
+  holds the tail gates at gnd while the detector is off.
+- **1.48 V across the lowest PMOS cascode when en rose (pd scratch run, slow_cold).** With its
+  gate on vcas, its source sat a cold threshold above vcas (1.55 V) while gate_bias was still near
+  0 V. A cascode with its gate on ref_emitter (0.35 V on, 0.53 V off) alone moved the fault to the
+  vbq cascode above it (1.44 V at fast_hot, because gate_bias is low there). The stack under the
+  mirror is now three cascodes on vbq, vcas and ref_emitter, which share the drop on, off and in
+  between.
+- **Two fixes that made it worse (pd scratch runs).** A 0.5 pF capacitor across the vcas cascode
+  left its source at 0.18 V after the ramp (1.89 V across the vbq cascode, fast_hot). A 0.5 to 1 pF
+  capacitor on mirror_gate slowed the turn-on and put 1.56 to 1.58 V V_CE on the reference cascode
+  npn (slow_cold). Neither is in the cell.
+- **Tail gates left at 0.2 V while off (pd scratch run, tt).** After the ramp and after en fell,
+  tail_bias decayed through the reference diode alone and held the 60 um tails in weak inversion.
+  The en_n pull-down now holds it at 0 V.
 
 ## Whole circuit and benches
 
