@@ -94,6 +94,10 @@ bench or run where it showed.
   cut's drive and reached 2.6 deg at slow_cold with 250 Ohm degeneration and the four-instance
   quad. At 330 Ohm it is 0.9 to 1.7 deg over the corners, about 2 % of the vector, and the larger
   vector is worth it under mismatch.
+- **The larger quad loads the VCO.** The 300 fF coupling and four instances a device add
+  capacitance on each tank even with the detector off. The vco bench now tunes 5.49 to 5.98 GHz at
+  tt (5.53 to 6.03 GHz before) and reaches 5.891 GHz at slow_cold against the 5.875 GHz limit, so
+  the upper end has 16 MHz left there. fast_hot was not rerun.
 - **Input pair in triode (pd, slow_cold).** The input gates sat on vcas like the cascode gates, so
   V_DS of the input pair was the difference of two V_GS (0.19 V on average, below zero on LO
   peaks), and the self-test error showed a 45-deg pattern. The gates now sit on gate_bias, 0.4 V
