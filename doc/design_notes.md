@@ -97,7 +97,7 @@ bench or run where it showed.
 - **The larger quad loads the VCO.** The 300 fF coupling and four instances a device add
   capacitance on each tank even with the detector off. The vco bench now tunes 5.49 to 5.98 GHz at
   tt (5.53 to 6.03 GHz before) and reaches 5.891 GHz at slow_cold against the 5.875 GHz limit, so
-  the upper end has 16 MHz left there. fast_hot was not rerun.
+  the upper end has 16 MHz left there. At fast_hot it tunes 5.67 to 6.10 GHz.
 - **Input pair in triode (pd, slow_cold).** The input gates sat on vcas like the cascode gates, so
   V_DS of the input pair was the difference of two V_GS (0.19 V on average, below zero on LO
   peaks), and the self-test error showed a 45-deg pattern. The gates now sit on gate_bias, 0.4 V
