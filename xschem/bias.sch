@@ -4,19 +4,16 @@ K {}
 V {}
 S {}
 E {}
-N -120 -450 -120 -520 {}
 N -120 -390 -120 -380 {}
 N -120 -380 -120 -360 {}
 N -120 -360 -120 -350 {}
-N -120 -360 -160 -360 {}
-N -160 -360 -160 -320 {}
-N -120 -380 -300 -380 {}
 N 0 -230 0 -260 {}
 N 0 -260 -40 -260 {}
 N -40 -260 -40 -200 {}
 N -120 -290 -120 -260 {}
 N -120 -260 -40 -260 {}
-N -120 -260 -420 -260 {}
+N -120 -260 -320 -260 {}
+N -320 -260 -420 -260 {}
 N 0 -170 0 -150 {}
 N 0 -150 0 -130 {}
 N 0 -70 0 -40 {}
@@ -183,7 +180,9 @@ N 3240 -400 3320 -400 {}
 N 3320 -400 3320 -370 {}
 N 3320 -310 3320 120 {}
 N 3320 -400 3380 -400 {}
-N -420 -520 -120 -520 {}
+N -420 -520 -320 -520 {}
+N -320 -520 -240 -520 {}
+N -240 -520 -120 -520 {}
 N -120 -520 260 -520 {}
 N 260 -520 560 -520 {}
 N 560 -520 860 -520 {}
@@ -221,9 +220,9 @@ N 3160 120 3240 120 {}
 N 3240 120 3320 120 {}
 T {REFERENCE} -300 -740 0 0 0.3 0.3 {}
 T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -700 0 0 0.2 0.2 {}
-T {C1: 2 pF kick from the vdd ramp, steered through Q16 so that} -300 -675 0 0 0.2 0.2 {}
-T {it leaves the reference loop once vdd is up} -300 -655 0 0 0.2 0.2 {}
-T {R14: returns the kick node to vvar, 0.6 V of reverse V_BE on Q16} -300 -630 0 0 0.2 0.2 {}
+T {C1: 2 pF kick from the vdd ramp through M20, which R20 and C20 hold on while vdd rises} -300 -675 0 0 0.2 0.2 {}
+T {and open 4 ns after it stops, so that C1 leaves the reference loop} -300 -655 0 0 0.2 0.2 {}
+T {C21: 0.5 pF direct kick for the first volts of the ramp, before M20 conducts} -300 -630 0 0 0.2 0.2 {}
 T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
 T {R2: 0.35 V degeneration} -300 -35 0 0 0.2 0.2 {}
 T {BETA HELPERS} 200 -740 0 0 0.3 0.3 {}
@@ -261,11 +260,6 @@ C {devices/iopin.sym} 1900 -120 1 0 {name=p35 lab=iref_q}
 C {devices/iopin.sym} -420 -520 0 1 {name=p51 lab=vdd}
 C {devices/iopin.sym} -420 120 0 1 {name=p52 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -120 -420 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} -140 -320 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -120 -320 0 1 {name=l1 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -120 -380 0 1 {name=l2 sig_type=std_logic lab=kick}
-C {sg13g2_pr/rppd.sym} -300 -350 0 0 {name=R14 w=0.5u l=96u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -300 -320 0 0 {name=l3 sig_type=std_logic lab=vvar}
 C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=l5 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -361,3 +355,19 @@ C {devices/lab_pin.sym} 3080 -160 0 1 {name=l49 sig_type=std_logic lab=ebq}
 C {sg13g2_pr/cap_cmim.sym} 3160 -340 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3240 -340 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3320 -340 0 0 {name=R15 w=1u l=33.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N -120 -350 -120 -290 {}
+N -120 -460 -120 -450 {}
+N -160 -490 -200 -490 {}
+N -200 -490 -200 -430 {}
+N -240 -460 -240 -430 {}
+N -240 -430 -200 -430 {}
+N -320 -450 -320 -520 {}
+N -320 -390 -320 -260 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -490 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.16p ad=1.16p ps=8.58u pd=8.58u}
+C {devices/lab_pin.sym} -120 -490 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} -240 -490 0 0 {name=R20 w=0.5u l=38.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=C20 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -370 0 0 {name=l302 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -320 -420 0 0 {name=C21 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
