@@ -13,10 +13,10 @@ Inoise 0 ip dc 0 trrandom(2 5p 0 25u 0)
 .control
 set num_threads=1
 save ip in
-tran 2p 30n
+tran 2p 40n
 let vi = v(ip) - v(in)
-meas tran t_first when vi=0 rise=1 td=20n
-meas tran t_last when vi=0 rise=41 td=20n
+meas tran t_first when vi=0 rise=1 td=30n
+meas tran t_last when vi=0 rise=41 td=30n
 let f_ghz = 40e-9 / (t_last - t_first)
 print f_ghz
 .endc

@@ -18,8 +18,8 @@ Inoise_qn 0 qn dc 0 trrandom(2 5p 0 {noise_qn} 0)
 * MEASUREMENTS
 .control
 * A core that does not oscillate still shows noise and a start time, so each final peak
-* differential amplitude must reach half the nominal 0.28 V of tt.
-let amplitude_floor = 0.14
+* differential amplitude must reach half the nominal 0.26 V of tt.
+let amplitude_floor = 0.13
 let start = vector(4) * 0
 let run = 0
 foreach node ip in qp qn

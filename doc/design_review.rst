@@ -147,7 +147,10 @@ Cases seen in runs of the first cut, each fixed at its cause.
      - The pd bench at tt with mismatch gave 8.1 and 7.1 deg of self-test error for two seeds,
        because the detector's 6 to 7 mV offset was large against its 93 mV output vector.
      - high
-     - DETECTOR_FIX
+     - The offset came from the quad (2 to 5 mV) and the load resistors (1 to 3 mV), found by
+       switching mismatch on one device group at a time. Each quad device is now four instances
+       in parallel, the loads have four times the area, and a 24 um input pair with 330 Ohm
+       degeneration raises the output vector to about 150 mV.
      - Own row ``pd_selftest`` with ``samples = 8`` at tt; ``selftest`` row.
    * - D2
      - The top deck at ss, -40 C and 2.625 V gave 1.525 V on the VGA quads in the ramp, because
@@ -159,7 +162,9 @@ Cases seen in runs of the first cut, each fixed at its cause.
    * - D3
      - A loaded CI run took 39 minutes, and every selftest run hit the 30-minute limit.
      - high
-     - CPU_FIX
+     - The selftest dwell is 6 ns, the whole-circuit benches save only the device terminals and
+       the nodes their figures read, and the maximum step is 2 ps, the fastest of 1, 1.5, 2, 4
+       and 6 ps (6 ps stopped in the ramp). The runs stay above 10 CPU minutes (README).
      - CPU time of every run in the README.
    * - D4
      - At slow_cold the bias was still moving through the states, so amplitude rose with state
@@ -174,12 +179,14 @@ Cases seen in runs of the first cut, each fixed at its cause.
    * - D5
      - The detector input pair had its gates on vcas like its cascodes, so it ran in triode.
      - medium
-     - DETECTOR_BIAS
+     - The input gates sit 0.4 V above the tail reference diode on their own bias line, below
+       the cascode gates.
      - ``pd`` and ``pd_selftest`` rows at every corner.
    * - D6
      - The detector tail came from en through 12 kOhm and moved 20 % with vlogic.
      - medium
-     - DETECTOR_TAIL
+     - A unit npn on vb_pd sets 100 uA, en switches its emitter resistor, and a PMOS mirror
+       with three cascodes feeds the tails. en drives only gates.
      - ``pd`` and ``selftest`` benches.
    * - D7
      - The varactor substrate pins were on vtune, unlike the layout.
@@ -190,10 +197,13 @@ Cases seen in runs of the first cut, each fixed at its cause.
    * - D8
      - Every leaf schematic was a grid of devices joined by net labels.
      - medium
-     - SCHEMATIC_FIX
-     - SCHEMATIC_CHECK
+     - Every leaf is redrawn with wires, the quads and the cross-coupled pair in view, unit
+       arrays for the DAC units and varactors, and the bit driver as a cell of its own
+       (dac_driver), placed five times.
+     - A sorted comparison of the flattened device lines before and after, identical for every
+       cell, and the vm bench at tt with equal figures.
    * - D9
      - vco_start gave a start time for a core that never oscillated.
      - low
-     - Each final peak differential amplitude must reach 0.14 V, half the nominal swing at tt.
+     - Each final peak differential amplitude must reach 0.13 V, half the nominal swing at tt.
      - ``startup`` row.

@@ -240,8 +240,8 @@ T {R8: 0.38 V at 400 uA} 2160 -675 0 0 0.2 0.2 {}
 T {M5: 37.5 uA/um, the cascodes' density} 2160 180 0 0 0.2 0.2 {}
 T {VVAR} 2520 -740 0 0 0.3 0.3 {}
 T {R9: vvb = vdd / 2 + one V_BE, 36 uA} 2520 -700 0 0 0.2 0.2 {}
-T {Q13: vvar follower, 200 uA at the diodes' density,} 2520 -675 0 0 0.2 0.2 {}
-T {so the gate networks settle with the ramp} 2520 -655 0 0 0.2 0.2 {}
+T {Q13: vvar follower, 1 mA through R12 so that it also sinks the charge} 2520 -675 0 0 0.2 0.2 {}
+T {that the ramp leaves on the varactor gates} 2520 -655 0 0 0.2 0.2 {}
 T {VBQ} 3040 -740 0 0 0.3 0.3 {}
 T {R10: vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 3040 -700 0 0 0.2 0.2 {}
 T {Q9: keeps the sink's V_CE low.  Q10: two reference units} 3040 -675 0 0 0.2 0.2 {}
@@ -341,7 +341,7 @@ C {sg13g2_pr/rppd.sym} 2560 -130 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=g
 C {devices/lab_pin.sym} 2560 -160 0 1 {name=l42 sig_type=std_logic lab=vd2}
 C {sg13g2_pr/npn13G2.sym} 2700 -330 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
 C {devices/lab_pin.sym} 2720 -330 0 1 {name=l43 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=0.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=2.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2800 -230 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3080 -430 0 0 {name=R10 w=2u l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3060 -330 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}

@@ -123,7 +123,7 @@ T {CV: ten varactors, each its own mismatch draw. Own format, because the kit sy
 T {out of subckt order. bn is on vtune because the kit substrate diode (vj = 0.1 V) stops transients} 1700 -535 0 0 0.2 0.2 {}
 T {above 52 C with the well above the substrate. It only loads vtune, so the tank is not affected.} 1700 -510 0 0 0.2 0.2 {}
 T {C9, C10: close to the gate-side C, so power-up leaves the gates near vvar} 1700 -470 0 0 0.2 0.2 {}
-T {R12, R13: 5k gate bias from vvar} 1700 -445 0 0 0.2 0.2 {}
+T {R12, R13: 2.5k gate bias from vvar, so the gates settle in 15 ns after the ramp} 1700 -445 0 0 0.2 0.2 {}
 T {C12, C13: balance the power-up step on the gates} 1700 -420 0 0 0.2 0.2 {}
 T {C11: tank centring trim} 1700 -395 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
@@ -160,8 +160,8 @@ format="@spiceprefix@name @@G1 @@NW @@G2 @@bn @model w=@w l=@l Nx=@Nx"}
 C {devices/lab_pin.sym} 390 -470 0 0 {name=l3 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 510 -470 0 1 {name=l4 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 450 -420 0 1 {name=l6 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=0.5u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=0.5u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=1u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=1u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 220 -500 2 0 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -530 0 0 {name=l8 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 290 -500 2 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
