@@ -21,14 +21,12 @@ N 300 -600 900 -600 {}
 N 0 -530 80 -530 {}
 N 900 -530 820 -530 {}
 N 80 -470 140 -470 {}
-N 140 -470 220 -470 {}
-N 220 -470 290 -470 {}
+N 140 -470 290 -470 {}
 N 290 -470 390 -470 {}
 N 390 -470 410 -470 {}
 N 490 -470 510 -470 {}
 N 510 -470 610 -470 {}
-N 610 -470 680 -470 {}
-N 680 -470 760 -470 {}
+N 610 -470 760 -470 {}
 N 760 -470 820 -470 {}
 N 450 -500 450 -530 {}
 N 450 -440 450 -420 {}
@@ -122,9 +120,8 @@ T {TANK} 60 -760 0 0 0.3 0.3 {}
 T {CV: ten varactors, each its own mismatch draw. Own format, because the kit symbol lists its pins} 1700 -560 0 0 0.2 0.2 {}
 T {out of subckt order. bn is on vtune because the kit substrate diode (vj = 0.1 V) stops transients} 1700 -535 0 0 0.2 0.2 {}
 T {above 52 C with the well above the substrate. It only loads vtune, so the tank is not affected.} 1700 -510 0 0 0.2 0.2 {}
-T {C9, C10: close to the gate-side C, so power-up leaves the gates near vvar} 1700 -470 0 0 0.2 0.2 {}
-T {R12, R13: 2.5k gate bias from vvar, so the gates settle in 15 ns after the ramp} 1700 -445 0 0 0.2 0.2 {}
-T {C12, C13: balance the power-up step on the gates} 1700 -420 0 0 0.2 0.2 {}
+T {C9, C10: 3.6 pF, above the varactors' C, for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
+T {R12, R13: 625 Ohm gate bias from vvar: the gates settle in 4 ns after the ramp, for 4 % of the swing} 1700 -445 0 0 0.2 0.2 {}
 T {C11: tank centring trim} 1700 -395 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
 T {Q1, Q2: switching pair, 0.65 mA each} 1700 -300 0 0 0.2 0.2 {}
@@ -153,23 +150,19 @@ C {devices/ipin.sym} 250 380 3 0 {name=p47 lab=vb}
 C {devices/iopin.sym} -760 -720 0 1 {name=p52 lab=vdd}
 C {devices/iopin.sym} -760 -680 0 1 {name=p54 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 300 -630 0 0 {name=C11 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C9 model=cap_cmim w=43.92u l=43.92u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 820 -500 0 0 {name=C10 model=cap_cmim w=43.92u l=43.92u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C9 model=cap_cmim w=49.1u l=49.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 820 -500 0 0 {name=C10 model=cap_cmim w=49.1u l=49.1u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_svaricap.sym} 450 -470 0 1 {name=CV[9:0] model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X
 format="@spiceprefix@name @@G1 @@NW @@G2 @@bn @model w=@w l=@l Nx=@Nx"}
 C {devices/lab_pin.sym} 390 -470 0 0 {name=l3 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 510 -470 0 1 {name=l4 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 450 -420 0 1 {name=l6 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=1u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=1u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 220 -500 2 0 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -530 0 0 {name=l8 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 290 -500 2 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 290 -530 0 0 {name=l9 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 610 -500 2 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 610 -530 0 1 {name=l10 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 680 -500 2 0 {name=C13 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -530 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -60 -370 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} -60 -340 0 0 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 -370 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
