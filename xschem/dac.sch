@@ -338,6 +338,7 @@ T {C1 to C4: estimated wiring} -460 80 0 0 0.2 0.2 {}
 T {body on source for a 1.5 V drain,} 3420 95 0 0 0.2 0.2 {}
 T {about 21 fF at the drain} 3420 118 0 0 0.2 0.2 {}
 T {SIGN-MAGNITUDE CURRENT DAC} -880 -760 0 0 0.5 0.5 {}
+T {half units and diode 0.71 um long at the same W/L: twice the first area halves the unit mismatch variance, the largest share of vm_phase under mismatch} -880 -700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 2580 -360 1 0 {name=p79 lab=m4}
 C {devices/ipin.sym} 1900 -360 1 0 {name=p62 lab=m3}
 C {devices/ipin.sym} 1220 -360 1 0 {name=p45 lab=m2}
@@ -373,15 +374,15 @@ C {devices/lab_pin.sym} 440 100 0 1 {name=l7 sig_type=std_logic lab=gb2_0}
 C {devices/lab_pin.sym} 530 250 0 1 {name=l8 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 210 60 0 1 {name=l9 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 210 -200 3 1 {name=l10 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 70 420 0 0 {name=MU0A l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 70 420 0 0 {name=MU0A l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l12 sig_type=std_logic lab=ha_0}
 C {devices/lab_pin.sym} 90 475 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 140 420 0 1 {name=l14 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 390 420 0 0 {name=MU0B l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 420 0 0 {name=MU0B l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 340 310 0 0 {name=l15 sig_type=std_logic lab=hb_0}
 C {devices/lab_pin.sym} 410 475 0 1 {name=l16 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 460 420 0 1 {name=l17 sig_type=std_logic lab=gnd}
@@ -408,15 +409,15 @@ C {devices/lab_pin.sym} 1120 100 0 1 {name=l24 sig_type=std_logic lab=gb2_1}
 C {devices/lab_pin.sym} 1210 250 0 1 {name=l25 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 890 60 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 890 -200 3 1 {name=l27 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 420 0 0 {name=MU1A[1:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 420 0 0 {name=MU1A[1:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 700 310 0 0 {name=l29 sig_type=std_logic lab=ha_1}
 C {devices/lab_pin.sym} 770 475 0 1 {name=l30 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 420 0 1 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1070 420 0 0 {name=MU1B[1:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1070 420 0 0 {name=MU1B[1:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l32 sig_type=std_logic lab=hb_1}
 C {devices/lab_pin.sym} 1090 475 0 1 {name=l33 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1140 420 0 1 {name=l34 sig_type=std_logic lab=gnd}
@@ -443,15 +444,15 @@ C {devices/lab_pin.sym} 1800 100 0 1 {name=l41 sig_type=std_logic lab=gb2_2}
 C {devices/lab_pin.sym} 1890 250 0 1 {name=l42 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 60 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 -200 3 1 {name=l44 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1430 420 0 0 {name=MU2A[3:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1430 420 0 0 {name=MU2A[3:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1380 310 0 0 {name=l46 sig_type=std_logic lab=ha_2}
 C {devices/lab_pin.sym} 1450 475 0 1 {name=l47 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l48 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 420 0 0 {name=MU2B[3:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 420 0 0 {name=MU2B[3:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1700 310 0 0 {name=l49 sig_type=std_logic lab=hb_2}
 C {devices/lab_pin.sym} 1770 475 0 1 {name=l50 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l51 sig_type=std_logic lab=gnd}
@@ -478,15 +479,15 @@ C {devices/lab_pin.sym} 2480 100 0 1 {name=l58 sig_type=std_logic lab=gb2_3}
 C {devices/lab_pin.sym} 2570 250 0 1 {name=l59 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2250 60 0 1 {name=l60 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2250 -200 3 1 {name=l61 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2110 420 0 0 {name=MU3A[7:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2110 420 0 0 {name=MU3A[7:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2060 310 0 0 {name=l63 sig_type=std_logic lab=ha_3}
 C {devices/lab_pin.sym} 2130 475 0 1 {name=l64 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2180 420 0 1 {name=l65 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 420 0 0 {name=MU3B[7:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 420 0 0 {name=MU3B[7:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2380 310 0 0 {name=l66 sig_type=std_logic lab=hb_3}
 C {devices/lab_pin.sym} 2450 475 0 1 {name=l67 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l68 sig_type=std_logic lab=gnd}
@@ -513,23 +514,23 @@ C {devices/lab_pin.sym} 3160 100 0 1 {name=l75 sig_type=std_logic lab=gb2_4}
 C {devices/lab_pin.sym} 3250 250 0 1 {name=l76 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2930 60 0 1 {name=l77 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2930 -200 3 1 {name=l78 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2790 420 0 0 {name=MU4A[15:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2790 420 0 0 {name=MU4A[15:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2740 310 0 0 {name=l80 sig_type=std_logic lab=ha_4}
 C {devices/lab_pin.sym} 2810 475 0 1 {name=l81 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2860 420 0 1 {name=l82 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3110 420 0 0 {name=MU4B[15:0] l=0.5u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3110 420 0 0 {name=MU4B[15:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.2407p ad=0.2407p ps=2.24u pd=2.24u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 3060 310 0 0 {name=l83 sig_type=std_logic lab=hb_4}
 C {devices/lab_pin.sym} 3130 475 0 1 {name=l84 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3180 420 0 1 {name=l85 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -520 160 0 0 {name=l86 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -360 190 0 0 {name=l87 sig_type=std_logic lab=a2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 420 0 0 {name=M1 l=0.5u w=3.32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 420 0 0 {name=M1 l=0.71u w=4.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9628p ad=0.4814p ps=4.48u pd=0.58u}
+as=1.3572p ad=0.6786p ps=5.84u pd=0.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 420 0 0 {name=M2 l=0.5u w=9.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.001p ad=1.334p ps=6.34u pd=1.16u}
