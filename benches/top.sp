@@ -4,11 +4,14 @@ Pipit normal mode, 16 phase states in one transient
 
 * CONTROL INPUTS
 * code counts up one state a dwell from first and wraps to state 0 for a second reading; tclk stays
-* static, as in the array
+* static, as in the array. Bit k changes k * skew after the state's start, as a tester's lines may:
+* with all four bits at one instant, the logic's co-simulation once kept state 9's outputs where
+* state 0 belonged (top, fast_hot)
+.param skew=40p
 Vcode0 code0_source 0 pulse(0 {vlogic} {first + dwell} 50p 50p {dwell - 50p} {2 * dwell})
-Vcode1 code1_source 0 pulse(0 {vlogic} {first + 2 * dwell} 50p 50p {2 * dwell - 50p} {4 * dwell})
-Vcode2 code2_source 0 pulse(0 {vlogic} {first + 4 * dwell} 50p 50p {4 * dwell - 50p} {8 * dwell})
-Vcode3 code3_source 0 pulse(0 {vlogic} {first + 8 * dwell} 50p 50p {8 * dwell - 50p} {16 * dwell})
+Vcode1 code1_source 0 pulse(0 {vlogic} {first + 2 * dwell + skew} 50p 50p {2 * dwell - 50p} {4 * dwell})
+Vcode2 code2_source 0 pulse(0 {vlogic} {first + 4 * dwell + 2 * skew} 50p 50p {4 * dwell - 50p} {8 * dwell})
+Vcode3 code3_source 0 pulse(0 {vlogic} {first + 8 * dwell + 3 * skew} 50p 50p {8 * dwell - 50p} {16 * dwell})
 Rcode0 code0_source code0 100
 Rcode1 code1_source code1 100
 Rcode2 code2_source code2 100
