@@ -39,3 +39,20 @@ def test_crossings_needs_every_table(tmp_path, capsys):
     assert crossings.main(["first", str(folder)]) == 0
     assert "## first" in capsys.readouterr().out
     assert crossings.main(["first", str(folder), "second", str(tmp_path / "absent")]) == 1
+
+
+def test_crossings_lists_printed_figures(tmp_path, capsys):
+    from pipit import crossings
+
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text("| Row |\n|---|\n| a |\n")
+    (folder / "spec" / "vm" / "hot_low").mkdir(parents=True)
+    (folder / "spec" / "vm" / "hot_low" / "run.log").write_text("phase_rms_deg = 2.831e-01\nnoise\n")
+    assert crossings.main(["first", str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert "| vm | hot_low |" in out
+    assert "| phase_rms_deg | 0.2831 |" in out
+    assert "| amplitude_rms_db | not printed |" in out
+    (folder / "spec" / "vm" / "cold_high").mkdir()
+    assert crossings.main(["first", str(folder)]) == 1
