@@ -164,16 +164,19 @@ Cases seen in runs of the first cut, each fixed at its cause.
      - high
      - The selftest dwell is 6 ns, the whole-circuit benches save only the device terminals and
        the nodes their figures read, and the maximum step is 2 ps, the fastest of 1, 1.5, 2, 4
-       and 6 ps (6 ps stopped in the ramp). The runs stay above 10 CPU minutes (README).
+       and 6 ps (6 ps stopped in the ramp). Not met: in a sign-off run with eight runs on the
+       eight cores, top takes 13 to 14 minutes and selftest 21 to 22, both with their tuning
+       search, so both stay above the 10 CPU minutes aimed at (README).
      - CPU time of every run in the README.
    * - D4
      - At slow_cold the bias was still moving through the states, so amplitude rose with state
        order and state 0 was read unsettled.
      - medium
-     - vcas is faster, vvar comes from a follower, the reference kick leaves the loop through a
-       diode after the ramp, and the DAC mirror drains settle in 4 ns. top and selftest read
-       state 0 again after state 15 and fail when the readings differ by more than 0.1 dB or
-       0.2 deg.
+     - vcas is faster, vvar comes from a follower that also sinks the varactor gates' charge,
+       a PMOS switch that the ramp holds on takes the reference kick capacitor off the loop, the
+       DAC mirror drains settle in 4 ns, and the varactor gates settle through 625 Ohm in about
+       4 ns. top and selftest read state 0 again after state 15 and fail when the readings
+       differ by more than 0.1 dB or 0.2 deg.
      - ``repeat_check`` in pipit/bench.py on every top and selftest run; pytest
        ``test_repeat_*``.
    * - D5

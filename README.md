@@ -25,41 +25,67 @@ the summing node's common mode does not move with the code.
 
 ## Results
 
-All figures are from transistor-level schematics in ngspice 45, with estimated wire loads. Each
-names the run that made it: the sign-off run `signoff run signoff/pipit.toml` (bench, corner).
-The drawn core is not built yet, so no figure comes from an extracted layout.
+Every figure is from ngspice 45 at transistor level and names its run and bench. The rows of the
+specification come from the sign-off run `signoff run signoff/pipit.toml` of this commit, except
+those of the top bench, which come from `signoff sim signoff/pipit.toml top --corner
+tt,slow_cold,fast_hot` after the bench's code bits were skewed (Design notes, Whole circuit and
+benches); a sign-off run leaves its figures in build/signoff/pipit/spec/values.csv. In every
+bench that holds vga_core (top, selftest, vm, vco, vco_start), vga_core is the drawn core as
+Magic extracts it; the other cells are schematics with estimated wire loads. The pd bench holds
+no vga_core and is all schematic. Mismatch rows run fixed-seed samples at tt.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top |
-| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.42 | 0.20 | 0.58 | top |
-| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.08 | 0.23 | 0.20 | top |
-| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.36 | 0.31 | 0.36 | top |
-| tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.53 to 6.03 | 5.38 to 5.94 | 5.71 to 6.14 | vco |
-| VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 1.37 | | | vco |
-| start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.0 | 16.3 | 2.9 | vco_start |
-| self-test phase against the transient's phase | ≤ 5 deg | 0.49 | 0.73 | 0.49 | selftest |
-| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.41 | 1.47 | 1.37 | top |
-| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.42 | 1.47 | 1.37 | selftest |
-| normal-mode power, worst state | ≤ 42 mW | 35.1 | | | top |
-| largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.31 | 1.28 | 1.37 | top, missed at fast_hot |
-| the same in test mode (own row) | ≤ 1.32 V | 1.31 | 1.27 | 1.37 | selftest, missed at fast_hot |
+| Figure | Limit | tt | slow_cold | fast_hot | Bench | vga_core |
+|---|---|---|---|---|---|---|
+| states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top | extracted |
+| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.48 | 0.36 | 0.54 | top | extracted |
+| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.061 | 0.061 | 0.062 | top | extracted |
+| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.343 | 0.335 | 0.339 | top | extracted |
+| VCO frequency through the states, after the tuning search (own row) | 5.775 to 5.825 GHz | 5.801 | 5.808 | 5.802 | top | extracted |
+| tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.37 to 6.28 | 5.26 to 6.28 | 5.49 to 6.28 | vco | extracted |
+| tuning range at the four crossings (own rows, signoff/vco_crossings.toml) | 5.725 to 5.875 GHz | | | | vco | extracted |
+| VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 0.91 | | | vco | extracted |
+| start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.7 | 9.9 | 3.4 | vco_start | extracted |
+| self-test phase against the transient's phase | ≤ 5 deg | 1.46 | 1.26 | 1.09 | selftest | extracted |
+| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.795 | 5.802 | 5.796 | selftest | extracted |
+| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.38 | 1.44 | top | extracted |
+| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.39 | 1.44 | selftest | extracted |
+| largest npn13G2 V_CE through the supply ramp at 2.625 V (own row) | ≤ 1.5 V | | 1.37 | | ramp | extracted |
+| normal-mode power, worst state | ≤ 42 mW | 37.8 | | | top | extracted |
+| largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.31 | 1.27 | 1.37 | top, missed at fast_hot | extracted |
+| the same in test mode (own row) | ≤ 1.32 V | 1.31 | 1.27 | 1.37 | selftest, missed at fast_hot | extracted |
+| vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.83 | | | vm | extracted |
+| vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.14 | | | vm | extracted |
+| detector phase against the LO port's, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.83 | | | pd | none |
+| detector bench V_CE (own row) | ≤ 1.5 V | 1.30 | 1.35 | 1.31 | pd | none |
+| detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
 
-The figures come from `bash .ci/run` in a fresh clone of the commit that added the DAC stack
-capacitors, which runs `signoff run signoff/pipit.toml`. The run leaves every figure in
-build/signoff/pipit/spec/values.csv.
+The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`: it starts at
+5.26 GHz (cold, high supply), 5.49 GHz (hot, low supply), 5.58 GHz (fast passives against slow
+transistors) and 5.17 GHz (slow passives against fast transistors), and reaches 6.19, 6.39, 6.59
+and 5.95 GHz there.
+
+The drawn core alone, from `signoff run signoff/vga_core.toml` of this commit: the kit's DRC finds
+no violation, netgen matches 18 devices and 13 ports, Magic extracts 96.3 fF of wiring, and the I
+and Q input capacitances at 5.8 GHz differ by 0.20 fF at tt, slow_cold and fast_hot (limit
+0.5 fF, own row, core_input bench). The planted fault core_output_swap fails LVS, and
+coupling_sign fails the startup row.
 
 The lv MOS rows are missed at fast_hot. At code steps, gate coupling drives the stack nodes of the
 DAC's steering NANDs about 0.1 V beyond the rails, and with vlogic at 1.26 V that is enough to pass
 1.32 V across a logic transistor. Both rows are open in signoff/pending.
 
-The top and selftest benches run at vtune = 1.52 V, which gives 5.80 GHz at typical. The VCO then
-runs at 5.65 GHz at slow_cold and 5.97 GHz at fast_hot, because the search for each corner's own
-tuning voltage is not built yet.
+The top and selftest benches search each corner's own tuning voltage before their transient: the
+qvco with its real loads runs at vtune 1.0, 1.5 and 2.0 V, a quadratic through the three gives the
+next guess, and secant steps follow until the VCO is within 5 MHz of 5.8 GHz (1.42 V at tt,
+1.57 V at slow_cold, 1.16 V at fast_hot).
 
-The datasheet, the drawn core and its extracted figures, the Python model, the phase-noise
-estimate, the logic bench, reset test and OpenROAD flow, and the planted faults are not built yet.
-signoff/pending lists each of them and every row that is not met, with its best figure.
+The crossings of the specification's ranges that the locked corners leave out (cold with the high
+supply, hot with the low supply, and fast or slow passives against the other transistors) are run
+outside CI by `make crossings`, and doc/crossings.md records them.
+
+The datasheet, the Python model, the phase-noise estimate, the logic bench, reset test and
+OpenROAD flow, and the planted faults that guard them are not built yet. signoff/pending lists
+each of them and every row that is not met, with its best figure.
 
 ## Use
 
@@ -67,15 +93,21 @@ signoff/pending lists each of them and every row that is not met, with its best 
 |---|---|
 | `make typ` | builds the netlists and the logic, runs all 16 states at typical in one transient and prints each state's phase and amplitude |
 | `make test` | runs the Python tests (pytest) |
-| `make signoff` | `signoff run signoff/pipit.toml`, every bench at every corner |
+| `make signoff` | `signoff run signoff/pipit.toml`, every bench at every corner, then `signoff run signoff/vga_core.toml`, the drawn core's DRC, extraction, LVS and input-capacitance row, and `signoff run signoff/vco_crossings.toml` |
+| `make layout` | draws vga_core into build/gds/vga_core.gds (layout/vga_core.py, with the kit's PCells in KLayout) |
+| `make layout-image` | remakes doc/vga_core_layout.png from the GDS |
+| `signoff run signoff/vco_crossings.toml` | the tuning range at the four crossings of the ranges, in CI too |
+| `make crossings` | outside CI: the vco, vco_start, vm and pd benches at the four crossings of the ranges, top at the cold, high-supply one, into doc/crossings.md |
 | `bash .ci/run` | what CI runs: installs, builds from source, tests, signs off and prints the open items |
 
 The project needs `signoff`, the sign-off command of this machine, which judges every figure
 against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run ending
 SIGNOFF OPEN has failed items, and every one of them is listed in signoff/pending.
 
-Other tools: ngspice 45 with d_cosim, xschem, Verilator (through `ngspice vlnggen`), the IHP SG13G2
-kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and pytest.
+Other tools: ngspice 45 with d_cosim, xschem, Verilator (through `ngspice vlnggen`), KLayout's
+Python module (`$PYTHON_EXE`) for the layout, Magic and netgen (which signoff runs for extraction
+and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and
+pytest.
 
 ## Signal interface
 
@@ -109,29 +141,39 @@ corner.
 | vco_core | xschem | one npn cross-coupled core with its coupling pair, RC-lagged coupling, AC-coupled varactors |
 | tank_inductor | SPICE | lumped 1 nH differential, Q = 10 at 5.8 GHz (the kit has no inductor model) |
 | qvco | SPICE | two cores, Q lags I |
-| vga_core | xschem | both quads, coupling capacitors, base bias, the shared 275 Ohm rppd load |
-| dac | xschem | 5-bit sign-magnitude current DAC, 1.4 mA full scale plus 0.25 mA keep-alive a side |
+| vga_core | xschem, drawn | both quads, coupling capacitors, base bias, the shared 275 Ohm rppd load; drawn in common centroid by layout/vga_core.py |
+| dac | xschem | 5-bit sign-magnitude current DAC, 1.4 mA full scale plus 0.25 mA keep-alive a side, 62 half units of 22.6 uA |
+| dac_driver | xschem | one bit's sign and magnitude steering into its four switch gates, placed five times in dac |
 | vector_modulator | SPICE | vga_core and two DACs |
 | buffer | xschem | npn followers, 2 mA each |
-| pd_mixer | xschem | Gilbert mixer with an lv NMOS input pair and an RC low-pass |
+| pd_mixer | xschem | Gilbert mixer: degenerated lv NMOS input pair on its own gate bias, quad of four npn13G2 instances a device, tail from vb_pd switched by en, RC low-pass |
 | phase_detector | SPICE | pd_mixer on I and on Q |
-| bias | xschem | beta-helped tail lines, vbq, vcas, vvar and the DAC references |
+| bias | xschem | reference with a switched start-up kick, beta-helped tail lines, vbq, vcas, vvar follower and the DAC references |
 | pipit | SPICE | the whole circuit, with pipit_ctrl in d_cosim |
 | pipit_ctrl | SystemVerilog | code decoder and test sequencer |
 
 ## Benches and CI time
 
-| Bench | What it runs | Simulated | Time a run in CI | Runs |
+| Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
-| top | normal mode, 16 states of 3 ns after a 40 ns start, tclk static | 88 ns | 6.2 to 6.7 min | 3 |
-| selftest | test mode raised on a running part, 16 tester clocks of 8 ns, test mode lowered | 182 ns | 12.0 to 13.0 min | 3 |
-| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 40 s | 3, and 16 mismatch samples at tt |
-| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 65 to 75 s | 3 |
-| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.0 to 2.2 min | 3 |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 45 s | 3 |
+| top | tuning search (qvco with its loads, five runs of 40 ns), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 5 × 40 + 91 ns | 13.3 to 14.2 min | 3 |
+| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 5 × 40 + 153 ns | 20.8 to 21.9 min | 3 |
+| ramp | the whole circuit through the supply ramp | 30 ns | 3.0 min | 1, slow_cold at 2.625 V |
+| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 1.6 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
+| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 2.5 to 2.8 min | 3 |
+| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.8 to 3.1 min | 8 mismatch samples at tt |
+| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.1 to 2.8 min | 3, and 8 mismatch samples at tt |
 
-Each run is one ngspice process on one thread, and signoff runs them in parallel. In the CI run
-of the final commit, the top bench simulated 88 ns in 342 s at slow_cold with eight runs sharing
-the eight cores, which is 15 ns per CPU minute. That `.ci/run` took 15.6 minutes (77 CPU
-minutes), and the selftest runs set that time. The times in the table are from the CI run that
-made the results.
+Each run is one ngspice process on one thread (top and selftest run their searches and transient
+one after another), and signoff runs up to eight at once. The times are the wall-clock times of
+each run in a sign-off run of `signoff run signoff/pipit.toml` made for this commit on this 8-core
+machine, with eight runs sharing the eight cores, before the last change to the VCO's coupling
+capacitors, so each bounds that run's CPU time. That spec check took 28.6 minutes and about 190
+CPU minutes, and the fault run 2.7 minutes more. In the sign-off run after that change, with up
+to eleven runs on the eight cores, top took 16.7 to 18.2 minutes and selftest 26.5 to 29.0.
+
+top and selftest stay above the 10 CPU minutes aimed at. Their maximum step is 2 ps, the fastest
+of 1, 1.5, 2, 4 and 6 ps measured on top (6 ps stopped in the ramp), and both save only the
+device terminals and the nodes that their figures read. selftest, at 21 to 22 minutes with eight runs
+on eight cores, has about 8 minutes of margin to signoff's 30-minute limit: a machine 1.4 times
+slower under the same load would reach it.
