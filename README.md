@@ -81,7 +81,12 @@ next guess, and secant steps follow until the VCO is within 5 MHz of 5.8 GHz (1.
 
 The crossings of the specification's ranges that the locked corners leave out (cold with the high
 supply, hot with the low supply, and fast or slow passives against the other transistors) are run
-outside CI by `make crossings`, and doc/crossings.md records them.
+outside CI by `make crossings`, and doc/crossings.md records them. There every row met but two: the
+tuning range, which ended at 5.815 GHz at the slow passives' crossing until the VCO change and is
+now judged at the crossings in CI, and the lv MOS row of top at cold with the high supply
+(1.378 V, the DAC stack nodes as at fast_hot), open in signoff/pending. At the fast passives'
+crossing the vm bench's smallest LO-port amplitude is 0.292 V; that bench reads about 25 mV below
+top at tt, and top was run only at cold with the high supply (0.352 V there).
 
 The datasheet, the Python model, the phase-noise estimate, the logic bench, reset test and
 OpenROAD flow, and the planted faults that guard them are not built yet. signoff/pending lists
