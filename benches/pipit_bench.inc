@@ -6,18 +6,7 @@
 .include $ROOT/spice/phase_detector.spice
 .include $ROOT/spice/pipit.spice
 
-* SUPPLIES
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vlogic vlogic 0 pwl(0 0 10n {vlogic})
-
-* REFERENCE AND TUNING
-Iref 0 iref pwl(0 0 1n 100u)
-Rref iref 0 1meg
-Cref iref 0 1p
-* the loop filter's output: its shunt capacitor holds vtune, so the source is 100 Ohm. Through
-* 1 kOhm the varactor wells' charge from the supply ramp held vtune 50 mV off for 15 ns
-Vtune vtune_source 0 {vtune_set}
-Rtune vtune_source vtune 100
+.include $ROOT/benches/sources.inc
 
 * DUT
 xpipit vdd vlogic 0 iref vtune code3 code2 code1 code0 test_mode tclk rst_n lop lon stip stin stqp stqn pipit

@@ -1,21 +1,12 @@
 * qvco in the loads that it meets in the whole circuit, for the VCO and tuning benches
 
-* SUPPLIES
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vlogic vlogic 0 pwl(0 0 10n {vlogic})
+.include $ROOT/benches/sources.inc
 Vsense vdd vddq 0
 
 * BIAS
-Iref 0 iref pwl(0 0 1n 100u)
-Rref iref 0 1meg
-Cref iref 0 1p
 XBIAS iref vbq vcas vvar vb_vco vb_buf vb_pd iref_i iref_q vdd 0 bias
 Riref_i iref_i 0 5k
 Riref_q iref_q 0 5k
-* the loop filter's output: its shunt capacitor holds vtune, so the source is 100 Ohm. Through
-* 1 kOhm the varactor wells' charge from the supply ramp held vtune 50 mV off for 15 ns
-Vtune vtune_source 0 {vtune_set}
-Rtune vtune_source vtune 100
 
 * DUT
 XDUT ip in qp qn vtune vvar vb_vco vddq 0 qvco

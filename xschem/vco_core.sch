@@ -120,7 +120,7 @@ T {TANK} 60 -760 0 0 0.3 0.3 {}
 T {CV: ten varactors, each its own mismatch draw. Own format, because the kit symbol lists its pins} 1700 -560 0 0 0.2 0.2 {}
 T {out of subckt order. bn is on vtune because the kit substrate diode (vj = 0.1 V) stops transients} 1700 -535 0 0 0.2 0.2 {}
 T {above 52 C with the well above the substrate. It only loads vtune, so the tank is not affected.} 1700 -510 0 0 0.2 0.2 {}
-T {C9, C10: 3.6 pF, above the varactors' C, for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
+T {C9, C10: 3.6 pF, sized for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
 T {R12, R13: 625 Ohm gate bias from vvar: the gates settle in 4 ns after the ramp, for 4 % of the swing} 1700 -445 0 0 0.2 0.2 {}
 T {C11: tank centring trim} 1700 -395 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}

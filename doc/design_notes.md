@@ -208,6 +208,9 @@ bench or run where it showed.
   inside the co-simulation was not found; the same deck passed at the other corners, and at
   fast_hot before the change to the varactor coupling capacitors. The top bench now changes bit k 40 ps after bit 0, as a
   tester's lines may, so the logic meets one input event at a time.
+- **make crossings stopped at the first missed row, with no record written.** signoff sim exits 1
+  when a row misses, and make then skipped the top run and doc/crossings.md. The target now runs
+  both simulations, writes the record, and exits 1 afterwards if either missed.
 - **d_cosim outputs two states late (ngspice, scratch deck).** The adc_bridge and d_cosim each
   default to a 1 ns delay. They are 10 ps and 100 ps.
 - **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
