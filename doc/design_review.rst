@@ -164,9 +164,10 @@ Cases seen in runs of the first cut, each fixed at its cause.
      - high
      - The selftest dwell is 6 ns, the whole-circuit benches save only the device terminals and
        the nodes their figures read, and the maximum step is 2 ps, the fastest of 1, 1.5, 2, 4
-       and 6 ps (6 ps stopped in the ramp). Not met: in a sign-off run with eight runs on the
-       eight cores, top takes 13 to 14 minutes and selftest 21 to 22, both with their tuning
-       search, so both stay above the 10 CPU minutes aimed at (README).
+       and 6 ps (6 ps stopped in the ramp). Not met: in a fresh-clone CI run with eight runs on
+       the eight cores, top takes 16 to 18 minutes and selftest 24 to 27, both with their tuning
+       search, so both stay above the 10 CPU minutes aimed at, and both carry a 45-minute
+       time-out in the sign-off configuration (README).
      - CPU time of every run in the README.
    * - D4
      - At slow_cold the bias was still moving through the states, so amplitude rose with state

@@ -161,24 +161,25 @@ corner.
 
 | Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
-| top | tuning search (qvco with its loads, five runs of 40 ns), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 5 × 40 + 91 ns | 13.3 to 14.2 min | 3 |
-| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 5 × 40 + 153 ns | 20.8 to 21.9 min | 3 |
-| ramp | the whole circuit through the supply ramp | 30 ns | 3.0 min | 1, slow_cold at 2.625 V |
-| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 1.6 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
-| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 2.5 to 2.8 min | 3 |
-| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.8 to 3.1 min | 8 mismatch samples at tt |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.1 to 2.8 min | 3, and 8 mismatch samples at tt |
+| top | tuning search (qvco with its loads, five runs of 40 ns), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 5 × 40 + 91 ns | 16.0 to 18.1 min | 3 |
+| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 5 × 40 + 153 ns | 24.0 to 27.4 min | 3 |
+| ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min | 1, slow_cold at 2.625 V |
+| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.6 to 2.2 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
+| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.0 to 3.5 min | 3 |
+| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.9 to 3.6 min | 8 mismatch samples at tt |
+| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.8 to 3.5 min | 3, and 8 mismatch samples at tt |
 
 Each run is one ngspice process on one thread (top and selftest run their searches and transient
 one after another), and signoff runs up to eight at once. The times are the wall-clock times of
-each run in a sign-off run of `signoff run signoff/pipit.toml` made for this commit on this 8-core
-machine, with eight runs sharing the eight cores, before the last change to the VCO's coupling
-capacitors, so each bounds that run's CPU time. That spec check took 28.6 minutes and about 190
-CPU minutes, and the fault run 2.7 minutes more. In the sign-off run after that change, with up
-to eleven runs on the eight cores, top took 16.7 to 18.2 minutes and selftest 26.5 to 29.0.
+each run in a fresh-clone `bash .ci/run` of the commit before the one that set the benches'
+time-outs, on this 8-core machine with nothing else running, so each bounds that run's CPU time.
+Its spec check took 36.1 minutes.
 
 top and selftest stay above the 10 CPU minutes aimed at. Their maximum step is 2 ps, the fastest
 of 1, 1.5, 2, 4 and 6 ps measured on top (6 ps stopped in the ramp), and both save only the
-device terminals and the nodes that their figures read. selftest, at 21 to 22 minutes with eight runs
-on eight cores, has about 8 minutes of margin to signoff's 30-minute limit: a machine 1.4 times
-slower under the same load would reach it.
+device terminals and the nodes that their figures read. After the VCO change that widened the
+tuning range, the benches that hold the VCO ran about 20 % slower than in a sign-off run before it
+(vco 1.4 to 1.6 minutes, selftest 20.8 to 21.9), and vm, which holds no VCO, 5 to 15 %. At
+24 to 27 minutes selftest came within 3 minutes of signoff's 30-minute limit for a run, so top and
+selftest carry `minutes = 45` in signoff/pipit.toml. This is headroom on the run's time-out, not
+on any figure, and the CPU time of these two runs stays open.
