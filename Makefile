@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 # the DAC netlist carries its bit driver's subcircuit
 build/xschem/dac.spice: xschem/dac_driver.sch xschem/dac_driver.sym
 
-$(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv
+$(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv rtl/pipit_table.svh
 	@mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen -- -sv -Wall -I$(abspath rtl) $(abspath rtl/pipit_ctrl_cosim.v)
 	@test -f $@

@@ -28,25 +28,9 @@ module pipit_ctrl (
   assign pd_en = test_mode;
 
   // CODE TABLE
-  // Weights round(31 cos(22.5k deg)) and round(31 sin(22.5k deg)), sign-magnitude.
   always_comb begin
     unique case (state)
-      4'd0:  {i_s, i_m, q_s, q_m} = {1'b0, 5'd31, 1'b0, 5'd0};
-      4'd1:  {i_s, i_m, q_s, q_m} = {1'b0, 5'd29, 1'b0, 5'd12};
-      4'd2:  {i_s, i_m, q_s, q_m} = {1'b0, 5'd22, 1'b0, 5'd22};
-      4'd3:  {i_s, i_m, q_s, q_m} = {1'b0, 5'd12, 1'b0, 5'd29};
-      4'd4:  {i_s, i_m, q_s, q_m} = {1'b0, 5'd0,  1'b0, 5'd31};
-      4'd5:  {i_s, i_m, q_s, q_m} = {1'b1, 5'd12, 1'b0, 5'd29};
-      4'd6:  {i_s, i_m, q_s, q_m} = {1'b1, 5'd22, 1'b0, 5'd22};
-      4'd7:  {i_s, i_m, q_s, q_m} = {1'b1, 5'd29, 1'b0, 5'd12};
-      4'd8:  {i_s, i_m, q_s, q_m} = {1'b1, 5'd31, 1'b0, 5'd0};
-      4'd9:  {i_s, i_m, q_s, q_m} = {1'b1, 5'd29, 1'b1, 5'd12};
-      4'd10: {i_s, i_m, q_s, q_m} = {1'b1, 5'd22, 1'b1, 5'd22};
-      4'd11: {i_s, i_m, q_s, q_m} = {1'b1, 5'd12, 1'b1, 5'd29};
-      4'd12: {i_s, i_m, q_s, q_m} = {1'b0, 5'd0,  1'b1, 5'd31};
-      4'd13: {i_s, i_m, q_s, q_m} = {1'b0, 5'd12, 1'b1, 5'd29};
-      4'd14: {i_s, i_m, q_s, q_m} = {1'b0, 5'd22, 1'b1, 5'd22};
-      default: {i_s, i_m, q_s, q_m} = {1'b0, 5'd29, 1'b1, 5'd12};
+`include "pipit_table.svh"
     endcase
   end
 
