@@ -46,6 +46,18 @@ layout-image: doc/vga_core_layout.png
 doc/vga_core_layout.png: $(GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
+# datasheet plots from a sign-off run's folder, and the phase-noise curve from PN_RUN if given
+.PHONY: plots
+PLOT_RUN ?= build/signoff/pipit
+plots:
+	$(PYTHON) -m pipit.plots $(PLOT_RUN) --out doc $(if $(PN_RUN),--phase-noise $(PN_RUN))
+
+# the code table from the model's typical parameters, into rtl/ and the vm bench's code sources
+.PHONY: table
+table:
+	signoff sim signoff/pipit.toml model --corner tt --out build/signoff/table
+	$(PYTHON) -m pipit.table build/signoff/table/spec/model/tt/model_parameters.json
+
 # the transient benches keep only the nodes that their figures need
 build/saves/pipit.spice: benches/pipit_bench.inc $(NETLISTS) $(wildcard spice/*.spice) pipit/netlist.py
 	$(PYTHON) -m pipit.netlist $< $@
@@ -75,3 +87,11 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# the logic bench, reset test and OpenROAD flow of pipit_ctrl, into build/logic and build/flow
+.PHONY: logic flow
+logic:
+	$(PYTHON) -m pipit.logic
+
+flow:
+	$(PYTHON) -m pipit.flow

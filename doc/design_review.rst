@@ -85,7 +85,8 @@ First review
      - 1 fF more on the I than on the Q inputs shifts quadrature.
      - medium
      - Mirrored I and Q routing in the drawn core.
-     - Not built yet: the drawn core and its input-capacitance row are pending.
+     - Own row of signoff/vga_core.toml on the extracted core (I and Q input capacitance within
+       0.5 fF at every corner).
 
 Second reading
 --------------
@@ -105,15 +106,16 @@ Second reading
      - high
      - The configuration of the drawn core must run the top bench with the extracted vga_core at
        all three corners against 4 deg and 1.0 dB.
-     - Not built yet; listed as pending.
+     - Every bench that holds vga_core simulates its extracted netlist, so the ``phase_rms`` and
+       ``amplitude_rms`` rows of ``top`` judge the drawn core at all three corners.
    * - S2
      - Normal mode registered on the tester clock would pass a bench that toggles tclk and fail in
        the array, where tclk is static.
      - high
      - With test_mode low the DAC codes follow code[3:0] through logic with no clock, and pd_en is
        low.
-     - ``top`` holds tclk at 0 through all 16 states; the logic bench case with tclk static is
-       pending with the logic bench.
+     - ``top`` holds tclk at 0 through all 16 states, and the logic bench steps every code with
+       tclk static (``logic_bench`` row).
    * - S3
      - Entering test mode on a running part can pull the detector emitters down while its pads
        hold the collectors up, and no bench did it.
@@ -197,7 +199,7 @@ Cases seen in runs of the first cut, each fixed at its cause.
      - medium
      - The kit's substrate diode (vj = 0.1 V) fails its temperature update above about 52 C, so
        the pins stay on vtune. Shown by a minimal deck, tests/cases/varactor_substrate.sp.
-     - Listed in signoff/pending as ``varactor_substrate``.
+     - A limitation in the datasheet.
    * - D8
      - Every leaf schematic was a grid of devices joined by net labels.
      - medium

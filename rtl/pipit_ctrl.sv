@@ -15,13 +15,15 @@ module pipit_ctrl (
   logic [3:0] state;
 
   // TEST SEQUENCER
-  always_ff @(posedge tclk or negedge rst_n)
-    if (!rst_n)
+  // test_mode low holds the sequencer at state 0, so that every entry starts there with tclk static.
+  logic clear_n;
+  assign clear_n = rst_n & test_mode;
+
+  always_ff @(posedge tclk or negedge clear_n)
+    if (!clear_n)
       step <= 4'd0;
-    else if (test_mode)
-      step <= step + 4'd1;
     else
-      step <= 4'd0;
+      step <= step + 4'd1;
 
   // Normal mode must follow code with no tclk edge, because the array holds tclk static.
   assign state = test_mode ? step : code;

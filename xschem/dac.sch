@@ -321,6 +321,7 @@ T {BIT 0} -20 -440 0 0 0.4 0.4 {}
 T {1 + 1 half units of 22.6 uA, each its own mismatch draw} -20 530 0 0 0.2 0.2 {}
 T {switches 1.5 um wide, 1.5 um per half unit, triode} -20 555 0 0 0.2 0.2 {}
 T {BIT 1} 660 -440 0 0 0.4 0.4 {}
+T {20 fF on sb, because a short sign glitch otherwise kicks it 0.1 V past vlogic} -480 -320 0 0 0.2 0.2 {}
 T {2 + 2 half units of 22.6 uA, each its own mismatch draw} 660 530 0 0 0.2 0.2 {}
 T {switches 3 um wide, 1.5 um per half unit, triode} 660 555 0 0 0.2 0.2 {}
 T {BIT 2} 1340 -440 0 0 0.4 0.4 {}
@@ -554,6 +555,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -460 -400 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {devices/lab_pin.sym} -340 -450 0 1 {name=l98 sig_type=std_logic lab=sb}
+C {sg13g2_pr/cap_cmim.sym} -280 -400 0 0 {name=C5 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -280 -430 0 1 {name=l110 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} -280 -370 0 1 {name=l111 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -440 -550 0 0 {name=l99 sig_type=std_logic lab=vlogic}
 C {devices/lab_pin.sym} -440 -350 0 0 {name=l100 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 0 0 1 {name=M4 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X

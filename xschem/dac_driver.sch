@@ -270,8 +270,8 @@ N -320 -160 -260 -160 {}
 N -320 -120 -260 -120 {}
 T {DAC BIT DRIVER} -320 -300 0 0 0.4 0.4 {}
 T {The switch pair on each half unit is driven by a cross-coupled NAND pair, so the new switch turns on before the old one turns off.} -320 -250 0 0 0.25 0.25 {}
-T {Each series node between two NMOS, and each input NAND output, gets 10 fF, because inputs switching together} -320 1160 0 0 0.25 0.25 {}
-T {otherwise couple the series node to -0.4 V and put 1.54 V across the upper device.} -320 1185 0 0 0.25 0.25 {}
+T {Inputs switching together couple the series node between two NMOS below ground, which once put 1.54 V across the upper device.} -320 1160 0 0 0.25 0.25 {}
+T {The input NANDs are small (0.3 um NMOS, 0.5 um PMOS) to couple less charge, and their outputs carry 15 fF and the series nodes 20 fF (input) and 40 fF (cross-coupled).} -320 1185 0 0 0.25 0.25 {}
 T {HALF A, SIGN s} -320 -60 0 0 0.3 0.3 {}
 T {HALF B, SIGN sb} -320 560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -320 120 0 0 {name=p41 lab=m}
@@ -283,24 +283,24 @@ C {devices/opin.sym} 1600 740 0 0 {name=p37 lab=gb1}
 C {devices/opin.sym} 1600 1020 0 0 {name=p38 lab=gb2}
 C {devices/iopin.sym} -320 -160 0 1 {name=p42 lab=vlogic}
 C {devices/iopin.sym} -320 -120 0 1 {name=p44 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 60 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {devices/lab_pin.sym} 220 10 0 1 {name=l1 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 270 0 1 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 270 0 1 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {devices/lab_pin.sym} 70 180 0 1 {name=l2 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -160 270 0 0 {name=C1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 270 0 0 {name=C1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 225 0 0 {name=l3 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} -160 320 0 0 {name=l4 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 290 450 0 0 {name=C2 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 290 450 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 290 480 0 0 {name=l5 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 60 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -325,7 +325,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 720 270 0 1 {name=M10 l=0.13u w=2u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {devices/lab_pin.sym} 750 180 0 1 {name=l10 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 520 270 0 0 {name=C3 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 270 0 0 {name=C3 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 580 225 0 0 {name=l11 sig_type=std_logic lab=za}
 C {devices/lab_pin.sym} 520 320 0 0 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 60 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -342,28 +342,28 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1320 270 0 1 {name=M14 l=0.13u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {devices/lab_pin.sym} 1350 180 0 1 {name=l14 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1120 270 0 0 {name=C4 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 270 0 0 {name=C4 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 225 0 0 {name=l15 sig_type=std_logic lab=ya}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l16 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 250 -40 0 0 {name=l20 sig_type=std_logic lab=na}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 680 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 680 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l21 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 890 0 1 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 890 0 1 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {devices/lab_pin.sym} 70 800 0 1 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -160 890 0 0 {name=C5 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 890 0 0 {name=C5 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 845 0 0 {name=l23 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} -160 940 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 290 1070 0 0 {name=C6 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 290 1070 0 0 {name=C6 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 290 1100 0 0 {name=l25 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 680 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -388,7 +388,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 720 890 0 1 {name=M24 l=0.13u w=2u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {devices/lab_pin.sym} 750 800 0 1 {name=l30 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 520 890 0 0 {name=C7 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 890 0 0 {name=C7 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 580 845 0 0 {name=l31 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 520 940 0 0 {name=l32 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 680 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -405,7 +405,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1320 890 0 1 {name=M28 l=0.13u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {devices/lab_pin.sym} 1350 800 0 1 {name=l34 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1120 890 0 0 {name=C8 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 890 0 0 {name=C8 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 845 0 0 {name=l35 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 1120 940 0 0 {name=l36 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 250 580 0 0 {name=l40 sig_type=std_logic lab=nb}

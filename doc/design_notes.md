@@ -102,10 +102,19 @@ bench or run where it showed.
   one driver size.
 - **1.54 V across a NAND transistor at code steps (top, slow_cold).** When sign and magnitude fall
   together, both NMOS of a NAND stack turn off and gate coupling drives the node between them to
-  -0.4 V. Each stack node and each input NAND output now has 10 fF of cap_cmim to gnd. The CI run
-  gives 1.28 V at slow_cold, 1.31 V at tt and 1.37 V at fast_hot. With vlogic at 1.26 V, 60 mV
-  beyond a rail is enough to miss 1.32 V, and 30 fF still gave 1.33 V in a scratch run of one DAC,
-  so the row stays open.
+  -0.4 V. Each stack node and each input NAND output got 10 fF of cap_cmim to gnd, which left
+  1.37 V at fast_hot (vlogic 1.26 V, so 60 mV beyond a rail misses 1.32 V). 30 fF gave 1.33 V in a
+  scratch run of one DAC.
+- **1.37 V across the input NAND at fast_hot, then 1.34 V on the inverter after it (top).** The
+  series node receives the channel charge of the two NMOS turning off, so more capacitance alone
+  gains little. A scratch deck of one DAC at fast_hot, with sign and magnitude falling and rising
+  together, reproduces both (1.38 V across the upper NMOS, and the NAND output at 1.36 V when the
+  inputs rise). The input NAND NMOS are now 0.3 um wide, which keeps the series node above
+  -0.03 V, but the slower pull-down let the PMOS gate coupling lift the NAND output to 1.34 V in
+  top. With the input PMOS at 0.5 um and 15 fF on the NAND output the scratch deck gave 1.30 V,
+  and top at fast_hot 1.31 V (on the DAC's sign inverter, 1.26 V of it the logic supply). The
+  series nodes carry 20 fF (input NAND) and 40 fF (cross-coupled NANDs). The input NAND output now
+  falls in 330 ps instead of 90 ps, inside the 1.2 ns that the fit leaves after each step.
 
 - **RMS phase error of 1.04 deg in one of eight mismatch samples (vm, tt, sample 2).** Scratch
   runs of that sample with mismatch on one device kind at a time gave 0.60 deg with the MOS alone
@@ -216,6 +225,14 @@ bench or run where it showed.
 - **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
   generated .save list keeps only the terminals of every npn13G2 and lv MOS and the nodes that the
   figures read.
+
+## Control logic
+
+- **A second test sequence started from the old state (logic bench, static-tclk re-entry).** The
+  sequencer cleared its step count only on a tclk edge with test_mode low, so a tester that left
+  test mode and held tclk until the next entry resumed at state 7 instead of state 0 (17 bench
+  failures). test_mode low now clears the count asynchronously, together with rst_n, and the flow
+  times its recovery and removal against tclk through the 4 ns input delay.
 
 ## Drawn core
 
