@@ -15,7 +15,9 @@ Rrst rst_n_source rst_n 100
 
 .control
 set num_threads=1
-tran 2p 30n
+* 1.5 ps step, because at 2 ps the run stopped at 6.4 ns with a timestep too small in an off
+* detector npn (slow_cold, 2.625 V). 1.5 ps, 2.5 ps and gmin 1e-11 each ran, with equal V_CE.
+tran 1.5p 30n
 write ramp.raw
 .endc
 .end

@@ -25,39 +25,45 @@ the summing node's common mode does not move with the code.
 
 ## Results
 
-Every figure is from ngspice 45 at transistor level and names its run and bench. The rows of the
-specification come from the sign-off run `signoff run signoff/pipit.toml` of this commit, except
-those of the top bench, which come from `signoff sim signoff/pipit.toml top --corner
-tt,slow_cold,fast_hot` after the bench's code bits were skewed (Design notes, Whole circuit and
-benches); a sign-off run leaves its figures in build/signoff/pipit/spec/values.csv. In every
-bench that holds vga_core (top, selftest, vm, vco, vco_start), vga_core is the drawn core as
-Magic extracts it; the other cells are schematics with estimated wire loads. The pd bench holds
-no vga_core and is all schematic. Mismatch rows run fixed-seed samples at tt.
+Every figure is from ngspice 45 at transistor level, or from the model, logic simulators and flow
+where it says so. The rows come from `signoff run signoff/pipit.toml` in a fresh clone of commit
+08b5642 with an empty HOME (the CI run); the ramp row failed to run there and comes from the CI run
+of the commit that set its step (Design notes, Whole circuit and benches). A sign-off run leaves
+its figures in build/signoff/pipit/spec/values.csv. In every bench that holds vga_core (top,
+selftest, vm, vco, vco_start, model), vga_core is the drawn core as Magic extracts it. The other
+cells are schematics with estimated wire loads, and the pd bench holds no vga_core. Mismatch rows
+run fixed-seed samples at tt. doc/datasheet.md gives the same figures as min, typ and max.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | vga_core |
 |---|---|---|---|---|---|---|
 | states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top | extracted |
-| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.48 | 0.36 | 0.54 | top | extracted |
-| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.061 | 0.061 | 0.062 | top | extracted |
+| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.49 | 0.37 | 0.55 | top | extracted |
+| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.062 | 0.061 | 0.062 | top | extracted |
 | smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.343 | 0.335 | 0.339 | top | extracted |
 | VCO frequency through the states, after the tuning search (own row) | 5.775 to 5.825 GHz | 5.801 | 5.808 | 5.802 | top | extracted |
 | tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.37 to 6.28 | 5.26 to 6.28 | 5.49 to 6.28 | vco | extracted |
 | tuning range at the four crossings (own rows, signoff/vco_crossings.toml) | 5.725 to 5.875 GHz | | | | vco | extracted |
 | VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 0.91 | | | vco | extracted |
 | start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.7 | 9.9 | 3.4 | vco_start | extracted |
-| self-test phase against the transient's phase | ≤ 5 deg | 1.46 | 1.26 | 1.09 | selftest | extracted |
+| self-test phase against the transient's phase | ≤ 5 deg | 1.53 | 1.48 | 1.22 | selftest | extracted |
 | VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.795 | 5.802 | 5.796 | selftest | extracted |
-| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.38 | 1.44 | top | extracted |
-| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.39 | 1.44 | selftest | extracted |
+| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.37 | 1.44 | top | extracted |
+| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.37 | 1.44 | selftest | extracted |
 | largest npn13G2 V_CE through the supply ramp at 2.625 V (own row) | ≤ 1.5 V | | 1.37 | | ramp | extracted |
 | normal-mode power, worst state | ≤ 42 mW | 37.8 | | | top | extracted |
-| largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.31 | 1.27 | 1.37 | top, missed at fast_hot | extracted |
-| the same in test mode (own row) | ≤ 1.32 V | 1.31 | 1.27 | 1.37 | selftest, missed at fast_hot | extracted |
-| vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.83 | | | vm | extracted |
-| vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.14 | | | vm | extracted |
+| largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | top | extracted |
+| the same in test mode (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | selftest | extracted |
+| vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.78 | | | vm | extracted |
+| vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.13 | | | vm | extracted |
 | detector phase against the LO port's, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.83 | | | pd | none |
 | detector bench V_CE (own row) | ≤ 1.5 V | 1.30 | 1.35 | 1.31 | pd | none |
 | detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
+| model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.20 | | | model | extracted |
+| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.38 | 0.38 | 0.39 | model | model |
+| phase noise at 1 MHz, estimate from .noise and Leeson (stretch, missed) | ≤ -108 dBc/Hz | -98.8 | -98.9 | -98.8 | phase_noise | extracted |
+| logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | logic | |
+| flow: period, routing violations | ≤ 20 ns, 0 | 20, 0 | | | flow | |
+| flow: worst setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.73 / 0.20 | | | flow | |
 
 The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`: it starts at
 5.26 GHz (cold, high supply), 5.49 GHz (hot, low supply), 5.58 GHz (fast passives against slow
@@ -70,9 +76,10 @@ and Q input capacitances at 5.8 GHz differ by 0.20 fF at tt, slow_cold and fast_
 0.5 fF, own row, core_input bench). The planted fault core_output_swap fails LVS, and
 coupling_sign fails the startup row.
 
-The lv MOS rows are missed at fast_hot. At code steps, gate coupling drives the stack nodes of the
-DAC's steering NANDs about 0.1 V beyond the rails, and with vlogic at 1.26 V that is enough to pass
-1.32 V across a logic transistor. Both rows are open in signoff/pending.
+The lv MOS rows were missed at fast_hot until the DAC bit driver's input NANDs were made smaller
+and their nodes were given more capacitance (Design notes, Vector modulator). At code steps gate
+coupling drove their stack nodes about 0.1 V beyond the rails, and with vlogic at 1.26 V that
+passed 1.32 V across a logic transistor.
 
 The top and selftest benches search each corner's own tuning voltage before their transient: the
 qvco with its real loads runs at vtune 1.0, 1.5 and 2.0 V, a quadratic through the three gives the
@@ -81,16 +88,15 @@ next guess, and secant steps follow until the VCO is within 5 MHz of 5.8 GHz (1.
 
 The crossings of the specification's ranges that the locked corners leave out (cold with the high
 supply, hot with the low supply, and fast or slow passives against the other transistors) are run
-outside CI by `make crossings`, and doc/crossings.md records them. There every row met but two: the
-tuning range, which ended at 5.815 GHz at the slow passives' crossing until the VCO change and is
-now judged at the crossings in CI, and the lv MOS row of top at cold with the high supply
-(1.378 V, the DAC stack nodes as at fast_hot), open in signoff/pending. At the fast passives'
-crossing the vm bench's smallest LO-port amplitude is 0.292 V; that bench reads about 25 mV below
-top at tt, and top was run only at cold with the high supply (0.352 V there).
+outside CI by `make crossings`, and doc/crossings.md records them. In the last run every row met.
+The tuning range, which once ended at 5.815 GHz at the slow passives' crossing, is judged at the
+crossings in CI. The lv MOS row of top at cold with the high supply is 1.30 V since the DAC driver
+change (it was 1.378 V). At the fast passives' crossing the vm bench's smallest LO-port amplitude
+is 0.289 V and its phase error 0.65 deg; that bench reads about 25 mV below top at tt, and top was
+run only at cold with the high supply (0.352 V there).
 
-The datasheet, the Python model, the phase-noise estimate, the logic bench, reset test and
-OpenROAD flow, and the planted faults that guard them are not built yet. signoff/pending lists
-each of them and every row that is not met, with its best figure.
+The Python model, the code table, the phase-noise estimate, the logic bench, reset test and
+OpenROAD flow are described with their figures in doc/datasheet.md.
 
 ## Use
 
@@ -102,6 +108,10 @@ each of them and every row that is not met, with its best figure.
 | `make layout` | draws vga_core into build/gds/vga_core.gds (layout/vga_core.py, with the kit's PCells in KLayout) |
 | `make layout-image` | remakes doc/vga_core_layout.png from the GDS |
 | `signoff run signoff/vco_crossings.toml` | the tuning range at the four crossings of the ranges, in CI too |
+| `make table` | runs the model bench at tt and writes the code table from its parameters into rtl/pipit_table.svh, rtl/pipit_table.hex and the vm bench's code sources |
+| `make plots` | the datasheet's plots in doc/ from a sign-off run's folder (`PLOT_RUN`, default build/signoff/pipit) |
+| `make logic` | the logic bench in Verilator and the reset test in Icarus |
+| `make flow` | pipit_ctrl through the stock OpenROAD flow on sg13g2_stdcell, with its timing at the slow and fast corners |
 | `make crossings` | outside CI: the vco, vco_start, vm and pd benches at the four crossings of the ranges, top at the cold, high-supply one, into doc/crossings.md |
 | `bash .ci/run` | what CI runs: installs, builds from source, tests, signs off and prints the open items |
 
@@ -109,10 +119,11 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run ending
 SIGNOFF OPEN has failed items, and every one of them is listed in signoff/pending.
 
-Other tools: ngspice 45 with d_cosim, xschem, Verilator (through `ngspice vlnggen`), KLayout's
-Python module (`$PYTHON_EXE`) for the layout, Magic and netgen (which signoff runs for extraction
-and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and
-pytest.
+Other tools: ngspice 45 with d_cosim, xschem, Verilator (through `ngspice vlnggen`, and for the
+logic bench), Icarus Verilog for the reset test, Yosys, OpenROAD and OpenROAD-flow-scripts
+(`$FLOW_HOME`, default /opt/orfs/flow) for the flow, KLayout's Python module (`$PYTHON_EXE`) for
+the layout, Magic and netgen (which signoff runs for extraction and LVS), the IHP SG13G2 kit under
+`$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, matplotlib and pytest.
 
 ## Signal interface
 
@@ -161,25 +172,31 @@ corner.
 
 | Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
-| top | tuning search (qvco with its loads, five runs of 40 ns), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 5 × 40 + 91 ns | 16.0 to 18.1 min | 3 |
-| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 5 × 40 + 153 ns | 24.0 to 27.4 min | 3 |
+| top | tuning search (qvco with its loads, five runs of 40 ns), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 5 × 40 + 91 ns | 18.1 to 20.9 min | 3 |
+| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 5 × 40 + 153 ns | 26.1 to 28.6 min | 3 |
 | ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min | 1, slow_cold at 2.625 V |
-| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.6 to 2.2 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
-| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.0 to 3.5 min | 3 |
+| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 2.2 to 2.5 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
+| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min | 3 |
 | vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.9 to 3.6 min | 8 mismatch samples at tt |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.8 to 3.5 min | 3, and 8 mismatch samples at tt |
+| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.3 to 2.8 min | 3, and 8 mismatch samples at tt |
+| model | tuning search and the qvco with its loads, the vector modulator on 21 single-path codes, eight DACs at DC on mismatch models, and at tt the 16-state run of top beside them | 5 × 40 + 75 ns, and top's 91 ns | 9.4 to 16.5 min | 3 |
+| phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min | 3 |
+| logic | logic bench in Verilator and reset test in Icarus | | 0.1 min | 1 |
+| flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.5 min | 1 |
 
-Each run is one ngspice process on one thread (top and selftest run their searches and transient
-one after another), and signoff runs up to eight at once. The times are the wall-clock times of
-each run in a fresh-clone `bash .ci/run` of the commit before the one that set the benches'
-time-outs, on this 8-core machine with nothing else running, so each bounds that run's CPU time.
-Its spec check took 36.1 minutes.
+Each ngspice process runs on one thread. top and selftest run their searches and transient one
+after another, the model bench at tt runs its block runs beside its 16-state run, and signoff runs
+up to eight benches at once. The times are the wall-clock times of each run in the fresh-clone
+`bash .ci/run` of commit 08b5642 on this 8-core machine, where one more simulation ran beside it
+for its first 18 minutes, so each bounds that run's CPU time. Its spec check took 47.3 minutes
+and its faults 11.7. The ramp and vm times are those of the run before (the ramp failed in this
+one, and vm ran only in mismatch samples).
 
 top and selftest stay above the 10 CPU minutes aimed at. Their maximum step is 2 ps, the fastest
 of 1, 1.5, 2, 4 and 6 ps measured on top (6 ps stopped in the ramp), and both save only the
 device terminals and the nodes that their figures read. After the VCO change that widened the
 tuning range, the benches that hold the VCO ran about 20 % slower than in a sign-off run before it
 (vco 1.4 to 1.6 minutes, selftest 20.8 to 21.9), and vm, which holds no VCO, 5 to 15 %. At
-24 to 27 minutes selftest came within 3 minutes of signoff's 30-minute limit for a run, so top and
-selftest carry `minutes = 45` in signoff/pipit.toml. This is headroom on the run's time-out, not
+24 to 29 minutes selftest came within a few minutes of signoff's 30-minute limit for a run, so
+top, selftest and model carry `minutes = 45` in signoff/pipit.toml. This is headroom on the run's time-out, not
 on any figure, and the CPU time of these two runs stays open.

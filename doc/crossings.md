@@ -29,7 +29,7 @@ Figures that the runs printed:
 |---|---|---|---|---|
 | f_low_ghz | 5.257 | 5.584 | 5.494 | 5.175 |
 | f_high_ghz | 6.189 | 6.593 | 6.389 | 5.948 |
-| quadrature_error_deg | 0.09925 | 0.9338 | 0.1584 | 0.1091 |
+| quadrature_error_deg | 0.09925 | 0.9238 | 0.1584 | 0.1091 |
 | amplitude_v | 0.1125 | 0.1105 | 0.1172 | 0.123 |
 
 | vco_start | cold_high | fast_passives | hot_low | slow_passives |
@@ -38,10 +38,10 @@ Figures that the runs printed:
 
 | vm | cold_high | fast_passives | hot_low | slow_passives |
 |---|---|---|---|---|
-| phase_rms_deg | 0.3788 | 0.3412 | 0.2831 | 0.2918 |
-| amplitude_rms_db | 0.0691 | 0.06995 | 0.0637 | 0.06317 |
-| port_amplitude_min_v | 0.3043 | 0.2916 | 0.317 | 0.3291 |
-| vce_max_v | 1.45 | 1.493 | 1.346 | 1.314 |
+| phase_rms_deg | 0.3601 | 0.6535 | 0.2851 | 0.2903 |
+| amplitude_rms_db | 0.07005 | 0.06671 | 0.06376 | 0.0629 |
+| port_amplitude_min_v | 0.3043 | 0.2887 | 0.317 | 0.3291 |
+| vce_max_v | 1.421 | 1.453 | 1.312 | 1.288 |
 
 | pd | cold_high | fast_passives | hot_low | slow_passives |
 |---|---|---|---|---|
@@ -57,23 +57,23 @@ Figures that the runs printed:
 |---|---|---|---|---|---|---|---|
 | states at the LO port within 11.25 deg of their place and at least 0.3 V peak differential, typical | at least 16 | 16 |  | cold_high | 16 | 16 | met on the schematic |
 | states at the LO port within 11.25 deg of their place and at least 0.3 V peak differential | at least 16 | 16 |  | cold_high | 16 | 16 | met on the schematic |
-| RMS phase error over the 16 states, relative to state 0 | at most 4 | 0.43313 | deg | cold_high | 0.43313 | 0.43313 | met on the schematic |
-| RMS amplitude error over the 16 states, about their mean in dB | at most 1 | 0.063304 | dB | cold_high | 0.063304 | 0.063304 | met on the schematic |
-| RMS phase error at typical (stretch) | at most 2 | 0.43313 | deg | cold_high | 0.43313 | 0.43313 | met on the schematic (stretch) |
+| RMS phase error over the 16 states, relative to state 0 | at most 4 | 0.42512 | deg | cold_high | 0.42512 | 0.42512 | met on the schematic |
+| RMS amplitude error over the 16 states, about their mean in dB | at most 1 | 0.063604 | dB | cold_high | 0.063604 | 0.063604 | met on the schematic |
+| RMS phase error at typical (stretch) | at most 2 | 0.42512 | deg | cold_high | 0.42512 | 0.42512 | met on the schematic (stretch) |
 | largest npn13G2 collector-emitter voltage in transient, normal mode | at most 1.5 | 1.4117 | V | cold_high | 1.4117 | 1.4117 | met on the schematic |
-| normal-mode power from both supplies, self-test off, worst state | at most 42 | 38.94 | mW | cold_high | 38.94 | 38.94 | met on the schematic |
+| normal-mode power from both supplies, self-test off, worst state | at most 42 | 38.961 | mW | cold_high | 38.961 | 38.961 | met on the schematic |
 | VCO frequency through the 16 states, after the tuning search | at least 5.775, at most 5.825 | 5.8077 | GHz | cold_high | 5.8077 | 5.8077 | met on the schematic |
-| largest voltage between any two terminals of any lv MOS in transient, normal mode | at most 1.32 | 1.378 | V | cold_high | 1.378 | 1.378 | missed on the schematic |
+| largest voltage between any two terminals of any lv MOS in transient, normal mode | at most 1.32 | 1.3029 | V | cold_high | 1.3029 | 1.3029 | met on the schematic |
 
 Figures that the runs printed:
 
 | top | cold_high |
 |---|---|
-| phase_rms_deg | 0.4331 |
-| amplitude_rms_db | 0.0633 |
-| lo_min_v | 0.352 |
+| phase_rms_deg | 0.4251 |
+| amplitude_rms_db | 0.0636 |
+| lo_min_v | 0.3521 |
 | states_ok | 16 |
 | f_ghz | 5.808 |
 | vce_max_v | 1.412 |
-| lvmos_max_v | 1.378 |
+| lvmos_max_v | 1.303 |
 

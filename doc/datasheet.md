@@ -46,11 +46,59 @@ The three corners are tt (27 C, 2.5 V, vlogic 1.2 V), slow_cold (ss, wcs passive
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+The figures come from `signoff run signoff/pipit.toml` in a fresh clone of commit 08b5642 with
+an empty HOME (the CI run), except the ramp row, which comes from the CI run of the commit that
+set that bench's step. They cover the three corners and fixed-seed mismatch samples at tt. Min and
+max are over the corners, typ is tt. vga_core is the drawn core as Magic extracts it wherever a
+bench holds it, and the other cells are schematics with estimated wire loads.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| Phase states within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | | 16 | top | extracted core |
+| RMS phase error over 16 states | 0.37 | 0.49 | 0.55 | deg | ≤ 4 (≤ 2 at tt, stretch) | top | extracted core |
+| Largest phase error of one state | 0.68 | 0.81 | 0.87 | deg | | top | extracted core |
+| RMS amplitude error over 16 states | 0.061 | 0.062 | 0.062 | dB | ≤ 1.0 | top | extracted core |
+| Smallest LO-port amplitude, peak differential | 0.335 | 0.343 | 0.343 | V | ≥ 0.3 | top | extracted core |
+| VCO frequency through the states | 5.801 | 5.801 | 5.808 | GHz | 5.775 to 5.825 | top | extracted core |
+| Tuning voltage for 5.8 GHz | 1.32 | 1.40 | 1.44 | V | | top | extracted core |
+| Lowest frequency, vtune 0 V | 5.26 | 5.37 | 5.49 | GHz | ≤ 5.725 | vco | extracted core |
+| Highest frequency, vtune 2.5 V | 6.28 | 6.28 | 6.28 | GHz | ≥ 5.875 | vco | extracted core |
+| VCO quadrature error, worst of 16 mismatch samples | | | 0.91 | deg | ≤ 3 | vco | extracted core |
+| Start-up from the supply ramp, Q lagging I | 3.4 | 4.7 | 9.9 | ns | ≤ 100 | vco_start | extracted core |
+| Self-test phase against transient phase, worst state | 1.22 | 1.53 | 1.53 | deg | ≤ 5 | selftest | extracted core |
+| Detector phase error alone, worst of 8 mismatch samples | | | 3.83 | deg | ≤ 5 | pd | schematic |
+| Vector modulator RMS phase error, worst of 8 mismatch samples | | | 0.78 | deg | ≤ 1.0 | vm | extracted core |
+| Vector modulator RMS amplitude error, worst of 8 mismatch samples | | | 0.13 | dB | ≤ 0.5 | vm | extracted core |
+| Largest npn13G2 V_CE, normal mode | 1.32 | 1.32 | 1.44 | V | ≤ 1.5 | top | extracted core |
+| Largest npn13G2 V_CE, test mode entered and left | 1.32 | 1.32 | 1.44 | V | ≤ 1.5 | selftest | extracted core |
+| Largest npn13G2 V_CE through the supply ramp, slow_cold at 2.625 V | | | 1.37 | V | ≤ 1.5 | ramp | extracted core |
+| Largest lv MOS terminal-to-terminal voltage | 1.20 | 1.24 | 1.30 | V | ≤ 1.32 | top, selftest | extracted core |
+| Normal-mode power, worst state | 34.3 | 37.8 | 41.6 | mW | ≤ 42 at tt | top | extracted core |
+| Model against transistors, RMS of per-state phase differences | | 0.20 | | deg | ≤ 1.5 at tt | model | model and extracted core |
+| Predicted RMS phase error of the code table | 0.377 | 0.377 | 0.388 | deg | | model | model |
+| Predicted RMS phase error, 99th percentile of 2000 parts | 1.14 | 1.29 | 1.52 | deg | | model | model |
+| Predicted RMS amplitude error, 99th percentile of 2000 parts | 0.15 | 0.17 | 0.20 | dB | | model | model |
+| Phase noise at 1 MHz offset, estimate | -98.9 | -98.8 | -98.8 | dBc/Hz | ≤ -108 (stretch, missed) | phase_noise | model and schematic .noise |
+
+The power at slow_cold and fast_hot is given for information, because the specification states
+it at tt. The largest V_CE sits on a buffer follower at fast_hot and on a VCO core transistor at
+slow_cold.
 
 ## Typical curves
 
-PLOTS
+Each plot comes from the sign-off run named in its title, with the drawn vga_core extracted.
+
+![The 16 states at the LO port](states_polar.png)
+
+![Phase and amplitude error against state](state_errors.png)
+
+![Tuning curve](tuning.png)
+
+![Self-test phase against transient phase](selftest.png)
+
+![Phase-noise estimate](phase_noise.png)
+
+![vga_core layout](vga_core_layout.png)
 
 ## Control logic
 
@@ -58,19 +106,81 @@ In normal mode the DAC codes follow code[3:0] through logic with no clock, so th
 static. When test_mode rises, the sequencer starts from state 0 and steps one state on each rising
 tclk edge. While test_mode is low the sequencer is held at state 0, and rst_n clears it too.
 
-LOGIC_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Logic bench failures against the model's code table (Verilator) | 0 | 0 | logic |
+| Outputs unknown after reset, both modes (Icarus) | 0 | 0 | logic |
+| Tester clock period | 20 ns | ≤ 20 ns | flow |
+| Routing violations after the stock OpenROAD flow | 0 | 0 | flow |
+| Worst setup slack, slow and fast corners, 5 % derate | 4.73 ns | ≥ 0 | flow |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.20 ns | ≥ 0 | flow |
+
+The flow synthesises pipit_ctrl onto sg13g2_stdcell and routes it in a 160 by 160 um die. Every
+path to a DAC code output, from tclk, test_mode or code[3:0], is held to 10 ns, half the tester
+period, because in normal mode code[3:0] has no clock.
 
 ## Production test
 
-The tester raises test_mode, waits for the detector (6 ns a state in the selftest bench, which
-holds the detector's RC at its settled value), and reads V_I = stip - stin and V_Q = stqp - stqn
-after each tclk edge. The phase of state k is atan2(V_Q, V_I), a lag like every phase here, taken
-relative to state 0.
+The tester raises test_mode, which turns the detector on and starts the sequence at state 0, and
+reads V_I = stip - stin and V_Q = stqp - stqn once the detector has settled after each tclk edge.
+The phase of state k is atan2(V_Q, V_I), a lag like every phase here, taken relative to state 0.
+The selftest bench holds each state for 6 ns and reads the last 3 ns of it. It compares the
+detector's phase with the phase of the LO port in the same transient, and the worst state is the
+self-test error in the table above.
 
 ## Model
 
-MODEL
+The Python model (pipit/model.py) sums the two paths' output phasors. Each path has a complex gain
+per LSB, fitted bit weights, a gain for the negative sign, the feedthrough at code 0 and a
+compression term, and the VCO adds its quadrature error. The model bench fits these at each corner
+from three block runs: the qvco with its loads at the tuning voltage that gives 5.8 GHz, the vector
+modulator swept over 21 single-path codes, and eight DACs at DC on the kit's mismatch models for
+the unit spread. No parameter comes from the 16-state run that the model is compared with.
+
+| Fitted at each corner | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| MSB weight over the next bit's, I / Q | 1.998 / 2.000 | 1.997 / 2.000 | 1.998 / 2.001 |
+| Q path gain over I path gain | -0.011 dB | -0.006 dB | -0.015 dB |
+| VCO quadrature error (Q lag beyond 90 deg) | -0.12 deg | -0.12 deg | -0.13 deg |
+| Feedthrough at code 0 against full scale | -50.6 dB | -49.1 dB | -51.8 dB |
+| Compression at full scale | -0.21 dB | -0.27 dB | -0.17 dB |
+| DAC half-unit spread (eight DACs, one seed) | 3.7 % | 4.4 % | 3.2 % |
+
+The model is not trusted beyond what its block runs hold. The tank is the lumped Q = 10 model, so
+the VCO's frequency, swing and quadrature carry its error, and the drawn core is vga_core alone. The
+model reads its gains from the vector modulator on a bench quadrature source, which gives about
+45 mV less LO-port amplitude than the whole circuit, so its absolute amplitudes are low while its
+phases and relative amplitudes match. The Monte Carlo draws only the two DACs (unit currents, offset and full scale), so quad and load
+mismatch are not in its percentiles.
+
+The code table (rtl/pipit_table.svh, written by `make table`) keeps state 0 at +31 on I and gives
+every other state the code with the least sum of its squared phase error in degrees and its
+squared amplitude distance from the table's mean in units of 0.25 dB. From the typical parameters
+this rule picks exactly the rounded cosines of the first cut, so the product table did not change.
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis. .noise of the
+qvco at its DC operating point, with each tank shorted by a noiseless 10 mOhm, gives the noise
+current that the active cores add to the tank's own. An AC run of the loaded tank with the cores
+biased off gives its loaded Q and parallel resistance, and a transient gives the swing. Leeson's
+formula then gives the curve. Every pair transistor is held at balance with its full gm, while in
+oscillation each pair passes noise only near its crossings, so the noise factor and the estimate
+are pessimistic. Noise of the tail mixed down from twice the carrier is left out.
 
 ## Limitations
 
-LIMITATIONS
+- The self-test reads the DAC weights, not the direction of the VCO. A part whose VCO ran with Q
+  leading I would read the same two voltages. The direction is set by the coupling phase shift and
+  shown by the start-up bench at every corner.
+- The phase noise is an estimate from .noise and Leeson's formula, and it misses the stretch
+  target of -108 dBc/Hz.
+- The tank inductor is a lumped model with a Q of 10 at 5.8 GHz, because the PDK has no inductor
+  model. The tuning range, swing, start-up and phase noise all rest on it.
+- Only vga_core is drawn and extracted. The VCO, DACs, bias, buffer and detector are schematics
+  with estimated wire loads.
+- The varactor substrate pins are tied to vtune in the schematic, not to the substrate as a layout
+  would place them. The PDK's sg13_hv_svaricap substrate diode has vj = 0.1 V, which its
+  temperature update takes below zero above about 52 C, and a run then stops with a timestep too
+  small (tests/cases/varactor_substrate.sp).
+- The whole-circuit benches search their own tuning voltage for 5.8 GHz at each corner, as a PLL
+  would, through a 100 Ohm source for the loop filter.
+- Every row of the specification is met. The stretch phase-noise target is the only one missed.

@@ -114,7 +114,9 @@ bench or run where it showed.
   top. With the input PMOS at 0.5 um and 15 fF on the NAND output the scratch deck gave 1.30 V,
   and top at fast_hot 1.31 V (on the DAC's sign inverter, 1.26 V of it the logic supply). The
   series nodes carry 20 fF (input NAND) and 40 fF (cross-coupled NANDs). The input NAND output now
-  falls in 330 ps instead of 90 ps, inside the 1.2 ns that the fit leaves after each step.
+  falls in 330 ps instead of 90 ps, inside the 1.2 ns that the fit leaves after each step. The
+  cost shows at slow transistors: `make crossings` gave the vm bench 0.65 deg at the fast passives'
+  crossing (ss), where it gave 0.34 deg before, and top at cold with the high supply 1.30 V.
 
 - **RMS phase error of 1.04 deg in one of eight mismatch samples (vm, tt, sample 2).** Scratch
   runs of that sample with mismatch on one device kind at a time gave 0.60 deg with the MOS alone
@@ -225,6 +227,11 @@ bench or run where it showed.
 - **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
   generated .save list keeps only the terminals of every npn13G2 and lv MOS and the nodes that the
   figures read.
+
+- **The ramp bench stopped with a timestep too small (slow_cold at 2.625 V, CI).** After the DAC
+  driver change the run stopped at 6.4 ns in an npn of the detector, which is off through the ramp.
+  A scratch run of the same deck with a 1.5 ps or 2.5 ps step, or with gmin at 1e-11, ran to its
+  end and gave 1.3724 V. The bench now steps at 1.5 ps.
 
 ## Control logic
 
