@@ -70,7 +70,7 @@ The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`
 transistors) and 5.17 GHz (slow passives against fast transistors), and reaches 6.19, 6.39, 6.59
 and 5.95 GHz there.
 
-The drawn core alone, from `signoff run signoff/vga_core.toml` of this commit: the kit's DRC finds
+The drawn core alone, from `signoff run signoff/vga_core.toml` in the CI run of commit 4db4ef1: the kit's DRC finds
 no violation, netgen matches 18 devices and 13 ports, Magic extracts 96.3 fF of wiring, and the I
 and Q input capacitances at 5.8 GHz differ by 0.20 fF at tt, slow_cold and fast_hot (limit
 0.5 fF, own row, core_input bench). The planted fault core_output_swap fails LVS, and

@@ -78,7 +78,7 @@ bench holds it, and the other cells are schematics with estimated wire loads.
 | Predicted RMS phase error of the code table | 0.377 | 0.377 | 0.388 | deg | | model | model |
 | Predicted RMS phase error, 99th percentile of 2000 parts | 1.14 | 1.29 | 1.52 | deg | | model | model |
 | Predicted RMS amplitude error, 99th percentile of 2000 parts | 0.15 | 0.17 | 0.20 | dB | | model | model |
-| Phase noise at 1 MHz offset, estimate | -98.9 | -98.8 | -98.8 | dBc/Hz | ≤ -108 (stretch, missed) | phase_noise | model and schematic .noise |
+| Phase noise at 1 MHz offset, estimate | -98.9 | -98.8 | -98.8 | dBc/Hz | ≤ -108 (stretch, missed) | phase_noise | model and .noise |
 
 The power at slow_cold and fast_hot is given for information, because the specification states
 it at tt. The largest V_CE sits on a buffer follower at fast_hot and on a VCO core transistor at
@@ -150,8 +150,8 @@ The model is not trusted beyond what its block runs hold. The tank is the lumped
 the VCO's frequency, swing and quadrature carry its error, and the drawn core is vga_core alone. The
 model reads its gains from the vector modulator on a bench quadrature source, which gives about
 45 mV less LO-port amplitude than the whole circuit, so its absolute amplitudes are low while its
-phases and relative amplitudes match. The Monte Carlo draws only the two DACs (unit currents, offset and full scale), so quad and load
-mismatch are not in its percentiles.
+phases and relative amplitudes match. The Monte Carlo draws only the two DACs (unit currents,
+offset and full scale), so quad and load mismatch are not in its percentiles.
 
 The code table (rtl/pipit_table.svh, written by `make table`) keeps state 0 at +31 on I and gives
 every other state the code with the least sum of its squared phase error in degrees and its
@@ -164,7 +164,11 @@ current that the active cores add to the tank's own. An AC run of the loaded tan
 biased off gives its loaded Q and parallel resistance, and a transient gives the swing. Leeson's
 formula then gives the curve. Every pair transistor is held at balance with its full gm, while in
 oscillation each pair passes noise only near its crossings, so the noise factor and the estimate
-are pessimistic. Noise of the tail mixed down from twice the carrier is left out.
+are pessimistic in that respect. Noise of the tail mixed down from twice the carrier is left out,
+because .noise cannot mix. The tank and the swing are taken at vtune 1.25 V, where the VCO runs at
+5.57 to 5.75 GHz. At tt the loaded Q is 6.8, the noise factor 9.7 (9.9 dB), the swing 0.24 V peak
+differential and the flicker corner 127 kHz. With a noise factor of 1 the same estimate would give
+-108.6 dBc/Hz, so the active cores set the result.
 
 ## Limitations
 

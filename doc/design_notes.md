@@ -116,7 +116,12 @@ bench or run where it showed.
   series nodes carry 20 fF (input NAND) and 40 fF (cross-coupled NANDs). The input NAND output now
   falls in 330 ps instead of 90 ps, inside the 1.2 ns that the fit leaves after each step. The
   cost shows at slow transistors: `make crossings` gave the vm bench 0.65 deg at the fast passives'
-  crossing (ss), where it gave 0.34 deg before, and top at cold with the high supply 1.30 V.
+  crossing (ss), where it gave 0.34 deg before.
+- **1.36 V on the DAC's sign inverter at cold with the high supply (top, cold_high crossing).** The
+  code bits reach the logic 40 ps apart, so a step from state 15 to state 0 passes short
+  intermediate codes, and a 60 ps pulse on the sign line kicked the inverter's output 0.1 V past
+  vlogic through its own gate-drain capacitance. The sign line now has 20 fF of cap_cmim, and the
+  crossing run gave 1.30 V.
 
 - **RMS phase error of 1.04 deg in one of eight mismatch samples (vm, tt, sample 2).** Scratch
   runs of that sample with mismatch on one device kind at a time gave 0.60 deg with the MOS alone
