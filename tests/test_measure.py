@@ -164,6 +164,63 @@ def write_ascii_raw(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_binary_raw(path, vectors, points=None):
+    names = list(vectors)
+    count = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {count if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def one_line_raw_error(path):
+    with pytest.raises(raw.RawError) as caught:
+        raw.read(path)
+    message = str(caught.value)
+    assert "\n" not in message and str(path) in message
+    return message
+
+
+def test_binary_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 7)
+    path = tmp_path / "b.raw"
+    write_binary_raw(path, {"time": time, "v(a)": -3 * time})
+    assert np.allclose(raw.read(path)["v(a)"], -3 * time)
+
+
+def test_truncated_binary_raw_names_the_points(tmp_path):
+    time = np.linspace(0, 1e-9, 7)
+    path = tmp_path / "top.raw"
+    write_binary_raw(path, {"time": time, "v(a)": time}, points=9)
+    assert "7 of 9 points" in one_line_raw_error(path)
+
+
+def test_truncated_ascii_raw_names_the_points(tmp_path):
+    time = np.linspace(0, 1e-9, 6)
+    path = tmp_path / "top.raw"
+    write_ascii_raw(path, {"time": time, "v(a)": time})
+    path.write_text(path.read_text().rsplit("\n", 8)[0] + "\n")
+    assert "of 6 points" in one_line_raw_error(path)
+
+
+def test_raw_without_point_count_names_the_line(tmp_path):
+    path = tmp_path / "top.raw"
+    path.write_text("Title: test\nFlags: real\nNo. Variables: 1\nVariables:\n\t0\ttime\ttime\nValues:\n 0\t0\n")
+    assert "no. points" in one_line_raw_error(path)
+
+
+def test_missing_raw_names_the_file(tmp_path):
+    assert "cannot read" in one_line_raw_error(tmp_path / "selftest.raw")
+
+
+def test_ramp_figures_stop_on_a_cut_raw_file(tmp_path):
+    time = np.linspace(0, 1e-9, 7)
+    write_binary_raw(tmp_path / "ramp.raw", {"time": time}, points=20)
+    with pytest.raises(raw.RawError, match="7 of 20 points"):
+        measure.ramp(tmp_path)
+
+
 def test_ascii_raw_round_trip(tmp_path):
     time = np.linspace(0, 1e-9, 5)
     path = tmp_path / "a.raw"
