@@ -3,10 +3,12 @@ Pipit normal mode, 16 phase states in one transient
 .include $ROOT/benches/pipit_bench.inc
 
 * CONTROL INPUTS
-* code counts up one state a dwell from first and wraps to state 0 for a second reading; tclk stays
-* static, as in the array. Bit k changes k * skew after the state's start, as a tester's lines may:
-* with all four bits at one instant, the logic's co-simulation once kept state 9's outputs where
-* state 0 belonged (top, fast_hot)
+* code counts up one state a dwell from first and wraps to state 0 for a second reading. tclk stays
+* static, as in the array.
+* Bit k changes k * skew after the state's start, so that every bit reaches the logic in a time
+* step of its own. ngspice 45's d_cosim loses inputs or outputs when bits switched at one instant
+* reach it a few femtoseconds apart, as rounding at the bridge threshold can make them (state 15
+* to state 0 read as state 9 at fast_hot). tests/cases/cosim_simultaneous_inputs.sp shows it.
 .param skew=40p
 Vcode0 code0_source 0 pulse(0 {vlogic} {first + dwell} 50p 50p {dwell - 50p} {2 * dwell})
 Vcode1 code1_source 0 pulse(0 {vlogic} {first + 2 * dwell + skew} 50p 50p {2 * dwell - 50p} {4 * dwell})

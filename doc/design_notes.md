@@ -219,16 +219,25 @@ bench or run where it showed.
   the gates settle in about 4 ns, and from 30 ns on the frequency stays within 1 MHz of its value
   at 140 ns at tt and slow_cold, for 4 % of the VCO swing.
 - **State 0 read as state 9 after state 15 (top, fast_hot: repeat check, -158 deg).** All four
-  code bits fell at one instant, and the logic's outputs at the DAC went to those of code 1001 and
-  stayed there, as if d_cosim had taken code1 and code2 falling but not code0 and code3. The cause
-  inside the co-simulation was not found; the same deck passed at the other corners, and at
-  fast_hot before the change to the varactor coupling capacitors. The top bench now changes bit k 40 ps after bit 0, as a
-  tester's lines may, so the logic meets one input event at a time.
+  code bits fell at one instant, and the DAC kept the outputs of code 1001. The fault is in
+  ngspice 45's d_cosim. When two input changes reach it a few femtoseconds apart within one time
+  step, it shortens the step after the first and discards the rest of its input queue, or posts
+  outputs in a step that it then rejects. Bits switched at one instant arrive so when an analog
+  timepoint falls on the adc_bridge threshold and rounding leaves some bits on each side of it.
+  A deck of the logic and its bridges alone (tests/cases/cosim_simultaneous_inputs.sp), with every
+  edge passing vlogic/2 at a PWL corner, gave 88 of 241 code steps wrong with the bits at one
+  instant. With bits 10 fs apart, a build that printed Verilator's inputs showed a step from 0 to
+  15 arrive as 0110 and then 0111, while the DAC kept the outputs of 0110. Verilator's outputs
+  matched the code table for every input it received. With the bits 10 fs apart, bridge delays of
+  0 to 300 ps, bridge thresholds of 0.4 and 0.6 vlogic, d_cosim delays of 1 to 100 ps and time
+  steps of 0.1 to 10 ps all still failed, and no step failed with each bit 1, 10 or 40 ps after
+  the one before. The top bench keeps its 40 ps skew, test_cosim runs the deck both ways, and the
+  fault stands in signoff/pending (cosim_simultaneous_inputs).
 - **make crossings stopped at the first missed row, with no record written.** signoff sim exits 1
   when a row misses, and make then skipped the top run and doc/crossings.md. The target now runs
   both simulations, writes the record, and exits 1 afterwards if either missed.
 - **d_cosim outputs two states late (ngspice, scratch deck).** The adc_bridge and d_cosim each
-  default to a 1 ns delay. They are 10 ps and 100 ps.
+  default to a 1 ns delay. They went to 10 ps and 100 ps, and d_cosim later to 1 ps (above).
 - **An 814 MB raw file (top, tt).** Saving every vector kept the OSDI models' internal nodes. A
   generated .save list keeps only the terminals of every npn13G2 and lv MOS and the nodes that the
   figures read.
