@@ -239,3 +239,14 @@ def test_probe_on_absent_net_fails():
         loops.instrument(CELL, loops.Loop("toy", "toy", "x1", "nothing", "gate"))
     with pytest.raises(loops.LoopError):
         loops.instrument(CELL, loops.Loop("toy", "other", "x1", "d", "gate"))
+
+
+# COMMAND
+def test_command_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert loops.main([]) == 1
+
+
+def test_unknown_loop_fails():
+    assert loops.main(["nothing"]) == 2
