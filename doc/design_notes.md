@@ -190,6 +190,107 @@ bench or run where it showed.
   tail_bias decayed through the reference diode alone and held the 60 um tails in weak inversion.
   The en_n pull-down now holds it at 0 V.
 
+## Feedback loops
+
+Every loop that closes around a gain device at DC is listed below with the place where the loops
+bench (`python3 -m pipit.loops`, bench `loops`) cuts it. The bench holds the analog blocks of pipit
+at their operating point in state 0 and test mode (detector on), with the bench's 100 uA reference
+in 1 MOhm and 1 pF, the supplies from {vdd} and {vlogic}, the LO port and pad loads, and vga_core
+as extracted. For each loop it copies the cell's subcircuit, moves the chosen device terminals from
+the loop's net onto a net of their own, and puts a zero voltage source and a zero current source
+there. The probe lives in the bench's copy only.
+
+| Loop | Block | Cut at | Start-up |
+|---|---|---|---|
+| ref | bias: Q0, Q1, beta helper Qh_ref | base of Qh_ref, off iref | held by the bench's reference current, see below |
+| mirror | bias: PMOS diode M1 with M2, M3, fed by Q4 on Q2 | gates of M1 to M3, off dp | follows ref |
+| vcas | bias: diode M5 behind R8, fed by R7 | gate of M5, off dn | resistor-fed, no zero state |
+| vbq | bias: diode Q9 over Q10, R10 and R15 | base of Q9, off vbq | resistor-fed, R15 holds vbq |
+| vvar | bias: follower Q13 into C2, R12 and the four varactor-gate networks of the qvco | emitter of Q13 | divider-fed, no zero state |
+| dac | dac (I): diode M1 with the 62 half units, M2 and M3, fed by M2, Q14 and R5 of bias | gates of all 65, off iref | follows mirror |
+| pd_mirror | pd_mixer (I): PMOS M9 through the cascode M11, with M10, fed by Q19 on Q18 | gates of M9 and M10, off mirror_gate | switched on by en, which the pd and selftest benches raise on a running part |
+| pd_tail | pd_mixer (I): diode M5 with the tails M3 and M4 | gates of M5, M3, M4, off tail_bias | as pd_mirror |
+
+The Q DAC and the Q mixer are the same cells and carry the same probe at zero. The VCO's
+cross-coupled pairs are positive feedback by design, and the startup row (vco_start, four seeds
+from the supply ramp at every corner) shows that it starts with Q lagging I. That is the only
+self-starting block. The bias cell has no zero-current state, because the bench's reference
+current charges iref from the start and the kick path (M20, C20, C21) only speeds it up. Its
+start-up is shown only indirectly, by vco_start and top, which cannot pass unless the reference,
+vb_vco and vvar have come up through the ramp. The ramp bench judges V_CE through the ramp and does
+not judge the bias currents, so no row checks the settled bias currents after power-up.
+
+Not measured: the buffer's emitter followers into the LO port, the beta-helper followers Qh_vco,
+Qh_buf and Qh_pd on their vb lines, and the diode-connected devices that close no loop with another
+stage (Q0, Q11 and Q12, Q14 and Q15, the detector's load diode Q17).
+
+### Definitions
+
+- T is the return ratio, with -1 as the oscillation point, so a negative-feedback loop has T > 0
+  at DC. It comes from Middlebrook's double injection in the form given by Tian et al. ("Striving
+  for small-signal stability", IEEE Circuits and Devices Magazine, 2001): a voltage run and a
+  current run, AC from 1 kHz to 200 GHz at 20 points a decade.
+- A follower closes its loop inside the transistor, so the double injection at any of its
+  terminals gives T = 0. For vvar we take Middlebrook's minor loop gain Z_load / Z_out at the
+  emitter of Q13 (the voltage injection alone). It reaches -1 exactly where Z_load + Z_out = 0,
+  the node's own resonance.
+- Phase margin: 180 deg plus the phase of T where |T| = 1, with the phase unwrapped from 1 kHz and
+  starting within (-270, 90] deg. With several unity crossings the least is taken. Where |T| < 1
+  across the whole sweep, no phase shift can reach -1, and 180 deg is printed (vbq).
+- Gain margin: -20 log10 |T| where T crosses the negative real axis, the least of all crossings. A
+  loop whose phase starts within 1 deg of -180 (positive feedback at DC, as in vbq, where |T| is
+  below 0.001) has its crossing at DC. Where the phase never reaches -180 deg in the sweep,
+  the figure is read where the phase comes nearest to it, which for mirror, vcas, dac and pd_tail
+  is the top of the sweep. Those figures hold up to 200 GHz only.
+- The bench fails if |T| is still 1 or more at 200 GHz, if any value is not finite, or if an
+  ngspice run fails or does not print its data. No loop prints inf or nan.
+- Overshoot: a current step into the cut node, sized for 5 mV from the node's closed-loop impedance,
+  with its edge and length taken from that impedance. The figure is the excursion beyond the final
+  value in % of the step. It has no row.
+
+### Figures
+
+The rows ask for at least 45 deg and 10 dB at every corner. Every loop met them in the runs of
+`signoff sim signoff/pipit.toml loops --corner C --out /tmp/loops/r3_C`, one corner at a time.
+
+| Loop | PM tt | PM slow_cold | PM fast_hot | GM tt | GM slow_cold | GM fast_hot | Unity gain, tt |
+|---|---|---|---|---|---|---|---|
+| ref | 88.97 | 89.19 | 88.85 | 64.38 | 64.72 | 64.13 | 27 MHz |
+| mirror | 88.74 | 88.65 | 88.80 | 20.52 | 20.50 | 20.51 | 432 MHz |
+| vcas | 103.83 | 102.41 | 105.21 | 13.60 | 13.91 | 13.29 | 35 GHz |
+| vbq | 180 | 180 | 180 | 62.86 | 63.03 | 62.72 | none |
+| vvar | 124.14 | 119.70 | 126.50 | 11.73 | 12.07 | 11.73 | 8.7 GHz |
+| dac | 99.68 | 101.37 | 98.05 | 35.53 | 35.42 | 35.52 | 121 MHz |
+| pd_mirror | 86.68 | 89.89 | 85.38 | 11.69 | 13.23 | 12.12 | 392 MHz |
+| pd_tail | 97.09 | 95.39 | 98.21 | 33.00 | 32.69 | 33.01 | 485 MHz |
+
+PM in deg, GM in dB. The overshoot is 0.35 % or less at every corner for every loop except vvar
+(32 %, 36 % and 38 %).
+
+- **vvar overshoots by a third, without ringing.** The node's closed-loop impedance is 46 Ohm at DC,
+  dips to 35 Ohm near 200 MHz and peaks at 53 Ohm near 3 GHz (tt), where the follower's output
+  impedance rises. The step response peaks about 50 ps after the edge and has settled to its final
+  value within 10 ns. The varactor gates see it through R12 and R13 with C9 and C10, about 4 ns.
+- **The thinnest margins are the gain margins of pd_mirror, vvar and vcas (11.7 to 13.9 dB).** In
+  pd_mirror the phase falls from -91 deg at 300 MHz to -180 deg at 3.0 GHz, where |T| = 0.26. A
+  capacitor on mirror_gate would lower the unity crossing, but 0.5 to 1 pF there already put the
+  reference cascode npn past 1.5 V when en rose (Buffer and detector), so the cell is left as it is
+  while the row is met.
+
+### Failures met while building the bench
+
+- **The operating point failed at slow_cold.** At -40 C the HBT self-heating gave a NaN temperature
+  in the first Newton steps, and gmin stepping, source stepping and ngspice's transient operating
+  point all failed after several minutes (the extracted core's dummy npn13G2 at zero current was
+  named as singular). Nodesets from a supply ramp did not help. `.option rshunt=1e9` lets the
+  operating point converge in 3 s, and 1 GOhm is 0.1 % of the 1 MOhm on iref.
+- **Step runs of 2 to 7 minutes a loop.** Each time point took about 20 Newton iterations in the
+  varactors (a run without them took 2). The step runs now let the solver choose its steps below a
+  150th of the run, and a corner takes 2.3 to 2.7 CPU minutes.
+- **The VCO started in a long step run.** The operating point of the qvco is an unstable
+  equilibrium. 50 Ohm across each tank in the bench holds it there and carries no DC, and every
+  loop here sees the tanks only in common mode.
+
 ## Whole circuit and benches
 
 - **Code bits stuck at their old value at fast_hot (top, fast_hot: 11 states).** d_cosim with a
