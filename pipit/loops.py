@@ -40,6 +40,10 @@ LOOPS = [
     Loop("dac", "dac", "xvm.xdac_i", "iref", "gate"),
     Loop("pd_mirror", "pd_mixer", "xpd.xi", "mirror_gate", "gate"),
     Loop("pd_tail", "pd_mixer", "xpd.xi", "tail_bias", "gate"),
+    Loop("buffer", "buffer", "xbuf", "lop", "emitter", {"base": "inp"}, follower=True),
+    Loop("vb_vco", "bias", "xbias", "vb_vco", "emitter", {"base": "iref"}, follower=True),
+    Loop("vb_buf", "bias", "xbias", "vb_buf", "emitter", {"base": "iref"}, follower=True),
+    Loop("vb_pd", "bias", "xbias", "vb_pd", "emitter", {"base": "iref"}, follower=True),
 ]
 
 
@@ -70,10 +74,11 @@ def minor_loop_gain(v_return, v_forward):
 def margins(frequency, gain):
     """Phase margin (deg) and gain margin (dB) of a loop gain T, where T = -1 is the oscillation point.
 
-    The phase is unwrapped from the lowest frequency, where it lies within (-270, 90] deg. The phase margin is 180 + phase at every unity
-    crossing, and the least one is taken. The gain margin is -20 log|T| at every crossing of the
-    negative real axis, and the least one is taken. Where the phase never reaches -180 deg in the
-    sweep, it is taken where the phase comes nearest to -180 deg. Where |T| < 1 across the whole
+    The phase is unwrapped from the lowest frequency, where it lies within (-270, 90] deg. The phase
+    margin is 180 + phase at every unity crossing, and the least one is taken. The gain margin is
+    -20 log|T| at every crossing of the negative real axis, and the least one is taken. Where the
+    phase never reaches -180 deg in the sweep, it is read at the top of the sweep: no crossing lies
+    below it, and with |T| falling the margin is at least that. Where |T| < 1 across the whole
     sweep, no phase shift can reach -1, and the phase margin is 180 deg."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -117,8 +122,7 @@ def margins(frequency, gain):
         phase_hz, gain_margin = min(candidates, key=lambda candidate: candidate[1])
         reached = True
     else:
-        k = int(np.argmin(np.abs(turns - np.round(turns))))
-        phase_hz, gain_margin = frequency[k], -level[k]
+        phase_hz, gain_margin = frequency[-1], -level[-1]
         reached = False
     return {"phase_margin_deg": float(phase_margin), "gain_margin_db": float(gain_margin),
             "unity_hz": float(unity_hz), "phase_hz": float(phase_hz), "phase_reached": reached}
@@ -258,7 +262,8 @@ class LoopBench:
         text = log.read_text(errors="replace")
         failed = re.search(r"(?im)^.*(error|aborted|timestep too small|transient op).*$", text)
         if done.returncode or failed:
-            raise BenchError(f"{deck.name} failed: {failed[0].strip() if failed else f'exit {done.returncode}'}")
+            reason = failed[0].strip() if failed else f"exit {done.returncode}"
+            raise BenchError(f"{deck.name} failed: {reason}")
         return text
 
     def small_signal(self, loop):
@@ -344,7 +349,7 @@ def main(argv=None):
             status = 1
             continue
         unity = f"{result['unity_hz'] / 1e6:.4g} MHz" if result["unity_hz"] else "none, |T| < 1 throughout"
-        where = "at" if result["phase_reached"] else "nearest -180 deg at"
+        where = "at" if result["phase_reached"] else "no -180 deg crossing, read at"
         devices = ", ".join(moved) if len(moved) <= 4 else f"{len(moved)} devices"
         print(f"{loop.name}: cut at {loop.path}.{loop.node} ({bias:.4f} V), {loop.terminal} of {devices}; "
               f"unity gain {unity}; gain margin {where} {result['phase_hz'] / 1e6:.4g} MHz")

@@ -25,7 +25,7 @@ def test_two_pole_loop():
     result = loops.margins(FREQUENCY, poles(100, 1e6, 100e6))
     assert result["unity_hz"] == pytest.approx(78.6e6, rel=0.01)
     assert result["phase_margin_deg"] == pytest.approx(52.56, abs=0.3)
-    # the phase never reaches -180 deg, so the margin is read at its nearest, the top of the sweep:
+    # the phase never reaches -180 deg, so the margin is read at the top of the sweep:
     # |T| = 100/(1e5 * 1e3)
     assert not result["phase_reached"]
     assert result["gain_margin_db"] == pytest.approx(120.0, abs=0.5)
@@ -96,6 +96,17 @@ def test_least_phase_margin_in_both_orders(order):
     assert result["phase_margin_deg"] == pytest.approx(40, abs=0.5)
 
 
+def test_phase_that_turns_back_is_read_at_the_top():
+    # the lag peaks at 94 deg with |T| = 0.6 and falls back, as in a follower: no crossing, so the
+    # margin is the 200 GHz attenuation and not the 4.4 dB where the lag peaks
+    decade = np.log10(FREQUENCY)
+    level = np.interp(decade, [3, 10, 11], [20, -4.4, -24])
+    phase = np.interp(decade, [3, 10, 11], [0, -94, -80])
+    result = loops.margins(FREQUENCY, 10 ** (level / 20) * np.exp(1j * np.radians(phase)))
+    assert not result["phase_reached"]
+    assert result["gain_margin_db"] == pytest.approx(24, abs=0.1)
+
+
 # DOUBLE INJECTION
 def injections(transconductance, z_return, z_forward):
     """The probe's readings for a loop of a transconductance that sinks from the returning side,
@@ -133,9 +144,9 @@ def test_probe_sign_in_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     lines = ["probe sign", "G1 r 0 f 0 1m", "R1 r 0 10k", "C1 r 0 1p", "R2 f x 500", "C2 x 0 2p"]
     lines += loops.probe("t", "r", "f")
-    lines += [".control", "op", "alter @vloop_t[acmag] = 1", "ac dec 10 1k 10g", "wrdata v.txt v(f) i(vloop_t)",
-              "alter @vloop_t[acmag] = 0", "alter @iloop_t[acmag] = 1", "ac dec 10 1k 10g",
-              "wrdata i.txt v(f) i(vloop_t)", ".endc", ".end"]
+    lines += [".control", "op", "alter @vloop_t[acmag] = 1", "ac dec 10 1k 10g",
+              "wrdata v.txt v(f) i(vloop_t)", "alter @vloop_t[acmag] = 0", "alter @iloop_t[acmag] = 1",
+              "ac dec 10 1k 10g", "wrdata i.txt v(f) i(vloop_t)", ".endc", ".end"]
     (tmp_path / "probe.sp").write_text("\n".join(lines) + "\n")
     subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, check=True, capture_output=True)
     frequency, (v_forward, _) = loops.read_columns(tmp_path / "v.txt", 2)

@@ -65,10 +65,11 @@ run fixed-seed samples at tt. doc/datasheet.md gives the same figures as min, ty
 | flow: period, routing violations | ≤ 20 ns, 0 | 20, 0 | | | flow | |
 | flow: worst setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.73 / 0.20 | | | flow | |
 
-The eight feedback loops of the bias cell, the DAC and the detector (Design notes, Feedback loops)
-are not yet in a CI run. In `signoff sim` runs of the loops bench, one corner at a time, the least
-phase margin of the eight is 86.7, 88.7 and 85.4 deg (tt, slow_cold, fast_hot) and the least gain
-margin 11.7, 12.1 and 11.7 dB, against own rows of 45 deg and 10 dB, with vga_core extracted.
+The twelve feedback loops of the bias cell, the DAC, the detector and the buffer (Design notes,
+Feedback loops) are not yet in a CI run. In `signoff sim` runs of the loops bench, one corner at a
+time, the least phase margin of the twelve is 86.7, 87.9 and 85.4 deg (tt, slow_cold, fast_hot)
+and the least gain margin 11.7, 13.2 and 12.1 dB (pd_mirror), against own rows of 45 deg and
+10 dB, with vga_core extracted.
 
 The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`: it starts at
 5.26 GHz (cold, high supply), 5.49 GHz (hot, low supply), 5.58 GHz (fast passives against slow
@@ -186,7 +187,7 @@ corner.
 | pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.3 to 2.8 min | 3, and 8 mismatch samples at tt |
 | model | tuning search and the qvco with its loads, the vector modulator on 21 single-path codes, eight DACs at DC on mismatch models, and at tt the 16-state run of top beside them | 5 × 40 + 75 ns, and top's 91 ns | 9.4 to 16.5 min | 3 |
 | phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min | 3 |
-| loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.3 to 2.7 min (signoff sim, not CI) | 3 |
+| loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.7 to 4.5 min (signoff sim, not CI) | 3 |
 | logic | logic bench in Verilator and reset test in Icarus | | 0.1 min | 1 |
 | flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.5 min | 1 |
 
