@@ -192,8 +192,8 @@ bench or run where it showed.
 
 ## Feedback loops
 
-Every loop that closes around a gain device at DC is listed below with the place where the loops
-bench (`python3 -m pipit.loops`, bench `loops`) cuts it. The bench holds the analog blocks of pipit
+The loops bench (`python3 -m pipit.loops`, bench `loops`) cuts the feedback loops listed below, one
+at a time. The bench holds the analog blocks of pipit
 at their operating point in state 0 and test mode (detector on), with the bench's 100 uA reference
 in 1 MOhm and 1 pF, the supplies from {vdd} and {vlogic}, the LO port and pad loads, and vga_core
 as extracted. For each loop it copies the cell's subcircuit, moves the chosen device terminals from
@@ -210,7 +210,7 @@ there. The probe lives in the bench's copy only.
 | dac | dac (I): diode M1 with the 62 half units, M2 and M3, fed by M2, Q14 and R5 of bias | gates of all 65, off iref | follows mirror |
 | pd_mirror | pd_mixer (I): PMOS M9 through the cascode M11, with M10, fed by Q19 on Q18 | gates of M9 and M10, off mirror_gate | switched on by en, which the pd and selftest benches raise on a running part |
 | pd_tail | pd_mixer (I): diode M5 with the tails M3 and M4 | gates of M5, M3, M4, off tail_bias | as pd_mirror |
-| buffer | buffer: follower Q1 into lop, the LO port model and the detector inputs | emitter of Q1 | held by vb_buf |
+| buffer | buffer: follower Q1 into lop, the LO port model and the detector inputs | emitter of Q1 | follows vb_buf |
 | vb_vco | bias: beta-helper follower Qh_vco into Rp_vco, Cl_vco and the VCO tails | emitter of Qh_vco | follows ref |
 | vb_buf | bias: Qh_buf into the buffer tails | emitter of Qh_buf | follows ref |
 | vb_pd | bias: Qh_pd into the detector reference npn | emitter of Qh_pd | follows ref |
@@ -304,9 +304,9 @@ vbq does at DC. The other gain margins are read at 200 GHz.
 - **Step runs of 2 to 7 minutes a loop.** Each time point took about 20 Newton iterations in the
   varactors (a run without them took 2). The step runs now let the solver choose its steps below a
   150th of the run, and a corner takes 2.7 to 4.5 CPU minutes for the twelve loops.
-- **The VCO started in a long step run.** The operating point of the qvco is an unstable
-  equilibrium. 50 Ohm across each tank in the bench holds it there and carries no DC, and every
-  loop here sees the tanks only in common mode.
+- **The qvco can start in a long step run.** Its operating point is an unstable equilibrium, and
+  the first step runs of 100 ns and more crawled. 50 Ohm across each tank in the bench holds the
+  VCO at rest and carries no DC, and every loop here sees the tanks only in common mode.
 
 ## Whole circuit and benches
 
