@@ -304,9 +304,9 @@ vbq does at DC. The other gain margins are read at 200 GHz.
 - **Step runs of 2 to 7 minutes a loop.** Each time point took about 20 Newton iterations in the
   varactors (a run without them took 2). The step runs now let the solver choose its steps below a
   150th of the run, and a corner takes 2.7 to 4.5 CPU minutes for the twelve loops.
-- **The qvco can start in a long step run.** Its operating point is an unstable equilibrium, and
-  the first step runs of 100 ns and more crawled. 50 Ohm across each tank in the bench holds the
-  VCO at rest and carries no DC, and every loop here sees the tanks only in common mode.
+- **The qvco can start in a long step run.** Its operating point is an unstable equilibrium, so
+  50 Ohm across each tank in the bench holds the VCO at rest through the step runs. The resistor
+  carries no DC, and every loop here sees the tanks only in common mode.
 
 ## Whole circuit and benches
 
