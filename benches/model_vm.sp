@@ -58,6 +58,7 @@ Rqn qn_source qn 100
 set num_threads=1
 run
 write model_vm.raw
+rusage all
 .endc
 
 .end

@@ -90,6 +90,7 @@ foreach path i q
 end
 save v(vbq) v(vb_pd) v(vlogic)
 tran 2p 390n 0 4p
+rusage all
 
 * Projections on VCO I
 let omega = 2*pi*5.8e9

@@ -22,6 +22,7 @@ foreach setting 0 1.25 2.5
   reset
   save ip in qp qn vsense#branch
   tran 1p 30n 0 2p
+  rusage all
 
   * zero crossings over 40 cycles after settling
   let vi = v(ip) - v(in)

@@ -70,6 +70,7 @@ Rqn qn_source qn 100
 .control
 set num_threads=1
 run
+rusage all
 
 * HEADROOM
 let vce_all = vector(8)
