@@ -21,6 +21,6 @@ Ieq2 eq2 0 0.95m
 * self-test mixers, off as in normal mode, on an LO port held at its common mode
 XPDI lop lon ip in 0 vb_pd vbq vcas stip stin vdd vlogic 0 pd_mixer
 XPDQ lop lon qp qn 0 vb_pd vbq vcas stqp stqn vdd vlogic 0 pd_mixer
-Vlo lo_source 0 pwl(0 0 10n 1.15)
+Vlo lo_source 0 pwl(0 {powered * 1.15} 10n 1.15)
 Rlop lo_source lop 250
 Rlon lo_source lon 250

@@ -2,11 +2,14 @@
 * bias cell
 
 * SUPPLIES
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vlogic vlogic 0 pwl(0 0 10n {vlogic})
+* powered = 1 holds the supplies, reference and LO port at their final levels from the start, for
+* runs that leave out the supply ramp
+.param powered=0
+Vdd vdd 0 pwl(0 {powered * vdd} 10n {vdd})
+Vlogic vlogic 0 pwl(0 {powered * vlogic} 10n {vlogic})
 
 * REFERENCE AND TUNING
-Iref 0 iref pwl(0 0 1n 100u)
+Iref 0 iref pwl(0 {powered * 100u} 1n 100u)
 Rref iref 0 1meg
 Cref iref 0 1p
 * the loop filter's output: its shunt capacitor holds vtune, so the source is 100 Ohm. Through

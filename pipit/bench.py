@@ -11,9 +11,13 @@ from . import measure, netlist, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_HZ = 5.8e9
-TOLERANCE_HZ = 5e6
-FIRST_GUESSES = (1.0, 1.5, 2.0)
-REFINEMENTS = 4
+TOLERANCE_HZ = 1e6
+MAX_RUNS = 8
+MAX_STEP_V = 0.6
+# where each corner's search ended before, and the tuning slope near 5.8 GHz at tt
+START_V = {"tt": 1.42, "slow_cold": 1.57, "fast_hot": 1.16}
+DEFAULT_START_V = 1.42
+SLOPE_HZ_PER_V = 1.0e9
 
 
 class BenchError(Exception):
@@ -76,30 +80,43 @@ def frequency(runner, vtune, step):
     return float(match[1]) * 1e9
 
 
-def search(frequency_at):
-    """Tuning voltage for 5.8 GHz: a quadratic through three points, then secant steps from the nearest two.
+def search(frequency_at, start=DEFAULT_START_V):
+    """Tuning voltage for 5.8 GHz, from a start near the expected voltage.
 
-    frequency_at(vtune, step) runs the VCO and returns its frequency in Hz."""
-    points = [(vtune, frequency_at(vtune, step)) for step, vtune in enumerate(FIRST_GUESSES)]
-    for step, (vtune, hertz) in enumerate(points):
-        print(f"search {step}: vtune {vtune:.4f} V, {hertz / 1e9:.4f} GHz")
-    volts, hertz = np.array(points).T
-    roots = np.roots(np.polyfit(volts, hertz - TARGET_HZ, 2))
-    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 3.0]
-    if not roots:
-        raise BenchError("5.8 GHz lies outside the tuning range")
-    guess = min(roots, key=lambda root: abs(root - 1.25))
-    for step in range(len(points), len(points) + REFINEMENTS):
-        guess = float(np.clip(guess, 0.0, 2.5))
+    Secant steps, at most MAX_STEP_V each, until 5.8 GHz is bracketed, then false position inside
+    the bracket. frequency_at(vtune, step) runs the VCO and returns its frequency in Hz."""
+    points = []
+    guess = start
+    for step in range(MAX_RUNS):
         points.append((guess, frequency_at(guess, step)))
         print(f"search {step}: vtune {guess:.4f} V, {points[-1][1] / 1e9:.4f} GHz")
         if abs(points[-1][1] - TARGET_HZ) <= TOLERANCE_HZ:
             return points[-1]
-        (v1, f1), (v2, f2) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
-        if f1 == f2:
-            raise BenchError("the tuning search stalled")
-        guess = v1 + (TARGET_HZ - f1) * (v2 - v1) / (f2 - f1)
+        below = [point for point in points if point[1] < TARGET_HZ]
+        above = [point for point in points if point[1] > TARGET_HZ]
+        if below and above:
+            (v1, f1), (v2, f2) = max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])
+            guess = v1 + (TARGET_HZ - f1) * (v2 - v1) / (f2 - f1)
+            margin = 0.05 * (v2 - v1)
+            guess = float(np.clip(guess, min(v1, v2) + abs(margin), max(v1, v2) - abs(margin)))
+            continue
+        if len(points) == 1:
+            slope = SLOPE_HZ_PER_V
+        else:
+            (v1, f1), (v2, f2) = points[-2:]
+            slope = (f2 - f1) / (v2 - v1) if v2 != v1 else 0.0
+            if slope <= 0:
+                raise BenchError("the tuning search stalled")
+        vtune = points[-1][0]
+        guess = vtune + float(np.clip((TARGET_HZ - points[-1][1]) / slope, -MAX_STEP_V, MAX_STEP_V))
+        guess = float(np.clip(guess, 0.0, 2.5))
+        if guess == vtune:
+            raise BenchError("5.8 GHz lies outside the tuning range")
     raise BenchError(f"no tuning voltage within {TOLERANCE_HZ / 1e6:.0f} MHz of 5.8 GHz after {len(points)} runs")
+
+
+def start_voltage():
+    return START_V.get(os.environ.get("SIGNOFF_CORNER", ""), DEFAULT_START_V)
 
 
 def main(argv=None):
@@ -118,7 +135,7 @@ def main(argv=None):
             runner.run("ramp", "ramp")
             figures, states, worst = measure.ramp(runner.folder)
         else:
-            vtune, hertz = search(lambda vtune, step: frequency(runner, vtune, step))
+            vtune, hertz = search(lambda vtune, step: frequency(runner, vtune, step), start_voltage())
             runner.run(args.bench, args.bench, vtune_set=vtune)
             figures, states, worst = getattr(measure, args.bench)(runner.folder, *timing)
             figures = {"vtune_v": vtune, "search_f_ghz": hertz / 1e9, **figures}

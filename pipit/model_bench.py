@@ -12,7 +12,7 @@ from . import bench, measure, model, netlist, raw, table
 
 ROOT = bench.ROOT
 LO_HZ = 5.8e9
-QVCO_WINDOW = (30e-9, 40e-9)
+QVCO_WINDOW = (5e-9, 13.5e-9)
 VM_START = 14e-9
 VM_DWELL = 3e-9
 VM_SETTLE = 1.2e-9
@@ -87,8 +87,8 @@ def qvco(runner):
     readings = {}
 
     def frequency_at(vtune, step):
-        runner.run("model_qvco", f"model_qvco_{step}", vtune_set=vtune)
-        vectors = raw.read(runner.folder / "model_qvco.raw")
+        runner.run("tune", f"tune_{step}", vtune_set=vtune)
+        vectors = raw.read(runner.folder / "tune.raw")
         time = vectors["time"]
         vco_i = vectors["v(ip)"] - vectors["v(in)"]
         vco_q = vectors["v(qp)"] - vectors["v(qn)"]
@@ -100,7 +100,7 @@ def qvco(runner):
                           "swing_v": swing / 2, "q_over_i_db": 20 * np.log10(amplitude_q / swing)}
         return hertz
 
-    vtune, hertz = bench.search(frequency_at)
+    vtune, hertz = bench.search(frequency_at, bench.start_voltage())
     last = max(readings)
     if readings[last]["hertz"] != hertz:
         raise ModelBenchError("the tuning search did not end on its last run")

@@ -43,8 +43,8 @@ def read_states(log):
 def read_search(log):
     """Tuning voltages (V) and frequencies (GHz) of the tuning search in a bench log."""
     points = re.findall(rf"(?m)^search \d+: vtune ({NUMBER}) V, ({NUMBER}) GHz$", log)
-    if len(points) < 3:
-        raise PlotError(f"expected at least 3 tuning-search points, found {len(points)}")
+    if not points:
+        raise PlotError("found no tuning-search points")
     return [(float(volts), float(ghz)) for volts, ghz in points]
 
 

@@ -19,6 +19,12 @@ def test_search_lands_within_tolerance(low, high):
     assert 0.0 <= vtune <= 2.5
 
 
+@pytest.mark.parametrize("start", [0.3, 1.16, 1.57, 2.4])
+def test_search_lands_from_any_start(start):
+    vtune, hertz = bench.search(curve(5.38e9, 5.94e9), start)
+    assert abs(hertz - 5.8e9) <= bench.TOLERANCE_HZ
+
+
 def test_search_fails_when_5_8_ghz_is_out_of_range():
     with pytest.raises(bench.BenchError):
         bench.search(curve(5.9e9, 6.3e9))

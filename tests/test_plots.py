@@ -34,7 +34,7 @@ def test_tuning_points_of_known_logs():
     with pytest.raises(plots.PlotError):
         plots.read_vco_points(VCO_LOG.splitlines()[0])
     with pytest.raises(plots.PlotError):
-        plots.read_search("search 0: vtune 1.0000 V, 5.5198 GHz\n")
+        plots.read_search("search 0: vtune 1.0000 V\n")
 
 
 def test_timing_of_a_command_line():
