@@ -1,5 +1,6 @@
 Pipit test mode, the sequencer steps 16 states on the tester clock
 .param vtune_set=1.52
+.option reltol=1e-3
 .include $ROOT/benches/pipit_bench.inc
 
 * TESTER
@@ -20,5 +21,6 @@ Vcode0 code0 0 0
 set num_threads=1
 tran 2p 153n
 write selftest.raw
+rusage all
 .endc
 .end

@@ -1,5 +1,6 @@
 Pipit normal mode, 16 phase states in one transient
 .param vtune_set=1.52 first=40n dwell=3n
+.option reltol=1e-3
 .include $ROOT/benches/pipit_bench.inc
 
 * CONTROL INPUTS
@@ -25,5 +26,6 @@ Rrst rst_n_source rst_n 100
 set num_threads=1
 tran 2p 91n
 write top.raw
+rusage all
 .endc
 .end
