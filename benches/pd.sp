@@ -1,7 +1,7 @@
 Self-test phase detector on the output buffer, 16 phase states
 
 .include $ROOT/spice/phase_detector.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 10n {vdd})

@@ -1,6 +1,6 @@
 Pipit test mode, the sequencer steps 16 states on the tester clock
 .param vtune_set=1.52
-.option reltol=1e-3
+.option method=gear reltol=1e-3
 .include $ROOT/benches/pipit_bench.inc
 
 * TESTER

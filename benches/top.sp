@@ -1,6 +1,6 @@
 Pipit normal mode, 16 phase states in one transient
 .param vtune_set=1.52 first=40n dwell=3n
-.option reltol=1e-3
+.option method=gear reltol=1e-3
 .include $ROOT/benches/pipit_bench.inc
 
 * CONTROL INPUTS

@@ -1,7 +1,7 @@
 Vector modulator: phase and amplitude of the 16 states against the I input
 
 .include $ROOT/spice/vector_modulator.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 10n {vdd})
