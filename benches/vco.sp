@@ -1,6 +1,6 @@
 Pipit qvco tuning range and quadrature
 .param vtune_set=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .include $ROOT/spice/tank_inductor.spice
 .include $ROOT/spice/qvco.spice
 

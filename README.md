@@ -172,31 +172,60 @@ corner.
 
 | Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
-| top | tuning search (qvco with its loads, five runs of 40 ns), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 5 × 40 + 91 ns | 18.1 to 20.9 min | 3 |
-| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 5 × 40 + 153 ns | 26.1 to 28.6 min | 3 |
-| ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min | 1, slow_cold at 2.625 V |
-| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 2.2 to 2.5 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
-| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min | 3 |
-| vm | vector_modulator on a bench quadrature source, 16 states | 60 ns | 2.9 to 3.6 min | 8 mismatch samples at tt |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.3 to 2.8 min | 3, and 8 mismatch samples at tt |
-| model | tuning search and the qvco with its loads, the vector modulator on 21 single-path codes, eight DACs at DC on mismatch models, and at tt the 16-state run of top beside them | 5 × 40 + 75 ns, and top's 91 ns | 9.4 to 16.5 min | 3 |
-| phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min | 3 |
-| logic | logic bench in Verilator and reset test in Icarus | | 0.1 min | 1 |
-| flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.5 min | 1 |
+| top | tuning search (qvco with its loads, powered, 13.5 ns a run, three runs at tt), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 3 × 13.5 + 91 ns | 7.9 to 10.5 min | 3 |
+| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 3 × 13.5 + 153 ns | 17.4 min | 3 |
+| ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min (CI) | 1, slow_cold at 2.625 V |
+| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
+| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min (CI) | 3 |
+| vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 min | 8 mismatch samples at tt |
+| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 1.9 min | 3, and 8 mismatch samples at tt |
+| model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | 3 × 13.5 + 77 ns, and top's run | 7.9 min | 3 |
+| phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min (CI) | 3 |
+| logic | logic bench in Verilator and reset test in Icarus | | 0.1 min (CI) | 1 |
+| flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.5 min (CI) | 1 |
 
 Each ngspice process runs on one thread. top and selftest run their searches and transient one
-after another, the model bench at tt runs its block runs beside its 16-state run, and signoff runs
-up to eight benches at once. The times are the wall-clock times of each run in the fresh-clone
-`bash .ci/run` of commit 08b5642 on this 8-core machine, where one more simulation ran beside it
-for its first 18 minutes, so each bounds that run's CPU time. Its spec check took 47.3 minutes
-and its faults 11.7. The ramp and vm times are those of the run before (the ramp failed in this
-one, and vm ran only in mismatch samples).
+after another, the model bench at tt runs its block runs beside its top run, and signoff runs up
+to eight benches at once. Times marked CI are wall-clock times from the fresh-clone `bash .ci/run`
+of commit 08b5642 on this 8-core machine, whose spec check took 47.3 minutes and its faults 11.7.
+The other times are from our own runs at tt with `signoff sim` (vm and pd as their nominal decks
+run by hand), on the same machine shared with other simulations at a load average of 4 to 9,
+after the cuts below. They are not from a CI run, and the CI time after the cuts has not been
+measured. The model run at tt lasts as long as the top run beside it.
 
-top and selftest stay above the 10 CPU minutes aimed at. Their maximum step is 2 ps, the fastest
-of 1, 1.5, 2, 4 and 6 ps measured on top (6 ps stopped in the ramp), and both save only the
-device terminals and the nodes that their figures read. After the VCO change that widened the
-tuning range, the benches that hold the VCO ran about 20 % slower than in a sign-off run before it
-(vco 1.4 to 1.6 minutes, selftest 20.8 to 21.9), and vm, which holds no VCO, 5 to 15 %. At
-24 to 29 minutes selftest came within a few minutes of signoff's 30-minute limit for a run, so
-top, selftest and model carry `minutes = 45` in signoff/pipit.toml. This is headroom on the run's time-out, not
-on any figure, and the CPU time of these two runs stays open.
+The largest step is 2 ps in top and selftest, the fastest of 1, 1.5, 2, 4 and 6 ps measured on
+top before (6 ps stopped in the ramp), and both save only the device terminals and the nodes
+that their figures read. selftest stays above 12 minutes a run: its detector needs the whole 6 ns
+dwell and the 20 ns hold before state 0 (Design notes, Simulation time). It keeps `minutes = 45`
+in signoff/pipit.toml as headroom on the run's time-out, not on any figure. top and model now
+run well within signoff's 30 minutes and have no `minutes` of their own.
+
+### Where the time goes
+
+ngspice's own statistics (`rusage all`) of each run at tt before the cuts. Each transient ran at
+its largest step, so the accepted points are the simulated time over that step, and most of the
+time goes into evaluating the devices (load). The times are seconds of a run on the shared
+machine at a load average of 6 to 20, where the same 40 ns tune run took 38 to 142 s.
+
+| Run at tt | Simulated | Accepted points | Rejected points | Iterations | Load (s) | Factor (s) | Solve (s) | Analysis (s) | Share of the run |
+|---|---|---|---|---|---|---|---|---|---|
+| top, tuning search (5 runs) | 5 × 40 ns | 100 185 | 0 | 300 745 | 361 | 84 | 30 | 517 | 45 % |
+| top, whole circuit | 91 ns | 50 477 | 6 844 | 199 237 | 528 | 47 | 17 | 624 | 24 % start, 31 % states |
+| selftest, tuning search (5 runs) | 5 × 40 ns | 100 185 | 0 | 300 745 | 358 | 84 | 30 | 515 | 32 % |
+| selftest, whole circuit | 153 ns | 84 024 | 11 085 | 326 135 | 936 | 86 | 30 | 1109 | 22 % start, 46 % states |
+| model, tuning search (5 runs) | 5 × 40 ns | 100 185 | 0 | 300 720 | 212 | 48 | 16 | 300 | 36 % |
+| model, vector modulator | 77 ns | 25 800 | 0 | 102 717 | 334 | 16 | 6 | 367 | 45 % |
+| vco (3 runs) | 3 × 30 ns | 45 124 | 2 | 126 829 | 58 | 13 | 4.5 | 82 | |
+| vm | 62 ns | 20 774 | 0 | 79 364 | 158 | 7.0 | 2.7 | 172 | |
+| pd | 390 ns | 98 604 | 3 188 | 381 538 | 101 | 18 | 5.0 | 130 | |
+
+The shares are of each run's analysis time. For top and selftest the whole-circuit run is split
+by its time points into the start (to 40 ns in top, to the first tester clock at 50 ns in
+selftest) and the states. The model run's remaining 12 % is the DAC operating points, and its top
+run beside these took 13.7 minutes of the run's 13.8. The runs took 19.2 minutes (top),
+27.2 (selftest), 13.8 (model), 1.4 (vco), 2.9 (vm) and 2.2 (pd).
+
+After the cuts the searches at tt take three runs of 13.5 ns (20 347 points, 57 s), and the
+whole-circuit runs of top and selftest have no rejected points: top 45 959 points and 137 931
+iterations, selftest 76 994 points and 233 101 iterations. The search is 9 % of the top run's
+analysis and 6 % of the selftest run's.
