@@ -1,7 +1,7 @@
 Pipit vector modulator against single-path codes, for the model's gain against code
 .param lo_amplitude=0.18
 .include $ROOT/spice/vector_modulator.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 10n {vdd})

@@ -81,10 +81,11 @@ and their nodes were given more capacitance (Design notes, Vector modulator). At
 coupling drove their stack nodes about 0.1 V beyond the rails, and with vlogic at 1.26 V that
 passed 1.32 V across a logic transistor.
 
-The top and selftest benches search each corner's own tuning voltage before their transient: the
-qvco with its real loads runs at vtune 1.0, 1.5 and 2.0 V, a quadratic through the three gives the
-next guess, and secant steps follow until the VCO is within 5 MHz of 5.8 GHz (1.42 V at tt,
-1.57 V at slow_cold, 1.16 V at fast_hot).
+The top and selftest benches search each corner's own tuning voltage before their transient. The
+qvco with its real loads runs 13.5 ns from powered supplies with its I tank kicked, starting at
+the voltage where the corner's last search ended, and secant steps follow until the VCO is within
+1 MHz of 5.8 GHz (1.399 V at tt, 1.429 V at slow_cold, 1.319 V at fast_hot). Start-up from the
+supply ramp is the vco_start bench's.
 
 The crossings of the specification's ranges that the locked corners leave out (cold with the high
 supply, hot with the low supply, and fast or slow passives against the other transistors) are run
@@ -172,10 +173,10 @@ corner.
 
 | Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
-| top | tuning search (qvco with its loads, powered, 13.5 ns a run, three runs at tt), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 3 × 13.5 + 91 ns | 7.9 to 10.5 min | 3 |
+| top | tuning search (qvco with its loads, powered, 13.5 ns a run, three runs at tt), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 3 × 13.5 + 91 ns | 7.9 to 10.5 min at tt, 10.8 slow_cold, 11.3 fast_hot | 3 |
 | selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 3 × 13.5 + 153 ns | 17.4 min | 3 |
 | ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min (CI) | 1, slow_cold at 2.625 V |
-| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
+| vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 2.0 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
 | vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min (CI) | 3 |
 | vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 min | 8 mismatch samples at tt |
 | pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 1.9 min | 3, and 8 mismatch samples at tt |
@@ -188,13 +189,13 @@ Each ngspice process runs on one thread. top and selftest run their searches and
 after another, the model bench at tt runs its block runs beside its top run, and signoff runs up
 to eight benches at once. Times marked CI are wall-clock times from the fresh-clone `bash .ci/run`
 of commit 08b5642 on this 8-core machine, whose spec check took 47.3 minutes and its faults 11.7.
-The other times are from our own runs at tt with `signoff sim` (vm and pd as their nominal decks
-run by hand), on the same machine shared with other simulations at a load average of 4 to 9,
-after the cuts below. They are not from a CI run, and the CI time after the cuts has not been
+The other times are from our own runs with `signoff sim` after the cuts below, at tt where the
+row names no corner (vm and pd as their nominal decks run by hand),
+on the same machine shared with other simulations at a load average of 4 to 9. They are not from a CI run, and the CI time after the cuts has not been
 measured. The model run at tt lasts as long as the top run beside it.
 
-The largest step is 2 ps in top and selftest, the fastest of 1, 1.5, 2, 4 and 6 ps measured on
-top before (6 ps stopped in the ramp), and both save only the device terminals and the nodes
+The largest step is 2 ps in top and selftest, the fastest of 1, 1.5, 2, 2.5, 4 and 6 ps measured
+on top (6 ps stopped in the ramp), and both save only the device terminals and the nodes
 that their figures read. selftest stays above 12 minutes a run: its detector needs the whole 6 ns
 dwell and the 20 ns hold before state 0 (Design notes, Simulation time). It keeps `minutes = 45`
 in signoff/pipit.toml as headroom on the run's time-out, not on any figure. top and model now
@@ -226,6 +227,6 @@ run beside these took 13.7 minutes of the run's 13.8. The runs took 19.2 minutes
 27.2 (selftest), 13.8 (model), 1.4 (vco), 2.9 (vm) and 2.2 (pd).
 
 After the cuts the searches at tt take three runs of 13.5 ns (20 347 points, 57 s), and the
-whole-circuit runs of top and selftest have no rejected points: top 45 959 points and 137 931
-iterations, selftest 76 994 points and 233 101 iterations. The search is 9 % of the top run's
+whole-circuit runs of top and selftest have next to no rejected points: top 45 959 points, none
+rejected and 137 931 iterations, selftest 76 994 points, one rejected and 233 101 iterations. The search is 9 % of the top run's
 analysis and 6 % of the selftest run's.

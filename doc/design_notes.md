@@ -315,13 +315,15 @@ against the runs before it, with these tolerances on the figures: phase 0.05 deg
   against 517 s. The searches ended at 1.3990, 1.4293 and 1.3191 V, which are now the starts.
 - **What the search moved.** At tt vtune_v went from 1.3996 to 1.3990 V and search_f_ghz from
   5.7970 to 5.8000 GHz, which now reads the settled VCO. The VCO in top and selftest at tt moved
-  by less than 2 MHz. At the other corners top's f_ghz moved by more: 5.808 to 5.7965 GHz at
-  slow_cold and 5.802 to 5.7987 GHz at fast_hot (from the README's Results). The old search aimed
-  the unsettled VCO at 5.8 GHz, so top ran high where the gates settle slowest. The new one aims
-  the settled VCO there, and top, which reads the VCO from 41 ns on, runs up to 3.5 MHz low at
-  slow_cold. At every corner f_ghz is now nearer 5.8 GHz than before. This move is the search's
-  operating point, not a change of accuracy, and it exceeds the 2 MHz tolerance at slow_cold and
-  fast_hot.
+  by less than 2 MHz. At the other corners f_ghz moved by more. The old search aimed the
+  unsettled VCO at 5.8 GHz, so the whole circuit ran high where the gates settle slowest. The new
+  one aims the settled VCO there, and top, which reads the VCO from 41 ns on, runs up to 3.5 MHz
+  low at slow_cold. top's f_ghz went from 5.808 to 5.7965 GHz at slow_cold and from 5.802 to
+  5.7987 GHz at fast_hot (against the README's Results), nearer 5.8 GHz at every corner.
+  selftest, whose VCO runs a few MHz lower with the detector on, went from 5.802 to 5.7907 GHz at
+  slow_cold [[SELFTESTFH]]. These moves come from the search's operating point, not from a change
+  of accuracy, and they exceed the 2 MHz tolerance at slow_cold and fast_hot. Every f_ghz stays
+  within the own rows' 5.775 to 5.825 GHz.
 - **One qvco deck for both searches (kept).** The model bench ran its own search on
   model_qvco.sp, a copy of the tune deck that saved the Q tank. The tune deck now saves both
   tanks and writes its raw file, and the model bench fits it from 5 to 13.5 ns. The model's
@@ -330,25 +332,29 @@ against the runs before it, with these tolerances on the figures: phase 0.05 deg
   phase figures moved by up to 0.018 deg and agreement_rms_deg from 0.200 to 0.193 deg.
   pn_swing.sp stays on its own: the phase-noise bench runs it once at a fixed voltage, in about
   30 s.
-- **reltol 1e-3 in the top, selftest, vm and pd decks (kept).** With the step held at its
+- **reltol 1e-3 in the top, selftest, vco, vm and pd decks (kept).** With the step held at its
   largest, reltol sets only the Newton iterations and the rejected points. On the tune deck it
-  took 9 % of the iterations off and moved the frequency by less than 0.01 MHz. vm: 8 % fewer
+  took 9 % of the iterations off and moved the frequency by less than 0.01 MHz. vco: 7 % fewer
+  iterations, f_high_ghz 0.06 MHz lower, quadrature 0.0008 deg and supply 0.004 mA higher, with
+  a wall-clock time of 1.4 minutes before and 2.0 after in runs an hour apart. vm: 8 % fewer
   iterations, every state phase within 0.001 deg. pd: 13 % fewer, self-test error 1.1621 to
-  1.1540 deg, lv MOS 0.3 mV lower, detector turn-on 17.94 to 18.02 ns. top: the rejected
+  1.1540 deg, lv MOS 0.3 mV lower, detector turn-on 17.94 to 18.02 ns, offset 8.9 to 1.9 uV. top: the rejected
   points went from 6844 to none and the iterations from 199 237 to 137 931, and with the new
   search the run took 10.5 minutes against 19.2. phase_rms_deg went from 0.4923 to 0.4768,
   phase_max_deg 0.8085 to 0.7981, repeat_deg 0.036 to 0.055, repeat_db -0.0168 to -0.0215, power
   37.81 to 37.85 mW, f_ghz 5.8011 to 5.7992 GHz, V_CE and lv MOS within 0.2 mV. selftest: 11 085
-  rejected points to one, 326 135 iterations to 233 101, 27.2 to 17.4 minutes; self-test error
-  1.5336 to 1.5733 deg, repeat_deg -0.039 to 0.001, repeat_db -0.0035 to -0.0122, f_ghz 5.7948 to
+  rejected points to one, 326 135 iterations to 233 101, 27.2 to 17.4 minutes. Its self-test
+  error went from 1.5336 to 1.5733 deg, repeat_deg -0.039 to 0.001, repeat_db -0.0035 to -0.0122, f_ghz 5.7948 to
   5.7931 GHz, detector_min_mv 138.24 to 138.26, V_CE and lv MOS unchanged.
 - **The kept set at slow_cold and fast_hot (top).** Against the README's Results (two to three
   digits): phase_rms_deg 0.37 to 0.336 and 0.55 to 0.529, amplitude_rms_db 0.061 to 0.060 and
   0.062 to 0.062, lo_min_v 0.335 to 0.335 and 0.339 to 0.339, V_CE 1.37 to 1.372 and 1.44 to
   1.436, lv MOS 1.20 to 1.196 and 1.30 to 1.301, f_ghz as above. The runs took 10.8 and
   11.3 minutes. [[SELFTESTCORNERS]]
-- **reltol 1e-3 in the model's vector-modulator deck (dropped).** 10 % fewer iterations.
-  [[MODELVM]]
+- **reltol 1e-3 in the model's vector-modulator deck (kept).** 102 717 iterations to 92 439. The
+  model run at tt above had it, beside the new search. Run alone at 1e-4 with the same LO
+  amplitude, the deck gave feedthrough_db -50.719 dB against -50.725 at 1e-3, so the move of
+  feedthrough_db comes from the search's swing (0.1227 to 0.1221 V), not from reltol.
 - **Largest step 2.5 ps in top (dropped).** The run had not finished after 16 minutes, where
   the 2 ps run took 10.5.
 - **Largest step 3 ps on the tune deck (dropped).** The powered tune run had not reached 30 ns
