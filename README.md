@@ -174,7 +174,7 @@ corner.
 | Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
 | top | tuning search (qvco with its loads, powered, 13.5 ns a run, three runs at tt), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 3 × 13.5 + 91 ns | 7.9 to 10.5 min at tt, 10.8 slow_cold, 11.3 fast_hot | 3 |
-| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 3 × 13.5 + 153 ns | 17.4 min | 3 |
+| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 3 × 13.5 + 153 ns | 17.4 min at tt, 20.0 slow_cold, 19.3 fast_hot | 3 |
 | ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min (CI) | 1, slow_cold at 2.625 V |
 | vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 2.0 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
 | vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min (CI) | 3 |
@@ -190,16 +190,17 @@ after another, the model bench at tt runs its block runs beside its top run, and
 to eight benches at once. Times marked CI are wall-clock times from the fresh-clone `bash .ci/run`
 of commit 08b5642 on this 8-core machine, whose spec check took 47.3 minutes and its faults 11.7.
 The other times are from our own runs with `signoff sim` after the cuts below, at tt where the
-row names no corner (vm and pd as their nominal decks run by hand),
-on the same machine shared with other simulations at a load average of 4 to 9. They are not from a CI run, and the CI time after the cuts has not been
-measured. The model run at tt lasts as long as the top run beside it.
+row names no corner (vm and pd as their nominal decks run by hand), on the same machine shared
+with other simulations at a load average of 4 to 9. They are not from a CI run, and the CI time
+after the cuts has not been measured. The model run at tt lasts as long as the top run beside it.
 
-The largest step is 2 ps in top and selftest, the fastest of 1, 1.5, 2, 2.5, 4 and 6 ps measured
-on top (6 ps stopped in the ramp), and both save only the device terminals and the nodes
-that their figures read. selftest stays above 12 minutes a run: its detector needs the whole 6 ns
-dwell and the 20 ns hold before state 0 (Design notes, Simulation time). It keeps `minutes = 45`
-in signoff/pipit.toml as headroom on the run's time-out, not on any figure. top and model now
-run well within signoff's 30 minutes and have no `minutes` of their own.
+The largest step is 2 ps in top and selftest. It was the fastest of 1, 1.5, 2, 4 and 6 ps
+measured on top before (6 ps stopped in the ramp), and a run at 2.5 ps had not finished after
+16 minutes. Both benches save only the device terminals and the nodes that their figures read.
+selftest stays above 12 minutes a run, because its detector needs the whole 6 ns dwell and the
+20 ns hold before state 0 (Design notes, Simulation time). It keeps `minutes = 45` in
+signoff/pipit.toml as headroom on the run's time-out, not on any figure. top and model now run
+well within signoff's 30 minutes and have no `minutes` of their own.
 
 ### Where the time goes
 
@@ -220,13 +221,14 @@ machine at a load average of 6 to 20, where the same 40 ns tune run took 38 to 1
 | vm | 62 ns | 20 774 | 0 | 79 364 | 158 | 7.0 | 2.7 | 172 | |
 | pd | 390 ns | 98 604 | 3 188 | 381 538 | 101 | 18 | 5.0 | 130 | |
 
-The shares are of each run's analysis time. For top and selftest the whole-circuit run is split
-by its time points into the start (to 40 ns in top, to the first tester clock at 50 ns in
-selftest) and the states. The model run's remaining 12 % is the DAC operating points, and its top
-run beside these took 13.7 minutes of the run's 13.8. The runs took 19.2 minutes (top),
-27.2 (selftest), 13.8 (model), 1.4 (vco), 2.9 (vm) and 2.2 (pd).
+The shares of top and selftest are of the analysis time of the search and the whole-circuit run
+together, and the whole-circuit run is split by its time points into the start (to 40 ns in top,
+to the first tester clock at 50 ns in selftest) and the states. The model's shares are of the
+run's wall-clock time, from the times of its logs, and the remaining 12 % is the DAC operating
+points. Its top run beside these took 13.7 minutes of the run's 13.8. The runs took 19.2 minutes
+(top), 27.2 (selftest), 13.8 (model), 1.4 (vco), 2.9 (vm) and 2.2 (pd).
 
-After the cuts the searches at tt take three runs of 13.5 ns (20 347 points, 57 s), and the
-whole-circuit runs of top and selftest have next to no rejected points: top 45 959 points, none
-rejected and 137 931 iterations, selftest 76 994 points, one rejected and 233 101 iterations. The search is 9 % of the top run's
-analysis and 6 % of the selftest run's.
+After the cuts the search at tt takes three runs of 13.5 ns (20 347 points, 57 s of analysis),
+9 % of the top run's analysis and 6 % of the selftest run's. The whole-circuit runs have next to
+no rejected points. top takes 45 959 points, none rejected, and 137 931 iterations, and selftest
+76 994 points, one rejected, and 233 101 iterations.

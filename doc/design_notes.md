@@ -321,7 +321,7 @@ against the runs before it, with these tolerances on the figures: phase 0.05 deg
   low at slow_cold. top's f_ghz went from 5.808 to 5.7965 GHz at slow_cold and from 5.802 to
   5.7987 GHz at fast_hot (against the README's Results), nearer 5.8 GHz at every corner.
   selftest, whose VCO runs a few MHz lower with the detector on, went from 5.802 to 5.7907 GHz at
-  slow_cold [[SELFTESTFH]]. These moves come from the search's operating point, not from a change
+  slow_cold and from 5.796 to 5.7936 GHz at fast_hot. These moves come from the search's operating point, not from a change
   of accuracy, and they exceed the 2 MHz tolerance at slow_cold and fast_hot. Every f_ghz stays
   within the own rows' 5.775 to 5.825 GHz.
 - **One qvco deck for both searches (kept).** The model bench ran its own search on
@@ -350,7 +350,12 @@ against the runs before it, with these tolerances on the figures: phase 0.05 deg
   digits): phase_rms_deg 0.37 to 0.336 and 0.55 to 0.529, amplitude_rms_db 0.061 to 0.060 and
   0.062 to 0.062, lo_min_v 0.335 to 0.335 and 0.339 to 0.339, V_CE 1.37 to 1.372 and 1.44 to
   1.436, lv MOS 1.20 to 1.196 and 1.30 to 1.301, f_ghz as above. The runs took 10.8 and
-  11.3 minutes. [[SELFTESTCORNERS]]
+  11.3 minutes.
+- **The kept set at slow_cold and fast_hot (selftest).** Against the README's Results: self-test
+  error 1.48 to 1.564 and 1.22 to 1.175 deg, V_CE 1.37 to 1.3725 and 1.44 to 1.4359 V, lv MOS
+  1.20 to 1.1968 and 1.30 to 1.3009 V, 16 states at both, f_ghz as above. The runs took 20.0 and
+  19.3 minutes. The search took four runs at slow_cold and one at fast_hot, whose start of
+  1.32 V read 5.8000 GHz.
 - **reltol 1e-3 in the model's vector-modulator deck (kept).** 102 717 iterations to 92 439. The
   model run at tt above had it, beside the new search. Run alone at 1e-4 with the same LO
   amplitude, the deck gave feedthrough_db -50.719 dB against -50.725 at 1e-3, so the move of
