@@ -175,7 +175,7 @@ corner.
 |---|---|---|---|---|
 | top | tuning search (qvco with its loads, powered, 13.5 ns a run, three runs at tt), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 3 × 13.5 + 91 ns | 7.9 to 10.5 min at tt, 10.8 slow_cold, 11.3 fast_hot | 3 |
 | selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 3 × 13.5 + 153 ns | 17.4 min at tt, 20.0 slow_cold, 19.3 fast_hot | 3 |
-| ramp | the whole circuit through the supply ramp | 30 ns | 3.4 min (CI) | 1, slow_cold at 2.625 V |
+| ramp | the whole circuit through the supply ramp | 30 ns | 8.7 min, unchanged | 1, slow_cold at 2.625 V |
 | vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 2.0 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
 | vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min (CI) | 3 |
 | vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 min | 8 mismatch samples at tt |

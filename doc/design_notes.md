@@ -290,94 +290,91 @@ a gnd shield on each side of every base track.
 
 ## Simulation time
 
-Each transient bench prints ngspice's run statistics (`rusage all`) after its analysis. At tt
-every transient ran at its largest step, so its accepted points are the simulated time over that
-step, and the device evaluation (matrix load) took 70 to 92 % of each analysis. The time of a run
-is therefore its points, times its iterations a point, times the cost of one load. The README
-(Benches and CI time) gives the profile of each bench. Every lever below was measured at tt
-against the runs before it, with these tolerances on the figures: phase 0.05 deg, amplitude
-0.01 dB, V_CE and lv MOS voltages 5 mV, self-test error 0.1 deg, frequency 2 MHz and power
-0.1 mW. The machine was shared with other simulations, and the same 40 ns tune run took 38 to
-142 s, so the iteration counts are the firmer measure of a lever.
+Each transient bench prints ngspice's run statistics (`rusage all`) after its analysis. At tt every
+transient ran at its largest step, so its accepted points are the simulated time over that step,
+and the device evaluation (matrix load) took 70 to 92 % of each analysis. The time of a run is
+therefore its points, times its iterations a point, times the cost of one load. The README (Benches
+and CI time) gives the profile of each bench. Every lever below was measured at tt against the runs
+before it, with these tolerances on the figures: phase 0.05 deg, amplitude 0.01 dB, V_CE and lv MOS
+voltages 5 mV, self-test error 0.1 deg, frequency 2 MHz and power 0.1 mW. The machine was shared
+with other simulations, and the same 40 ns tune run took 38 to 142 s, so the iteration counts are
+the firmer measure of a lever.
 
 - **Tuning search (kept).** It started from 1.0, 1.5 and 2.0 V on three runs of 40 ns from the
-  supply ramp, then took a quadratic and secant steps to within 5 MHz: five runs at tt and 45 %
-  of the top run's analysis time. A ramp-started run reads the VCO while the varactor gates still
+  supply ramp, then took a quadratic and secant steps to within 5 MHz: five runs at tt and 45 % of
+  the top run's analysis time. A ramp-started run reads the VCO while the varactor gates still
   settle. At 1.5 V it read 5.8319, 5.8965 and 5.9093 GHz over 40 cycles from 14, 22 and 30 ns.
-  Started powered (supplies, reference and LO port at their final levels) with the I tank kicked
-  by 40 mV through `.ic`, the same VCO read 5.91306, 5.91293 and 5.91292 GHz from 6, 14 and
-  22 ns. The search now runs 13.5 ns so and reads 40 cycles from 5 ns. It takes a first step on
-  1 GHz/V, secant steps of at most 0.6 V until 5.8 GHz is bracketed, then false position, to
-  within 1 MHz. Start-up stays with vco_start.
-- **The search's start.** The runs here started at 1.42 V at tt, and at 1.57 V (slow_cold) and
-  1.16 V (fast_hot), where the searches of an earlier VCO had ended. They took three runs at tt
-  (1.4200, 1.3973, 1.3990 V) and four at the other two corners, and 57 s of analysis at tt
-  against 517 s. The searches ended at 1.3990, 1.4293 and 1.3191 V, which are now the starts.
+  Started powered (supplies, reference and LO port at their final levels) with the I tank kicked by
+  40 mV through `.ic`, the same VCO read 5.91306, 5.91293 and 5.91292 GHz from 6, 14 and 22 ns. The
+  search now runs 13.5 ns so and reads 40 cycles from 5 ns. It takes a first step on 1 GHz/V,
+  secant steps of at most 0.6 V until 5.8 GHz is bracketed, then false position, to within 1 MHz.
+  Start-up stays with vco_start.
+- **The search's start.** The runs here started at 1.42 V at tt, and at 1.57 V (slow_cold) and 1.16
+  V (fast_hot), where the searches of an earlier VCO had ended. They took three runs at tt (1.4200,
+  1.3973, 1.3990 V) and four at the other two corners, and 57 s of analysis at tt against 517 s.
+  The searches ended at 1.3990, 1.4293 and 1.3191 V, which are now the starts.
 - **What the search moved.** At tt vtune_v went from 1.3996 to 1.3990 V and search_f_ghz from
-  5.7970 to 5.8000 GHz, which now reads the settled VCO. The VCO in top and selftest at tt moved
-  by less than 2 MHz. At the other corners f_ghz moved by more. The old search aimed the
-  unsettled VCO at 5.8 GHz, so the whole circuit ran high where the gates settle slowest. The new
-  one aims the settled VCO there, and top, which reads the VCO from 41 ns on, runs up to 3.5 MHz
-  low at slow_cold. top's f_ghz went from 5.808 to 5.7965 GHz at slow_cold and from 5.802 to
-  5.7987 GHz at fast_hot (against the README's Results), nearer 5.8 GHz at every corner.
-  selftest, whose VCO runs a few MHz lower with the detector on, went from 5.802 to 5.7907 GHz at
-  slow_cold and from 5.796 to 5.7936 GHz at fast_hot. These moves come from the search's operating point, not from a change
+  5.7970 to 5.8000 GHz, which now reads the settled VCO. The VCO in top and selftest at tt moved by
+  less than 2 MHz. At the other corners f_ghz moved by more. The old search aimed the unsettled VCO
+  at 5.8 GHz, so the whole circuit ran high where the gates settle slowest. The new one aims the
+  settled VCO there, and top, which reads the VCO from 41 ns on, runs up to 3.5 MHz low at
+  slow_cold. top's f_ghz went from 5.808 to 5.7965 GHz at slow_cold and from 5.802 to 5.7987 GHz at
+  fast_hot (against the README's Results), nearer 5.8 GHz at every corner. selftest, whose VCO runs
+  a few MHz lower with the detector on, went from 5.802 to 5.7907 GHz at slow_cold and from 5.796
+  to 5.7936 GHz at fast_hot. These moves come from the search's operating point, not from a change
   of accuracy, and they exceed the 2 MHz tolerance at slow_cold and fast_hot. Every f_ghz stays
   within the own rows' 5.775 to 5.825 GHz.
-- **One qvco deck for both searches (kept).** The model bench ran its own search on
-  model_qvco.sp, a copy of the tune deck that saved the Q tank. The tune deck now saves both
-  tanks and writes its raw file, and the model bench fits it from 5 to 13.5 ns. The model's
-  figures at tt stayed within their tolerances except vco_f_ghz (5.7970 to 5.8000 GHz, as
-  search_f_ghz) and feedthrough_db (-50.649 to -50.725 dB, a leak 50 dB below full scale). The
-  phase figures moved by up to 0.018 deg and agreement_rms_deg from 0.200 to 0.193 deg.
-  pn_swing.sp stays on its own: the phase-noise bench runs it once at a fixed voltage, in about
-  30 s.
+- **One qvco deck for both searches (kept).** The model bench ran its own search on model_qvco.sp,
+  a copy of the tune deck that saved the Q tank. The tune deck now saves both tanks and writes its
+  raw file, and the model bench fits it from 5 to 13.5 ns. The model's figures at tt stayed within
+  their tolerances except vco_f_ghz (5.7970 to 5.8000 GHz, as search_f_ghz) and feedthrough_db
+  (-50.649 to -50.725 dB, a leak 50 dB below full scale). The phase figures moved by up to 0.018
+  deg and agreement_rms_deg from 0.200 to 0.193 deg. pn_swing.sp stays on its own: the phase-noise
+  bench runs it once at a fixed voltage, in about 30 s.
 - **reltol 1e-3 in the top, selftest, vco, vm and pd decks (kept).** With the step held at its
-  largest, reltol sets only the Newton iterations and the rejected points. On the tune deck it
-  took 9 % of the iterations off and moved the frequency by less than 0.01 MHz. vco: 7 % fewer
-  iterations, f_high_ghz 0.06 MHz lower, quadrature 0.0008 deg and supply 0.004 mA higher, with
-  a wall-clock time of 1.4 minutes before and 2.0 after in runs an hour apart. vm: 8 % fewer
-  iterations, every state phase within 0.001 deg. pd: 13 % fewer, self-test error 1.1621 to
-  1.1540 deg, lv MOS 0.3 mV lower, detector turn-on 17.94 to 18.02 ns, offset 8.9 to 1.9 uV. top: the rejected
-  points went from 6844 to none and the iterations from 199 237 to 137 931, and with the new
-  search the run took 10.5 minutes against 19.2. phase_rms_deg went from 0.4923 to 0.4768,
+  largest, reltol sets only the Newton iterations and the rejected points. On the tune deck it took
+  9 % of the iterations off and moved the frequency by less than 0.01 MHz. vco: 7 % fewer
+  iterations, f_high_ghz 0.06 MHz lower, quadrature 0.0008 deg and supply 0.004 mA higher, with a
+  wall-clock time of 1.4 minutes before and 2.0 after in runs an hour apart. vm: 8 % fewer
+  iterations, every state phase within 0.001 deg. pd: 13 % fewer, self-test error 1.1621 to 1.1540
+  deg, lv MOS 0.3 mV lower, detector turn-on 17.94 to 18.02 ns, offset 8.9 to 1.9 uV. top: the
+  rejected points went from 6844 to none and the iterations from 199 237 to 137 931, and with the
+  new search the run took 10.5 minutes against 19.2. phase_rms_deg went from 0.4923 to 0.4768,
   phase_max_deg 0.8085 to 0.7981, repeat_deg 0.036 to 0.055, repeat_db -0.0168 to -0.0215, power
   37.81 to 37.85 mW, f_ghz 5.8011 to 5.7992 GHz, V_CE and lv MOS within 0.2 mV. selftest: 11 085
-  rejected points to one, 326 135 iterations to 233 101, 27.2 to 17.4 minutes. Its self-test
-  error went from 1.5336 to 1.5733 deg, repeat_deg -0.039 to 0.001, repeat_db -0.0035 to -0.0122, f_ghz 5.7948 to
-  5.7931 GHz, detector_min_mv 138.24 to 138.26, V_CE and lv MOS unchanged.
+  rejected points to one, 326 135 iterations to 233 101, 27.2 to 17.4 minutes. Its self-test error
+  went from 1.5336 to 1.5733 deg, repeat_deg -0.039 to 0.001, repeat_db -0.0035 to -0.0122, f_ghz
+  5.7948 to 5.7931 GHz, detector_min_mv 138.24 to 138.26, V_CE and lv MOS unchanged.
 - **The kept set at slow_cold and fast_hot (top).** Against the README's Results (two to three
-  digits): phase_rms_deg 0.37 to 0.336 and 0.55 to 0.529, amplitude_rms_db 0.061 to 0.060 and
-  0.062 to 0.062, lo_min_v 0.335 to 0.335 and 0.339 to 0.339, V_CE 1.37 to 1.372 and 1.44 to
-  1.436, lv MOS 1.20 to 1.196 and 1.30 to 1.301, f_ghz as above. The runs took 10.8 and
-  11.3 minutes.
+  digits): phase_rms_deg 0.37 to 0.336 and 0.55 to 0.529, amplitude_rms_db 0.061 to 0.060 and 0.062
+  to 0.062, lo_min_v 0.335 to 0.335 and 0.339 to 0.339, V_CE 1.37 to 1.372 and 1.44 to 1.436, lv
+  MOS 1.20 to 1.196 and 1.30 to 1.301, f_ghz as above. The runs took 10.8 and 11.3 minutes.
 - **The kept set at slow_cold and fast_hot (selftest).** Against the README's Results: self-test
-  error 1.48 to 1.564 and 1.22 to 1.175 deg, V_CE 1.37 to 1.3725 and 1.44 to 1.4359 V, lv MOS
-  1.20 to 1.1968 and 1.30 to 1.3009 V, 16 states at both, f_ghz as above. The runs took 20.0 and
-  19.3 minutes. The search took four runs at slow_cold and one at fast_hot, whose start of
-  1.32 V read 5.8000 GHz.
+  error 1.48 to 1.564 and 1.22 to 1.175 deg, V_CE 1.37 to 1.3725 and 1.44 to 1.4359 V, lv MOS 1.20
+  to 1.1968 and 1.30 to 1.3009 V, 16 states at both, f_ghz as above. The runs took 20.0 and 19.3
+  minutes. The search took four runs at slow_cold and one at fast_hot, whose start of 1.32 V read
+  5.8000 GHz.
 - **reltol 1e-3 in the model's vector-modulator deck (kept).** 102 717 iterations to 92 439. The
   model run at tt above had it, beside the new search. Run alone at 1e-4 with the same LO
   amplitude, the deck gave feedthrough_db -50.719 dB against -50.725 at 1e-3, so the move of
   feedthrough_db comes from the search's swing (0.1227 to 0.1221 V), not from reltol.
-- **Largest step 2.5 ps in top (dropped).** The run had not finished after 16 minutes, where
-  the 2 ps run took 10.5.
+- **Largest step 2.5 ps in top (dropped).** The run had not finished after 16 minutes, where the 2
+  ps run took 10.5.
 - **Largest step 3 ps on the tune deck (dropped).** The powered tune run had not reached 30 ns
   after 5 minutes, where the 2 ps run took 36 s.
 - **Largest step 4.5 ps on vm, with reltol 1e-3 (dropped).** A third fewer points, but state 0's
-  lag moved by 0.08 deg, the state phases by up to 0.046 deg and the smallest amplitude by
-  0.03 dB.
-- **Dwell 2.4 ns in top (dropped).** The run took 9.8 minutes against 10.5 with 3 ns. Every
-  figure stayed within its tolerance except repeat_deg, 0.036 to -0.017 deg. Read from a 3 ns
-  raw file, windows cut to 2.7 or 2.4 ns moved phase_rms_deg by up to 0.07 deg with the window
-  length alone, so the 1.8 ns window stays.
-- **An earlier first state in top (not run).** State 0 read from the raw file at 36 instead of
-  40 ns gave repeat_deg 0.094 against 0.041 and phase_rms_deg 0.448 against 0.493 deg.
-- **Shorter dwell or hold in selftest (not run).** The detector is read over the last 1 ns of
-  each 6 ns state. Read from the raw file at 5 ns into each state, the self-test error was
-  2.21 deg against 1.53, and with state 0 read 2 ns earlier in its 20 ns hold, 1.68 deg.
-- **Powered start of top, first state at 20 ns (dropped).** Started like the search, the run
-  took 17 % fewer iterations than with the ramp, and the phase and power figures stayed within
-  their tolerances. The kick raised vce_max_v from 1.3234 to 1.3416 V in the first 2 ns (from
-  10 ns on it is 1.3234 V again), and repeat_db moved from -0.017 to +0.011 dB. The ramp start
-  stays, so that the stress figures keep the supply ramp and the start.
+  lag moved by 0.08 deg, the state phases by up to 0.046 deg and the smallest amplitude by 0.03 dB.
+- **Dwell 2.4 ns in top (dropped).** The run took 9.8 minutes against 10.5 with 3 ns. Every figure
+  stayed within its tolerance except repeat_deg, 0.036 to -0.017 deg. Read from a 3 ns raw file,
+  windows cut to 2.7 or 2.4 ns moved phase_rms_deg by up to 0.07 deg with the window length alone,
+  so the 1.8 ns window stays.
+- **An earlier first state in top (not run).** State 0 read from the raw file at 36 instead of 40
+  ns gave repeat_deg 0.094 against 0.041 and phase_rms_deg 0.448 against 0.493 deg.
+- **Shorter dwell or hold in selftest (not run).** The detector is read over the last 1 ns of each
+  6 ns state. Read from the raw file at 5 ns into each state, the self-test error was 2.21 deg
+  against 1.53, and with state 0 read 2 ns earlier in its 20 ns hold, 1.68 deg.
+- **Powered start of top, first state at 20 ns (dropped).** Started like the search, the run took
+  17 % fewer iterations than with the ramp, and the phase and power figures stayed within their
+  tolerances. The kick raised vce_max_v from 1.3234 to 1.3416 V in the first 2 ns (from 10 ns on it
+  is 1.3234 V again), and repeat_db moved from -0.017 to +0.011 dB. The ramp start stays, so that
+  the stress figures keep the supply ramp and the start.
