@@ -373,8 +373,14 @@ the firmer measure of a lever.
 - **Shorter dwell or hold in selftest (not run).** The detector is read over the last 1 ns of each
   6 ns state. Read from the raw file at 5 ns into each state, the self-test error was 2.21 deg
   against 1.53, and with state 0 read 2 ns earlier in its 20 ns hold, 1.68 deg.
-- **Powered start of top, first state at 20 ns (dropped).** Started like the search, the run took
-  17 % fewer iterations than with the ramp, and the phase and power figures stayed within their
-  tolerances. The kick raised vce_max_v from 1.3234 to 1.3416 V in the first 2 ns (from 10 ns on it
-  is 1.3234 V again), and repeat_db moved from -0.017 to +0.011 dB. The ramp start stays, so that
-  the stress figures keep the supply ramp and the start.
+- **Powered start of top, first state at 20 ns (dropped).** Started like the search, with the kick,
+  the run took 17 % fewer iterations than with the ramp, and the phase and power figures stayed
+  within their tolerances. The kick raised vce_max_v from 1.3234 to 1.3416 V in the first 2 ns
+  (from 10 ns on it is 1.3234 V again), and repeat_db moved from -0.017 to +0.011 dB. Without the
+  kick the VCO starts from the bench's noise source. Then every figure stayed within its tolerance
+  (phase_rms_deg 0.4842, phase_max_deg 0.7823, V_CE 1.3234 V, lv MOS 1.2436 V, f_ghz 5.7995 GHz)
+  except repeat_db, -0.0168 to +0.0043 dB. The ramp start stays.
+- **DAC operating points of the model bench at slow_cold (not solved).** Each of the 13 operating
+  points failed gmin and source stepping and fell back to a transient operating point, which took
+  10.5 of the model run's 17.3 minutes at slow_cold. With itl1 = 1000, or with gminsteps and
+  srcsteps at 100, the first points still fell back, and neither was run to its end.
