@@ -309,10 +309,11 @@ the firmer measure of a lever.
   search now runs 13.5 ns so and reads 40 cycles from 5 ns. It takes a first step on 1 GHz/V,
   secant steps of at most 0.6 V until 5.8 GHz is bracketed, then false position, to within 1 MHz.
   Start-up stays with vco_start.
-- **The search's start.** The runs here started at 1.42 V at tt, and at 1.57 V (slow_cold) and 1.16
-  V (fast_hot), where the searches of an earlier VCO had ended. They took three runs at tt (1.4200,
-  1.3973, 1.3990 V) and four at the other two corners, and 57 s of analysis at tt against 517 s.
-  The searches ended at 1.3990, 1.4293 and 1.3191 V, which are now the starts.
+- **The search's start.** The runs here started at 1.42 V at tt, and at 1.57 V (slow_cold) and
+  1.16 V (fast_hot), where the searches of an earlier VCO had ended. They took three runs at tt
+  (1.4200, 1.3973, 1.3990 V) and four at the other two corners, and 57 s of analysis at tt against
+  517 s. The searches ended at 1.3990, 1.4293 and 1.3191 V, and the starts are now 1.40, 1.43
+  and 1.32 V. From these a search took two runs at tt and one at fast_hot.
 - **What the search moved.** At tt vtune_v went from 1.3996 to 1.3990 V and search_f_ghz from
   5.7970 to 5.8000 GHz, which now reads the settled VCO. The VCO in top and selftest at tt moved by
   less than 2 MHz. At the other corners f_ghz moved by more. The old search aimed the unsettled VCO
@@ -328,18 +329,18 @@ the firmer measure of a lever.
   a copy of the tune deck that saved the Q tank. The tune deck now saves both tanks and writes its
   raw file, and the model bench fits it from 5 to 13.5 ns. The model's figures at tt stayed within
   their tolerances except vco_f_ghz (5.7970 to 5.8000 GHz, as search_f_ghz) and feedthrough_db
-  (-50.649 to -50.725 dB, a leak 50 dB below full scale). The phase figures moved by up to 0.018
-  deg and agreement_rms_deg from 0.200 to 0.193 deg. pn_swing.sp stays on its own: the phase-noise
-  bench runs it once at a fixed voltage, in about 30 s.
+  (-50.649 to -50.725 dB, a leak 50 dB below full scale). The phase figures moved by up to
+  0.018 deg and agreement_rms_deg from 0.200 to 0.193 deg. pn_swing.sp stays on its own: the
+  phase-noise bench runs it once at a fixed voltage, in about 30 s.
 - **reltol 1e-3 in the top, selftest, vco, vm and pd decks (kept).** With the step held at its
   largest, reltol sets only the Newton iterations and the rejected points. On the tune deck it took
   9 % of the iterations off and moved the frequency by less than 0.01 MHz. vco: 7 % fewer
   iterations, f_high_ghz 0.06 MHz lower, quadrature 0.0008 deg and supply 0.004 mA higher, with a
   wall-clock time of 1.4 minutes before and 2.0 after in runs an hour apart. vm: 8 % fewer
-  iterations, every state phase within 0.001 deg. pd: 13 % fewer, self-test error 1.1621 to 1.1540
-  deg, lv MOS 0.3 mV lower, detector turn-on 17.94 to 18.02 ns, offset 8.9 to 1.9 uV. top: the
-  rejected points went from 6844 to none and the iterations from 199 237 to 137 931, and with the
-  new search the run took 10.5 minutes against 19.2. phase_rms_deg went from 0.4923 to 0.4768,
+  iterations, every state phase within 0.001 deg. pd: 13 % fewer, self-test error 1.1621 to
+  1.1540 deg, lv MOS 0.3 mV lower, detector turn-on 17.94 to 18.02 ns, offset 8.9 to 1.9 uV. top:
+  the rejected points went from 6844 to none and the iterations from 199 237 to 137 931, and with
+  the new search the run took 10.5 minutes against 19.2. phase_rms_deg went from 0.4923 to 0.4768,
   phase_max_deg 0.8085 to 0.7981, repeat_deg 0.036 to 0.055, repeat_db -0.0168 to -0.0215, power
   37.81 to 37.85 mW, f_ghz 5.8011 to 5.7992 GHz, V_CE and lv MOS within 0.2 mV. selftest: 11 085
   rejected points to one, 326 135 iterations to 233 101, 27.2 to 17.4 minutes. Its self-test error
@@ -351,15 +352,15 @@ the firmer measure of a lever.
   MOS 1.20 to 1.196 and 1.30 to 1.301, f_ghz as above. The runs took 10.8 and 11.3 minutes.
 - **The kept set at slow_cold and fast_hot (selftest).** Against the README's Results: self-test
   error 1.48 to 1.564 and 1.22 to 1.175 deg, V_CE 1.37 to 1.3725 and 1.44 to 1.4359 V, lv MOS 1.20
-  to 1.1968 and 1.30 to 1.3009 V, 16 states at both, f_ghz as above. The runs took 20.0 and 19.3
-  minutes. The search took four runs at slow_cold and one at fast_hot, whose start of 1.32 V read
-  5.8000 GHz.
+  to 1.1968 and 1.30 to 1.3009 V, 16 states at both, f_ghz as above. The runs took 20.0 and
+  19.3 minutes. The search took four runs at slow_cold and one at fast_hot, whose start of 1.32 V
+  read 5.8000 GHz.
 - **reltol 1e-3 in the model's vector-modulator deck (kept).** 102 717 iterations to 92 439. The
   model run at tt above had it, beside the new search. Run alone at 1e-4 with the same LO
   amplitude, the deck gave feedthrough_db -50.719 dB against -50.725 at 1e-3, so the move of
   feedthrough_db comes from the search's swing (0.1227 to 0.1221 V), not from reltol.
-- **Largest step 2.5 ps in top (dropped).** The run had not finished after 16 minutes, where the 2
-  ps run took 10.5.
+- **Largest step 2.5 ps in top (dropped).** The run had not finished after 16 minutes, where the
+  2 ps run took 10.5.
 - **Largest step 3 ps on the tune deck (dropped).** The powered tune run had not reached 30 ns
   after 5 minutes, where the 2 ps run took 36 s.
 - **Largest step 4.5 ps on vm, with reltol 1e-3 (dropped).** A third fewer points, but state 0's
@@ -368,8 +369,8 @@ the firmer measure of a lever.
   stayed within its tolerance except repeat_deg, 0.036 to -0.017 deg. Read from a 3 ns raw file,
   windows cut to 2.7 or 2.4 ns moved phase_rms_deg by up to 0.07 deg with the window length alone,
   so the 1.8 ns window stays.
-- **An earlier first state in top (not run).** State 0 read from the raw file at 36 instead of 40
-  ns gave repeat_deg 0.094 against 0.041 and phase_rms_deg 0.448 against 0.493 deg.
+- **An earlier first state in top (not run).** State 0 read from the raw file at 36 instead of
+  40 ns gave repeat_deg 0.094 against 0.041 and phase_rms_deg 0.448 against 0.493 deg.
 - **Shorter dwell or hold in selftest (not run).** The detector is read over the last 1 ns of each
   6 ns state. Read from the raw file at 5 ns into each state, the self-test error was 2.21 deg
   against 1.53, and with state 0 read 2 ns earlier in its 20 ns hold, 1.68 deg.
@@ -380,6 +381,11 @@ the firmer measure of a lever.
   kick the VCO starts from the bench's noise source. Then every figure stayed within its tolerance
   (phase_rms_deg 0.4842, phase_max_deg 0.7823, V_CE 1.3234 V, lv MOS 1.2436 V, f_ghz 5.7995 GHz)
   except repeat_db, -0.0168 to +0.0043 dB. The ramp start stays.
+- **Powered start of selftest, test mode at 12 ns (dropped).** Without a kick, with test mode
+  raised at 12 ns and the first tester clock at 32 ns, the run took 211 530 iterations against
+  233 101 and 16.2 minutes against 17.4. The self-test error went from 1.5336 to 1.6403 deg, and
+  vce_max_v from 1.3237 to 1.3884 V, set by an npn of the Q detector (xq19) between 10 and 20 ns,
+  as test mode rose on a part that had been powered for 12 ns. The 30 ns start stays.
 - **DAC operating points of the model bench at slow_cold (not solved).** Each of the 13 operating
   points failed gmin and source stepping and fell back to a transient operating point, which took
   10.5 of the model run's 17.3 minutes at slow_cold. With itl1 = 1000, or with gminsteps and
