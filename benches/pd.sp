@@ -1,7 +1,7 @@
 Self-test phase detector on the output buffer, 16 phase states
 
 .include $ROOT/spice/phase_detector.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 10n {vdd})
@@ -90,6 +90,7 @@ foreach path i q
 end
 save v(vbq) v(vb_pd) v(vlogic)
 tran 2p 390n 0 4p
+rusage all
 
 * Projections on VCO I
 let omega = 2*pi*5.8e9

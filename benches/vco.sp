@@ -1,6 +1,6 @@
 Pipit qvco tuning range and quadrature
 .param vtune_set=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .include $ROOT/spice/tank_inductor.spice
 .include $ROOT/spice/qvco.spice
 
@@ -22,6 +22,7 @@ foreach setting 0 1.25 2.5
   reset
   save ip in qp qn vsense#branch
   tran 1p 30n 0 2p
+  rusage all
 
   * zero crossings over 40 cycles after settling
   let vi = v(ip) - v(in)
