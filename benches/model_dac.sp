@@ -1,5 +1,8 @@
 Pipit DAC unit currents: eight copies of the DAC at DC, each single-bit code of both signs
 .option method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets each operating point converge at slow_cold, where gmin and
+* source stepping failed and a transient operating point took 45 s; the currents agree to 7 digits
+.option rshunt=1e12
 
 * SUPPLIES
 Vlogic vlogic 0 {vlogic}

@@ -213,3 +213,153 @@ Cases seen in runs of the first cut, each fixed at its cause.
      - low
      - Each final peak differential amplitude must reach 0.13 V, half the nominal swing at tt.
      - ``startup`` row.
+
+Review of the release
+---------------------
+
+A review of the released design read its netlists, benches and logs, reran parts of them with
+other loads, supplies, drives and seeds, and found the cases below. This table holds the ones on
+sign-off time, loop stability and smaller repairs. E1 to E4 and E11 (LO-port harmonics, supply
+pushing, the detector's drive, amplitude margin and phase noise) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E5
+     - With all four code bits changing at one instant, the DAC kept the outputs of code 1001
+       (top, fast_hot), and the bench skewed the bits with no cause found.
+     - high
+     - The cause is ngspice 45's d_cosim, which loses input or output changes that reach it
+       femtoseconds apart in one time step. The RTL, wrapper and bridges are not at fault, and no
+       bridge or d_cosim setting removes it. The top bench keeps its bits 40 ps apart. A top run
+       at tt with the bits at one instant met every row (phase_rms 0.491 deg against 0.492).
+     - ``cosim_simultaneous_inputs`` in signoff/pending (tool); tests/cases/
+       cosim_simultaneous_inputs.sp, run both ways by pytest ``test_cosim``.
+   * - E6
+     - The varactor substrate pins sat on vtune while signoff/pending no longer said so.
+     - medium
+     - The row is back, and a test runs its evidence.
+     - ``varactor_substrate`` in signoff/pending; pytest ``test_kit`` (the kit's substrate diode
+       stops a run at 85 C and runs at 50 C).
+   * - E7
+     - No run showed the stability of a feedback loop.
+     - high
+     - The loops bench cuts every loop at one device terminal and takes its loop gain by double
+       injection (Middlebrook's minor loop gain for the followers). Every loop met 45 deg and
+       10 dB at the three corners, so no circuit changed. The loops are listed below.
+     - Own rows ``*_phase_margin`` and ``*_gain_margin`` of the ``loops`` bench, every corner.
+   * - E8
+     - dac_msb_weight moved the model's figures only in a manual run.
+     - medium
+     - The model's fitted MSB ratio of each path has its own row, 1.9 to 2.1.
+     - Own rows ``model_msb_i`` and ``model_msb_q``; fault ``dac_msb_weight_model`` fails
+       ``model_msb_i``.
+   * - E9
+     - CI took 63 to 69 minutes and 383 CPU minutes, with top and selftest at 18 to 29 minutes a
+       run.
+     - high
+     - The tuning search starts powered near each corner's voltage and runs three 13.5 ns runs
+       instead of five of 40 ns, the model shares the tune deck, the transient benches run at
+       reltol 1e-3, and the model's DAC operating points converge with rshunt. selftest still
+       takes 17 to 20 minutes a run.
+     - ngspice's statistics and the run times in the README (Benches and CI time).
+   * - E10
+     - A truncated raw file ended the measurement with a Python traceback.
+     - low
+     - The raw reader names the file and the missing points or header line in one line.
+     - pytest ``test_truncated_*``, ``test_raw_without_point_count_names_the_line``,
+       ``test_missing_raw_names_the_file``.
+
+Feedback loops and start-up
+---------------------------
+
+Each loop is cut where its impedances allow, with its own load, in the loops bench. Phase and gain
+margins are at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 20 20 9 9
+
+   * - Loop
+     - Block
+     - Cut at
+     - Start-up shown by
+     - PM (deg)
+     - GM (dB)
+   * - ref
+     - bias: Q0, Q1 and the beta helper Qh_ref
+     - base of Qh_ref
+     - the bench's reference current, no zero state
+     - 89.0 / 89.2 / 88.9
+     - 64.4 / 64.7 / 64.1
+   * - mirror
+     - bias: PMOS diode M1 with M2 and M3, fed by Q4 on Q2
+     - gates of M1 to M3
+     - follows ref
+     - 88.7 / 88.7 / 88.8
+     - 20.5 / 20.5 / 20.5
+   * - vcas
+     - bias: diode M5 behind R8
+     - gate of M5
+     - resistor-fed, no zero state
+     - 103.8 / 102.4 / 105.2
+     - 13.6 / 13.9 / 13.3
+   * - vbq
+     - bias: Q9 over Q10
+     - base of Q9
+     - resistor-fed, R15 holds vbq
+     - 180 / 180 / 180 (loop gain below 1)
+     - 62.9 / 63.0 / 62.7
+   * - vvar
+     - bias: follower Q13 into C2 and the varactor-gate networks
+     - emitter of Q13
+     - divider-fed, no zero state
+     - 124.1 / 119.7 / 126.5
+     - 24.0 / 24.4 / 23.2
+   * - dac
+     - dac: diode M1 with the 62 half units, M2 and M3
+     - gates of all 65
+     - follows mirror
+     - 99.7 / 101.4 / 98.1
+     - 35.5 / 35.4 / 35.5
+   * - pd_mirror
+     - pd_mixer: PMOS M9 through the cascode M11, with M10
+     - gates of M9 and M10
+     - en raised on a running part (pd, selftest)
+     - 86.7 / 89.9 / 85.4
+     - 11.7 / 13.2 / 12.1
+   * - pd_tail
+     - pd_mixer: diode M5 with the tails M3 and M4
+     - gates of M5, M3 and M4
+     - as pd_mirror
+     - 97.1 / 95.4 / 98.2
+     - 33.0 / 32.7 / 33.0
+   * - buffer
+     - buffer: follower Q1 into the LO port and the detector inputs
+     - emitter of Q1
+     - follows vb_buf
+     - 86.9 / 87.9 / 86.7
+     - 23.2 / 23.7 / 22.6
+   * - vb_vco, vb_buf, vb_pd
+     - bias: beta-helper followers Qh_vco, Qh_buf and Qh_pd
+     - their emitters
+     - follow ref
+     - 91.6 to 93.0
+     - 35.1 to 37.9
+   * - VCO cores
+     - vco_core: cross-coupled pairs, positive feedback by design
+     - not cut
+     - ``startup`` row (vco_start, four seeds from the supply ramp, Q lagging I)
+     -
+     -
+
+The bias cell is not self-biased: the bench's reference current charges iref from the start and
+the kick path only speeds it up, so it has no zero-current state. Its settled currents after
+power-up are shown only through vco_start and top, which cannot pass without them. The buffer's
+second follower Q2 mirrors Q1 and is not cut separately.

@@ -9,6 +9,7 @@ STEP_DEG = 360.0 / STATES
 LO_MIN_V = 0.3
 REPEAT_DEG = 0.2
 REPEAT_DB = 0.1
+DETECTOR_READ_S = 1e-9   # the tester's reading at the end of each state
 
 
 class MeasureError(Exception):
@@ -189,7 +190,7 @@ def selftest(folder, first, dwell, settle):
     v_i, v_q = [], []
     for _, stop in windows:
         for level, store in ((detector_i, v_i), (detector_q, v_q)):
-            t, v = _window(time, level, stop - 1e-9, stop)
+            t, v = _window(time, level, stop - DETECTOR_READ_S, stop)
             store.append(np.trapezoid(v, t) / (t[-1] - t[0]))
     lags, amplitudes, v_i, v_q = lags[:STATES], amplitudes[:STATES], v_i[:STATES], v_q[:STATES]
     figures, error = phase_figures(lags, amplitudes)

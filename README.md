@@ -186,7 +186,7 @@ corner.
 | vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min (CI) | 3 |
 | vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 min | 8 mismatch samples at tt |
 | pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 1.9 min | 3, and 8 mismatch samples at tt |
-| model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | 3 × 13.5 + 77 ns, and top's run | 7.9 min at tt, 17.3 slow_cold | 3 |
+| model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | 3 × 13.5 + 77 ns, and top's run | 7.9 min at tt, 6.6 slow_cold | 3 |
 | phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min (CI) | 3 |
 | loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.7 to 4.5 min | 3 |
 | logic | logic bench in Verilator and reset test in Icarus | | 0.1 min (CI) | 1 |
@@ -205,10 +205,9 @@ The largest step is 2 ps in top and selftest. It was the fastest of 1, 1.5, 2, 4
 measured on top before (6 ps stopped in the ramp), and a run at 2.5 ps had not finished after
 16 minutes. Both benches save only the device terminals and the nodes that their figures read.
 selftest stays above 12 minutes a run, because its detector needs the whole 6 ns dwell and the
-20 ns hold before state 0 (Design notes, Simulation time). The model bench at slow_cold does too,
-because each of its DAC operating points falls back to a transient one. Both keep `minutes = 45`
-in signoff/pipit.toml as headroom on the run's time-out, not on any figure. top now runs well
-within signoff's 30 minutes and has no `minutes` of its own.
+20 ns hold before state 0 (Design notes, Simulation time). It keeps `minutes = 45` in
+signoff/pipit.toml as headroom on the run's time-out, not on any figure. top and model now run well
+within signoff's 30 minutes and have no `minutes` of their own.
 
 ### Where the time goes
 

@@ -124,9 +124,10 @@ period, because in normal mode code[3:0] has no clock.
 The tester raises test_mode, which turns the detector on and starts the sequence at state 0, and
 reads V_I = stip - stin and V_Q = stqp - stqn once the detector has settled after each tclk edge.
 The phase of state k is atan2(V_Q, V_I), a lag like every phase here, taken relative to state 0.
-The selftest bench holds each state for 6 ns and reads the last 3 ns of it. It compares the
-detector's phase with the phase of the LO port in the same transient, and the worst state is the
-self-test error in the table above.
+The selftest bench holds each state for 6 ns. It averages the detector voltages over the last
+1 ns of each state, as a tester's reading would, and fits the phase of the LO port over the last
+3 ns of the same state. The worst difference between the two phases is the self-test error in the
+table above.
 
 ## Model
 
