@@ -266,8 +266,9 @@ pushing, the detector's drive, amplitude margin and phase noise) are not built y
      - high
      - The tuning search starts powered near each corner's voltage and runs three 13.5 ns runs
        instead of five of 40 ns, the model shares the tune deck, the transient benches run at
-       reltol 1e-3, and the model's DAC operating points converge with rshunt. selftest still
-       takes 17 to 20 minutes a run.
+       reltol 1e-3, and the model's DAC operating points converge with rshunt. The fresh-clone CI
+       of 805c954 took 38.8 minutes and 252 CPU minutes. Not met: selftest takes 13.8 to
+       15.3 minutes a run against 12, and the whole CI 38.8 minutes against 35.
      - ngspice's statistics and the run times in the README (Benches and CI time).
    * - E10
      - A truncated raw file ended the measurement with a Python traceback.

@@ -26,57 +26,57 @@ the summing node's common mode does not move with the code.
 ## Results
 
 Every figure is from ngspice 45 at transistor level, or from the model, logic simulators and flow
-where it says so. The rows come from `signoff run signoff/pipit.toml` in a fresh clone of commit
-08b5642 with an empty HOME (the CI run); the ramp row failed to run there and comes from the CI run
-of the commit that set its step (Design notes, Whole circuit and benches). A sign-off run leaves
-its figures in build/signoff/pipit/spec/values.csv. In every bench that holds vga_core (top,
-selftest, vm, vco, vco_start, model), vga_core is the drawn core as Magic extracts it. The other
-cells are schematics with estimated wire loads, and the pd bench holds no vga_core. Mismatch rows
-run fixed-seed samples at tt. doc/datasheet.md gives the same figures as min, typ and max.
+where it says so. The rows come from `signoff run` on each configuration in a fresh clone of commit
+805c954 with an empty HOME (the CI run, `bash .ci/run`). A sign-off run leaves its figures in
+build/signoff/NAME/spec/values.csv. In every bench that holds vga_core (top, selftest, vm, vco,
+vco_start, model, loops), vga_core is the drawn core as Magic extracts it. The other cells are
+schematics with estimated wire loads, and the pd bench holds no vga_core. Mismatch rows run
+fixed-seed samples at tt. doc/datasheet.md gives the figures of the release before this run.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | vga_core |
 |---|---|---|---|---|---|---|
 | states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top | extracted |
-| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.49 | 0.37 | 0.55 | top | extracted |
-| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.062 | 0.061 | 0.062 | top | extracted |
+| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.48 | 0.34 | 0.54 | top | extracted |
+| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.062 | 0.060 | 0.062 | top | extracted |
 | smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.343 | 0.335 | 0.339 | top | extracted |
-| VCO frequency through the states, after the tuning search (own row) | 5.775 to 5.825 GHz | 5.801 | 5.808 | 5.802 | top | extracted |
+| VCO frequency through the states, after the tuning search (own row) | 5.775 to 5.825 GHz | 5.799 | 5.797 | 5.799 | top | extracted |
 | tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.37 to 6.28 | 5.26 to 6.28 | 5.49 to 6.28 | vco | extracted |
 | tuning range at the four crossings (own rows, signoff/vco_crossings.toml) | 5.725 to 5.875 GHz | | | | vco | extracted |
 | VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 0.91 | | | vco | extracted |
 | start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.7 | 9.9 | 3.4 | vco_start | extracted |
-| self-test phase against the transient's phase | ≤ 5 deg | 1.53 | 1.48 | 1.22 | selftest | extracted |
-| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.795 | 5.802 | 5.796 | selftest | extracted |
+| self-test phase against the transient's phase | ≤ 5 deg | 1.57 | 1.55 | 1.17 | selftest | extracted |
+| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.793 | 5.792 | 5.794 | selftest | extracted |
 | largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.37 | 1.44 | top | extracted |
 | largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.37 | 1.44 | selftest | extracted |
 | largest npn13G2 V_CE through the supply ramp at 2.625 V (own row) | ≤ 1.5 V | | 1.37 | | ramp | extracted |
-| normal-mode power, worst state | ≤ 42 mW | 37.8 | | | top | extracted |
+| normal-mode power, worst state | ≤ 42 mW | 37.9 | | | top | extracted |
 | largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | top | extracted |
 | the same in test mode (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | selftest | extracted |
 | vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.78 | | | vm | extracted |
 | vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.13 | | | vm | extracted |
-| detector phase against the LO port's, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.83 | | | pd | none |
+| detector phase against the LO port's, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.81 | | | pd | none |
 | detector bench V_CE (own row) | ≤ 1.5 V | 1.30 | 1.35 | 1.31 | pd | none |
 | detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
-| model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.20 | | | model | extracted |
-| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.38 | 0.38 | 0.39 | model | model |
+| least phase margin of the twelve feedback loops (own rows, one a loop) | ≥ 45 deg | 86.7 | 87.9 | 85.4 | loops | extracted |
+| least gain margin of the twelve loops (own rows, one a loop) | ≥ 10 dB | 11.7 | 13.2 | 12.1 | loops | extracted |
+| model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.19 | | | model | extracted |
+| model's fitted MSB weight over the next bit's, I / Q (own rows) | 1.9 to 2.1 | 1.998 / 2.000 | 1.997 / 2.000 | 1.999 / 2.001 | model | extracted |
+| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.37 | 0.37 | 0.38 | model | model |
 | phase noise at 1 MHz, estimate from .noise and Leeson (stretch, missed) | ≤ -108 dBc/Hz | -98.8 | -98.9 | -98.8 | phase_noise | extracted |
 | logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | logic | |
 | flow: period, routing violations | ≤ 20 ns, 0 | 20, 0 | | | flow | |
 | flow: worst setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.73 / 0.20 | | | flow | |
 
-The twelve feedback loops of the bias cell, the DAC, the detector and the buffer (Design notes,
-Feedback loops) are not yet in a CI run. In `signoff sim` runs of the loops bench, one corner at a
-time, the least phase margin of the twelve is 86.7, 87.9 and 85.4 deg (tt, slow_cold, fast_hot)
-and the least gain margin 11.7, 13.2 and 12.1 dB (pd_mirror), against own rows of 45 deg and
-10 dB, with vga_core extracted.
+The twelve feedback loops are those of the bias cell, the DAC, the detector and the buffer
+(Design notes, Feedback loops). The pd_mirror loop of the detector has the least gain margin and
+the buffer and pd_mirror loops the least phase margin.
 
 The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`: it starts at
 5.26 GHz (cold, high supply), 5.49 GHz (hot, low supply), 5.58 GHz (fast passives against slow
 transistors) and 5.17 GHz (slow passives against fast transistors), and reaches 6.19, 6.39, 6.59
 and 5.95 GHz there.
 
-The drawn core alone, from `signoff run signoff/vga_core.toml` in the CI run of commit 4db4ef1: the kit's DRC finds
+The drawn core alone, from `signoff run signoff/vga_core.toml` in the same CI run: the kit's DRC finds
 no violation, netgen matches 18 devices and 13 ports, Magic extracts 96.3 fF of wiring, and the I
 and Q input capacitances at 5.8 GHz differ by 0.20 fF at tt, slow_cold and fast_hot (limit
 0.5 fF, own row, core_input bench). The planted fault core_output_swap fails LVS, and
@@ -179,35 +179,38 @@ corner.
 
 | Bench | What it runs | Simulated | Time a run | Runs |
 |---|---|---|---|---|
-| top | tuning search (qvco with its loads, powered, 13.5 ns a run, three runs at tt), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 3 × 13.5 + 91 ns | 7.9 to 10.5 min at tt, 10.8 slow_cold, 11.3 fast_hot | 3 |
-| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 3 × 13.5 + 153 ns | 17.4 min at tt, 20.0 slow_cold, 19.3 fast_hot | 3 |
-| ramp | the whole circuit through the supply ramp | 30 ns | 8.7 min, unchanged | 1, slow_cold at 2.625 V |
+| top | tuning search (qvco with its loads, powered, 13.5 ns a run, one to four runs), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 13.5 ns a search run + 91 ns | 8.9 to 9.4 min | 3 |
+| selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 13.5 ns a search run + 153 ns | 13.8 to 15.3 min | 3 |
+| ramp | the whole circuit through the supply ramp | 30 ns | 6.8 min | 1, slow_cold at 2.625 V |
 | vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 2.0 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
-| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3.2 to 3.7 min (CI) | 3 |
-| vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 min | 8 mismatch samples at tt |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 1.9 min | 3, and 8 mismatch samples at tt |
-| model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | 3 × 13.5 + 77 ns, and top's run | 7.9 min at tt, 6.6 slow_cold | 3 |
-| phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min (CI) | 3 |
-| loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.7 to 4.5 min | 3 |
-| logic | logic bench in Verilator and reset test in Icarus | | 0.1 min (CI) | 1 |
-| flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.5 min (CI) | 1 |
+| vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 2.7 to 3.1 min | 3 |
+| vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 to 3.3 min | 8 mismatch samples at tt |
+| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.0 to 2.4 min | 3, and 8 mismatch samples at tt |
+| model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | search + 77 ns, and top's run | 4.4 to 7.7 min | 3 |
+| phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min | 3 |
+| loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.0 to 2.9 min | 3 |
+| logic | logic bench in Verilator and reset test in Icarus | | 0.1 min | 1 |
+| flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.2 min | 1 |
 
 Each ngspice process runs on one thread. top and selftest run their searches and transient one
 after another, the model bench at tt runs its block runs beside its top run, and signoff runs up
-to eight benches at once. Times marked CI are wall-clock times from the fresh-clone `bash .ci/run`
-of commit 08b5642 on this 8-core machine, whose spec check took 47.3 minutes and its faults 11.7.
-The other times are from our own runs with `signoff sim` after the cuts below, at tt where the
-row names no corner (vm and pd as their nominal decks run by hand), on the same machine shared
-with other simulations at a load average of 4 to 9. They are not from a CI run, and the CI time
-after the cuts has not been measured. The model run at tt lasts as long as the top run beside it.
+to eight benches at once. The times are wall-clock times of each run, from its folder's files, in
+the fresh-clone `bash .ci/run` of commit 805c954 on this 8-core machine with an empty HOME and
+nothing else running. That CI took 38.8 minutes and 252 CPU minutes, against 62.8 to 68.7 minutes
+and 383 CPU minutes before the cuts (Design notes, Simulation time). Its spec check took
+26.3 minutes (47.7 before), its four faults 10.7 (12.5 before, with three faults),
+signoff/vco_crossings.toml 1.5 and signoff/vga_core.toml under a minute.
 
-The largest step is 2 ps in top and selftest. It was the fastest of 1, 1.5, 2, 4 and 6 ps
-measured on top before (6 ps stopped in the ramp), and a run at 2.5 ps had not finished after
-16 minutes. Both benches save only the device terminals and the nodes that their figures read.
-selftest stays above 12 minutes a run, because its detector needs the whole 6 ns dwell and the
-20 ns hold before state 0 (Design notes, Simulation time). It keeps `minutes = 45` in
-signoff/pipit.toml as headroom on the run's time-out, not on any figure. top and model now run well
-within signoff's 30 minutes and have no `minutes` of their own.
+Two targets are missed. selftest takes 13.8 to 15.3 minutes a run against 12, because its
+detector needs the whole 6 ns dwell and the 20 ns hold before state 0 (Design notes, Simulation
+time), and it keeps `minutes = 45` in signoff/pipit.toml as headroom on the run's time-out, not on
+any figure. The whole CI takes 38.8 minutes against 35. The spec check is bound by its CPU time,
+about 200 run-minutes on eight cores, of which selftest takes 43, top 28, vco 32 over its 19 runs,
+vm and pd 24 each and the model 18. The faults rerun vco_start at three corners, vm in eight
+samples and the model at three corners. The largest step is 2 ps in top and selftest. It was the
+fastest of 1, 1.5, 2, 4 and 6 ps measured on top before (6 ps stopped in the ramp), and a run at
+2.5 ps had not finished after 16 minutes. Both benches save only the device terminals and the
+nodes that their figures read.
 
 ### Where the time goes
 
