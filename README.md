@@ -90,8 +90,9 @@ passed 1.32 V across a logic transistor.
 The top and selftest benches search each corner's own tuning voltage before their transient. The
 qvco with its real loads runs 13.5 ns from powered supplies with its I tank kicked, starting at
 the voltage where the corner's last search ended, and secant steps follow until the VCO is within
-1 MHz of 5.8 GHz (1.399 V at tt, 1.429 V at slow_cold, 1.319 V at fast_hot). Start-up from the
-supply ramp is the vco_start bench's.
+1 MHz of 5.8 GHz. In the CI run the searches took two runs at tt and one at each other corner, and
+ended at 1.399 V (tt), 1.430 V (slow_cold) and 1.320 V (fast_hot). Start-up from the supply ramp
+is the vco_start bench's.
 
 The crossings of the specification's ranges that the locked corners leave out (cold with the high
 supply, hot with the low supply, and fast or slow passives against the other transistors) are run
