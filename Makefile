@@ -74,14 +74,14 @@ signoff: all
 	signoff run signoff/vga_core.toml
 	signoff run signoff/vco_crossings.toml
 
-# outside CI: the crossings of the ranges that the locked corners leave out
+# outside CI: the crossings of the ranges that the locked corners leave out, top at every one
 CROSSINGS := cold_high,hot_low,fast_passives,slow_passives
 crossings: all
 	status=0; \
 	signoff sim benches/crossings.toml vco vco_start vm pd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings || status=1; \
-	signoff sim benches/crossings.toml top --corner cold_high --samples 0 --out build/signoff/crossings_top || status=1; \
+	signoff sim benches/crossings.toml top --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings_top || status=1; \
 	$(PYTHON) -m pipit.crossings "signoff sim benches/crossings.toml vco vco_start vm pd, every crossing" build/signoff/crossings \
-	  "signoff sim benches/crossings.toml top, cold_high" build/signoff/crossings_top > build/crossings.md || exit 1; \
+	  "signoff sim benches/crossings.toml top, every crossing" build/signoff/crossings_top > build/crossings.md || exit 1; \
 	mv build/crossings.md doc/crossings.md; \
 	exit $$status
 

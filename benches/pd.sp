@@ -3,6 +3,16 @@ Self-test phase detector on the output buffer, 16 phase states
 .include $ROOT/spice/phase_detector.spice
 .option method=gear reltol=1e-3
 
+* DRIVE
+* Stand-in amplitudes a side at tt. pipit.pd_bench sets each corner's, so that the tank nodes carry
+* the qvco's swing at 5.8 GHz with both detectors on, and the LO port the smallest state of the top
+* bench. The swing comes from runs of the qvco in the tune deck's loads at the voltages where the
+* corners' tuning searches ended (1.399, 1.429 and 1.319 V), the LO port from top runs with the LO
+* low-pass in the buffer and the DAC's 15 % larger full scale.
+* vga_drive must be set again whenever the buffer's gain changes.
+.param vco_drive=0.1244
+.param vga_drive=0.2154
+
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 10n {vdd})
 Vlogic vlogic 0 PWL(0 0 10n {vlogic})
@@ -49,33 +59,36 @@ Rpad_qn stqn 0 1Meg
 
 * STIMULI
 * VCO stand-in around vdd, Q lagging I by 90 deg, 100 Ohm each side
-Vip ip_source vdd SIN(0 0.18 5.8g 0 0 90)
-Vin in_source vdd SIN(0 0.18 5.8g 0 0 -90)
-Vqp qp_source vdd SIN(0 0.18 5.8g 0 0 0)
-Vqn qn_source vdd SIN(0 0.18 5.8g 0 0 180)
+Vip ip_source vdd SIN(0 {vco_drive} 5.8g 0 0 90)
+Vin in_source vdd SIN(0 {vco_drive} 5.8g 0 0 -90)
+Vqp qp_source vdd SIN(0 {vco_drive} 5.8g 0 0 0)
+Vqn qn_source vdd SIN(0 {vco_drive} 5.8g 0 0 180)
 Rip ip_source ip 100
 Rin in_source in 100
 Rqp qp_source qp 100
 Rqn qn_source qn 100
 
-* VGA output stand-in: state k lags VCO I by 22.5k deg, 250 Ohm each side
+* VGA output stand-in: state k lags VCO I by 22.5k deg, through the VGA's own summing load
 * The phase steps are tanh edges, because a PWL corner here stopped the run with a timestep too small
 Bphase phase_step 0 V = 7.5 + 0.5*(tanh((time-70n)/20p) + tanh((time-90n)/20p) +
 + tanh((time-110n)/20p) + tanh((time-130n)/20p) + tanh((time-150n)/20p) + tanh((time-170n)/20p) +
 + tanh((time-190n)/20p) + tanh((time-210n)/20p) + tanh((time-230n)/20p) + tanh((time-250n)/20p) +
 + tanh((time-270n)/20p) + tanh((time-290n)/20p) + tanh((time-310n)/20p) + tanh((time-330n)/20p) +
 + tanh((time-350n)/20p))
-Bvga_p vga_p_source 0 V = max(v(vdd) - 0.48, 0) + 0.225*v(vdd)/{vdd}*cos(2*pi*5.8g*time - v(phase_step)*pi/8)
-Bvga_n vga_n_source 0 V = max(v(vdd) - 0.48, 0) - 0.225*v(vdd)/{vdd}*cos(2*pi*5.8g*time - v(phase_step)*pi/8)
-Rvga_p vga_p_source vga_p 250
-Rvga_n vga_n_source vga_n 250
+Bvga_p vga_p_source 0 V = max(v(vdd) - 0.53, 0) + {vga_drive}*v(vdd)/{vdd}*cos(2*pi*5.8g*time - v(phase_step)*pi/8)
+Bvga_n vga_n_source 0 V = max(v(vdd) - 0.53, 0) - {vga_drive}*v(vdd)/{vdd}*cos(2*pi*5.8g*time - v(phase_step)*pi/8)
+xrvga_p vga_p_source vga_p_sense 0 rppd w=2u l=1.85u m=1 b=0
+xrvga_n vga_n_source vga_n_sense 0 rppd w=2u l=1.85u m=1 b=0
+Vvga_p vga_p_sense vga_p 0
+Vvga_n vga_n_sense vga_n 0
 
 * Test mode from 30 ns to 370 ns, states of 20 ns from 50 ns
 Ven en 0 PWL(0 0 30n 0 30.05n {vlogic} 370n {vlogic} 370.05n 0)
 
 * MEASUREMENTS
 .control
-save v(lop) v(lon) v(vga_p) v(vga_n) v(vga_p_source) v(vga_n_source)
+set num_threads=1
+save v(lop) v(lon) v(vga_p) v(vga_n) i(vvga_p) i(vvga_n)
 save v(ip) v(in) v(ip_source) v(in_source) i(vrfp) i(vrfn)
 save v(stip) v(stin) v(stqp) v(stqn) v(vcas) v(en) v(vdd)
 save i(vdd_buf) i(vdd_pd) i(ven)
@@ -104,9 +117,14 @@ let st_q = v(stqp) - v(stqn)
 
 * Self-test phase against LO-port phase, state by state
 let selftest_error_deg = 0
+let settling_deg = 0
 let lo_amplitude_v = 10
 let sum_i = 0
 let sum_q = 0
+let state_i = vector(16)
+let state_q = vector(16)
+let state_c = vector(16)
+let state_s = vector(16)
 let k = 0
 dowhile k < 16
   let tb = 50n + (k+1)*20n
@@ -117,6 +135,10 @@ dowhile k < 16
   meas tran det_q avg st_q from=$&ta to=$&tb > /dev/null
   let sum_i = sum_i + det_i
   let sum_q = sum_q + det_q
+  let state_i[k] = det_i
+  let state_q[k] = det_q
+  let state_c[k] = lo_c
+  let state_s[k] = lo_s
   let amplitude = 2*sqrt(lo_c^2 + lo_s^2)
   if amplitude < lo_amplitude_v
     let lo_amplitude_v = amplitude
@@ -137,10 +159,37 @@ dowhile k < 16
   if abs(error) > selftest_error_deg
     let selftest_error_deg = abs(error)
   end
+
+* the selftest bench's reading, the last 1 ns of a 6 ns state, against the settled one
+  if k > 0
+    let tr = tb - 14n
+    let tq = tr - 1n
+    meas tran dwell_i avg st_i from=$&tq to=$&tr > /dev/null
+    meas tran dwell_q avg st_q from=$&tq to=$&tr > /dev/null
+    let lag = 180/pi*ph((dwell_i + j(dwell_q))*(det_i - j(det_q)))
+    if abs(lag) > settling_deg
+      let settling_deg = abs(lag)
+    end
+  end
   let k = k + 1
 end
 let lo_peak_v = vecmax(abs(lo))
-print selftest_error_deg lo_amplitude_v lo_peak_v
+
+* Offset removed: each reading less the mean of the 16, which a tester can take as well
+let centre_i = state_i - sum_i/16
+let centre_q = state_q - sum_q/16
+let rel_centred = (centre_i + j(centre_q))*(centre_i[0] - j(centre_q[0]))
+let rel_states = (state_c + j(state_s))*(state_c[0] - j(state_s[0]))
+let centred_error_deg = vecmax(abs(180/pi*ph(rel_centred*(real(rel_states) - j(imag(rel_states))))))
+
+* VCO drive at the tank nodes, a side, in state 0
+let vco_side = (v(ip) - v(in))/2
+let vco_cos = vco_side*ref_cos
+let vco_sin = vco_side*ref_sin
+meas tran vco_c avg vco_cos from=65n to=70n > /dev/null
+meas tran vco_s avg vco_sin from=65n to=70n > /dev/null
+let vco_amplitude_v = 2*sqrt(vco_c^2 + vco_s^2)
+print selftest_error_deg centred_error_deg settling_deg lo_amplitude_v lo_peak_v vco_amplitude_v
 
 * Turn-on: last time after en rises at 30 ns that the detector vector is 2 % away from its state 0 value
 let settle = sqrt((st_i - det_i0)^2 + (st_q - det_q0)^2)/sqrt(det_i0^2 + det_q0^2)
@@ -156,7 +205,7 @@ print turn_on_ns vector_mv offset_mv
 let ta = 65n
 let tb = 70n
 let buf_v = (v(vga_p) - v(vga_n))/2
-let buf_i = ((v(vga_p_source) - v(vga_p)) - (v(vga_n_source) - v(vga_n)))/500
+let buf_i = (i(vvga_p) - i(vvga_n))/2
 let vco_v = (v(ip) - v(in))/2
 let vco_i = ((v(ip_source) - v(ip)) - (v(in_source) - v(in)))/200
 let rf_v = lo/2

@@ -219,8 +219,8 @@ Review of the release
 
 A review of the released design read its netlists, benches and logs, reran parts of them with
 other loads, supplies, drives and seeds, and found the cases below. This table holds the ones on
-sign-off time, loop stability and smaller repairs. E1 to E4 and E11 (LO-port harmonics, supply
-pushing, the detector's drive, amplitude margin and phase noise) are not built yet.
+the LO port, the detector's drive, sign-off time, loop stability and smaller repairs. E2 and E11
+(supply pushing and phase noise) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,39 @@ pushing, the detector's drive, amplitude margin and phase noise) are not built y
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - The LO port carried 6.5 to 10.7 % third harmonic, whose phase turns against the
+       fundamental's, so the zero crossings that a switching up-converter answers to gave 3.2 to
+       3.8 deg RMS and up to 5.9 deg while the fit gave 0.36 to 0.53 deg.
+     - high
+     - A low-pass around the buffer followers: 1.5 kOhm in each base and 30 fF from the summing
+       node back to the LO port, with the summing load as the first resistor. The third harmonic
+       is -31.3 to -33.9 dBc and the zero crossings 0.75 to 0.84 deg RMS at the three corners.
+       The measurement prints each state's zero-crossing phase and third harmonic beside the fit.
+     - Own rows ``zero_crossing_rms`` and ``lo_hd3`` of the top bench, every corner; the loop
+       through the capacitor in own rows ``buffer_feedback_*``; pytest ``test_measure``
+       (synthetic carriers with a known third harmonic).
+   * - E3
+     - The pd bench drove the detector at 0.18 V a side and a 0.379 V LO port, while the circuit
+       gives about 0.12 V and 0.34 V. At the real drive the worst mismatch sample moved from 3.83
+       to 3.98 deg.
+     - medium
+     - The pd bench is a command bench that sets both stand-ins to each corner's drive from
+       qvco runs and the top bench, through the summing load's own rppd. The detector cell is
+       unchanged because every sample meets 5 deg. The 2 deg goal is not met with raw readings;
+       the datasheet gives the self-test's error budget and a tester limit with the 16-state
+       mean removed.
+     - ``pd_selftest`` row, 8 samples at tt at the real drive; pytest ``test_pd_bench``.
+   * - E4
+     - The LO-port amplitude had 12 to 14 % margin at the corners, and the vm bench gave 0.289 V
+       at the fast passives' crossing, where top had not run.
+     - medium
+     - The DAC full scale is 15 % larger, which also covers the low-pass's loss at the slow
+       passives. The top bench runs at all four crossings in ``make crossings``. A top run at a
+       crossing in CI would add about 10 minutes to a CI of about 40, so the crossing amplitude
+       has no CI row.
+     - doc/crossings.md (``make crossings``, top at every crossing); ``function`` row at the
+       corners.
    * - E5
      - With all four code bits changing at one instant, the DAC kept the outputs of code 1001
        (top, fast_hot), and the bench skewed the bits with no cause found.

@@ -26,7 +26,8 @@ FIGURES = {
     "vco_start": ["start_ns"],
     "vm": ["phase_rms_deg", "amplitude_rms_db", "port_amplitude_min_v", "vce_max_v"],
     "pd": ["selftest_error_deg", "vector_mv", "turn_on_ns", "vce_max_v", "lvmos_max_v"],
-    "top": ["phase_rms_deg", "amplitude_rms_db", "lo_min_v", "states_ok", "f_ghz", "vce_max_v", "lvmos_max_v"],
+    "top": ["phase_rms_deg", "amplitude_rms_db", "lo_min_v", "zero_crossing_rms_deg", "hd3_dbc", "states_ok", "f_ghz",
+            "vce_max_v", "lvmos_max_v"],
 }
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 

@@ -40,7 +40,9 @@ LOOPS = [
     Loop("dac", "dac", "xvm.xdac_i", "iref", "gate"),
     Loop("pd_mirror", "pd_mixer", "xpd.xi", "mirror_gate", "gate"),
     Loop("pd_tail", "pd_mixer", "xpd.xi", "tail_bias", "gate"),
-    Loop("buffer", "buffer", "xbuf", "lop", "emitter", {"base": "inp"}, follower=True),
+    Loop("buffer", "buffer", "xbuf", "lop", "emitter", {"base": "base_p"}, follower=True),
+    # the LO low-pass closes a positive loop through C3 around the follower, so it is cut at the base
+    Loop("buffer_feedback", "buffer", "xbuf", "base_p", "base", {"emitter": "lop"}),
     Loop("vb_vco", "bias", "xbias", "vb_vco", "emitter", {"base": "iref"}, follower=True),
     Loop("vb_buf", "bias", "xbias", "vb_buf", "emitter", {"base": "iref"}, follower=True),
     Loop("vb_pd", "bias", "xbias", "vb_pd", "emitter", {"base": "iref"}, follower=True),

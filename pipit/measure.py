@@ -55,6 +55,70 @@ def fit(t, y, hertz, start, stop):
     return math.hypot(cosine, sine), math.degrees(math.atan2(sine, cosine))
 
 
+def harmonics(t, y, hertz, start, stop, count=3):
+    """Amplitudes of the first count harmonics of y, fitted with its offset on the window like fit."""
+    t, y = _window(t, y, start, stop)
+    if not np.all(np.isfinite(y)):
+        raise MeasureError(f"the waveform is not finite between {start:.4g} and {stop:.4g} s")
+    omega = 2 * math.pi * hertz
+    uniform = np.linspace(t[0], t[-1], max(64, int(40 * count * hertz * (t[-1] - t[0]))))
+    samples = np.interp(uniform, t, y)
+    columns = [np.ones_like(uniform)]
+    for order in range(1, count + 1):
+        columns += [np.cos(order * omega * uniform), np.sin(order * omega * uniform)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return np.hypot(solution[1::2], solution[2::2])
+
+
+def hd3_dbc(t, y, hertz, start, stop):
+    first, _, third = harmonics(t, y, hertz, start, stop)
+    if first <= 0:
+        raise MeasureError("no fundamental in the window")
+    return 20 * math.log10(max(third, 1e-12 * first) / first)
+
+
+def crossings(t, y, hertz, start, stop):
+    """Rising and falling zero crossings of y about its mean over the whole cycles of the window."""
+    t, y = _window(t, y, start, stop)
+    cycles = math.floor(hertz * (t[-1] - t[0]))
+    if cycles < 3:
+        raise MeasureError(f"fewer than three cycles between {start:.4g} and {stop:.4g} s")
+    whole = np.linspace(t[0], t[0] + cycles / hertz, 40 * cycles, endpoint=False)
+    y = y - np.mean(np.interp(whole, t, y))
+    rising = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    falling = np.nonzero((y[:-1] >= 0) & (y[1:] < 0))[0]
+    expected = hertz * (t[-1] - t[0])
+    edges = []
+    for index in (rising, falling):
+        if len(index) < 3 or abs(len(index) - expected) > 1:
+            raise MeasureError(f"{len(index)} crossings of one edge where {expected:.1f} cycles were expected "
+                               f"between {start:.4g} and {stop:.4g} s")
+        edges.append(t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index]))
+    return edges
+
+
+def circular_mean(degrees):
+    """Mean angle in degrees, and the length of the mean unit vector (1 when every angle agrees)."""
+    vector = np.mean(np.exp(1j * np.radians(degrees)))
+    return float(np.degrees(np.angle(vector))), float(abs(vector))
+
+
+def crossing_lag(t, signal, reference, hertz, start, stop):
+    """Lag of signal behind reference in degrees, from their rising and falling zero crossings.
+
+    Each edge of the signal is timed against the same edge of the reference. Angles are averaged
+    as unit vectors, because a plain mean of lags on both sides of 180 deg reads near 0."""
+    angles = []
+    for edge, reference_edge in zip(crossings(t, signal, hertz, start, stop),
+                                    crossings(t, reference, hertz, start, stop)):
+        reference_phase, _ = circular_mean(360 * hertz * (reference_edge - start))
+        angles.append(360 * hertz * (edge - start) - reference_phase)
+    mean, spread = circular_mean(np.concatenate(angles))
+    if spread < 0.9:
+        raise MeasureError(f"the crossings between {start:.4g} and {stop:.4g} s keep no steady phase")
+    return float(wrap(mean))
+
+
 def lag(t, signal, reference, hertz, start, stop):
     """Amplitude of signal and its lag behind reference, in degrees."""
     amplitude, signal_lag = fit(t, signal, hertz, start, stop)
@@ -71,7 +135,7 @@ def phase_figures(lags, amplitudes):
     lags, amplitudes = np.asarray(lags, float), np.asarray(amplitudes, float)
     if len(lags) != STATES or len(amplitudes) != STATES or not np.all(np.isfinite(lags)) or np.any(amplitudes <= 0):
         raise MeasureError("need 16 finite lags and positive amplitudes")
-    error = wrap(lags - lags[0] - STEP_DEG * np.arange(STATES))
+    error = step_error(lags)
     level = 20 * np.log10(amplitudes)
     return {
         "phase_rms_deg": rms(error),
@@ -79,6 +143,24 @@ def phase_figures(lags, amplitudes):
         "amplitude_rms_db": rms(level - level.mean()),
         "states_ok": int(np.sum((np.abs(error) <= STEP_DEG / 2) & (amplitudes >= LO_MIN_V))),
         "lo_min_v": float(amplitudes.min()),
+    }, error
+
+
+def step_error(lags):
+    """Each state's phase error: its lag relative to state 0, less its nominal step."""
+    return wrap(np.asarray(lags, float) - lags[0] - STEP_DEG * np.arange(len(lags)))
+
+
+def crossing_figures(lags, hd3):
+    """Figures of the 16 states from each state's zero-crossing lag behind VCO I and its HD3 in dBc."""
+    lags, hd3 = np.asarray(lags, float), np.asarray(hd3, float)
+    if len(lags) != STATES or len(hd3) != STATES or not np.all(np.isfinite(lags)) or not np.all(np.isfinite(hd3)):
+        raise MeasureError("need 16 finite zero-crossing lags and third-harmonic levels")
+    error = step_error(lags)
+    return {
+        "zero_crossing_rms_deg": rms(error),
+        "zero_crossing_max_deg": float(np.max(np.abs(error))),
+        "hd3_dbc": float(np.max(hd3)),
     }, error
 
 
@@ -138,11 +220,13 @@ def repeat_check(figures):
         raise MeasureError(f"state 0 moved {drift_deg:+.3f} deg and {drift_db:+.3f} dB between its two readings")
 
 
+def _ports(vectors):
+    return vectors["time"], _node(vectors, "lop") - _node(vectors, "lon"), _node(vectors, "xpipit.ip") - _node(vectors, "xpipit.in")
+
+
 def _states(vectors, windows):
     """Each state's lag of the LO port behind VCO I, and its amplitude."""
-    time = vectors["time"]
-    out = _node(vectors, "lop") - _node(vectors, "lon")
-    vco_i = _node(vectors, "xpipit.ip") - _node(vectors, "xpipit.in")
+    time, out, vco_i = _ports(vectors)
     hertz = frequency(time, vco_i, windows[0][0], windows[-1][1])
     lags, amplitudes = [], []
     for start, stop in windows:
@@ -152,19 +236,35 @@ def _states(vectors, windows):
     return hertz, lags, amplitudes
 
 
-def _rows(lags, error, amplitudes):
-    """Each state's lag relative to state 0, its error and its amplitude, for the log."""
-    return [(k, lags[k] - lags[0], error[k], amplitudes[k]) for k in range(STATES)]
+def _edges(vectors, windows, hertz):
+    """Each state's lag of the LO port behind VCO I from the zero crossings, and the LO port's HD3."""
+    time, out, vco_i = _ports(vectors)
+    crossing_lags = [crossing_lag(time, out, vco_i, hertz, start, stop) for start, stop in windows]
+    return crossing_lags, [hd3_dbc(time, out, hertz, start, stop) for start, stop in windows]
+
+
+def _rows(lags, error, amplitudes, crossing_error=None, hd3=None):
+    """Each state's lag relative to state 0, its error and its amplitude, and where measured its
+    zero-crossing error and HD3, for the log."""
+    rows = []
+    for k in range(STATES):
+        edges = () if crossing_error is None else (crossing_error[k], hd3[k])
+        rows.append((k, lags[k] - lags[0], error[k], amplitudes[k], *edges))
+    return rows
 
 
 def top(folder, first, dwell, settle):
     """Figures of the normal-mode bench from its raw file."""
     vectors = raw.read(folder / "top.raw")
     time = vectors["time"]
-    hertz, lags, amplitudes = _states(vectors, state_windows(first, dwell, settle, STATES + 1))
+    windows = state_windows(first, dwell, settle, STATES + 1)
+    hertz, lags, amplitudes = _states(vectors, windows)
     drift_deg, drift_db = repeat_drift(lags, amplitudes)
     lags, amplitudes = lags[:STATES], amplitudes[:STATES]
     figures, error = phase_figures(lags, amplitudes)
+    crossing_lags, hd3 = _edges(vectors, windows[:STATES], hertz)
+    edges, crossing_error = crossing_figures(crossing_lags, hd3)
+    figures.update(edges)
     figures.update(repeat_deg=drift_deg, repeat_db=drift_db)
     supply = _node(vectors, "i(vdd)") * _node(vectors, "vdd") + _node(vectors, "i(vlogic)") * _node(vectors, "vlogic")
     power = []
@@ -175,7 +275,7 @@ def top(folder, first, dwell, settle):
     figures["f_ghz"] = hertz / 1e9
     worst = stress(vectors, folder / "top.sp")
     figures.update({key: value for key, (value, _) in worst.items()})
-    return figures, _rows(lags, error, amplitudes), worst
+    return figures, _rows(lags, error, amplitudes, crossing_error, hd3), worst
 
 
 def selftest(folder, first, dwell, settle):
@@ -208,8 +308,11 @@ def ramp(folder):
 
 
 def report(figures, states, worst):
-    for k, relative, error, amplitude in states:
-        print(f"state {k:2d}: lag {relative % 360:7.2f} deg, error {error:+6.2f} deg, amplitude {amplitude:.3f} V")
+    for k, relative, error, amplitude, *edges in states:
+        line = f"state {k:2d}: lag {relative % 360:7.2f} deg, error {error:+6.2f} deg, amplitude {amplitude:.3f} V"
+        if edges:
+            line += f", zero-crossing error {edges[0]:+6.2f} deg, HD3 {edges[1]:6.1f} dBc"
+        print(line)
     for name, (value, device) in worst.items():
         print(f"worst {name.split('_')[0]}: {device} at {value:.3f} V")
     for name, value in figures.items():

@@ -318,23 +318,23 @@ N 3640 -120 3720 -120 {}
 N -880 -640 -820 -640 {}
 N -880 -600 -820 -600 {}
 T {BIT 0} -20 -440 0 0 0.4 0.4 {}
-T {1 + 1 half units of 22.6 uA, each its own mismatch draw} -20 530 0 0 0.2 0.2 {}
+T {1 + 1 half units of 26 uA, each its own mismatch draw} -20 530 0 0 0.2 0.2 {}
 T {switches 1.5 um wide, 1.5 um per half unit, triode} -20 555 0 0 0.2 0.2 {}
 T {BIT 1} 660 -440 0 0 0.4 0.4 {}
 T {20 fF on sb, because a short sign glitch otherwise kicks it 0.1 V past vlogic} -480 -320 0 0 0.2 0.2 {}
-T {2 + 2 half units of 22.6 uA, each its own mismatch draw} 660 530 0 0 0.2 0.2 {}
+T {2 + 2 half units of 26 uA, each its own mismatch draw} 660 530 0 0 0.2 0.2 {}
 T {switches 3 um wide, 1.5 um per half unit, triode} 660 555 0 0 0.2 0.2 {}
 T {BIT 2} 1340 -440 0 0 0.4 0.4 {}
-T {4 + 4 half units of 22.6 uA, each its own mismatch draw} 1340 530 0 0 0.2 0.2 {}
+T {4 + 4 half units of 26 uA, each its own mismatch draw} 1340 530 0 0 0.2 0.2 {}
 T {switches 6 um wide, 1.5 um per half unit, triode} 1340 555 0 0 0.2 0.2 {}
 T {BIT 3} 2020 -440 0 0 0.4 0.4 {}
-T {8 + 8 half units of 22.6 uA, each its own mismatch draw} 2020 530 0 0 0.2 0.2 {}
+T {8 + 8 half units of 26 uA, each its own mismatch draw} 2020 530 0 0 0.2 0.2 {}
 T {switches 12 um wide, 1.5 um per half unit, triode} 2020 555 0 0 0.2 0.2 {}
 T {BIT 4} 2700 -440 0 0 0.4 0.4 {}
-T {16 + 16 half units of 22.6 uA, each its own mismatch draw} 2700 530 0 0 0.2 0.2 {}
+T {16 + 16 half units of 26 uA, each its own mismatch draw} 2700 530 0 0 0.2 0.2 {}
 T {switches 24 um wide, 1.5 um per half unit, triode} 2700 555 0 0 0.2 0.2 {}
-T {100 uA diode} -760 530 0 0 0.2 0.2 {}
-T {0.25 mA keep-alive} -560 555 0 0 0.2 0.2 {}
+T {100 uA diode, 0.87 of four units for a 15 % larger full scale} -760 530 0 0 0.2 0.2 {}
+T {0.29 mA keep-alive} -560 555 0 0 0.2 0.2 {}
 T {C1 to C4: estimated wiring} -460 80 0 0 0.2 0.2 {}
 T {body on source for a 1.5 V drain,} 3420 95 0 0 0.2 0.2 {}
 T {about 21 fF at the drain} 3420 118 0 0 0.2 0.2 {}
@@ -529,9 +529,9 @@ C {devices/lab_pin.sym} 3130 475 0 1 {name=l84 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3180 420 0 1 {name=l85 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -520 160 0 0 {name=l86 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -360 190 0 0 {name=l87 sig_type=std_logic lab=a2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 420 0 0 {name=M1 l=0.71u w=4.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 420 0 0 {name=M1 l=0.71u w=4.07u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.3572p ad=0.6786p ps=5.84u pd=0.58u}
+as=1.1803p ad=0.5902p ps=5.23u pd=0.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 420 0 0 {name=M2 l=0.5u w=9.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.001p ad=1.334p ps=6.34u pd=1.16u}

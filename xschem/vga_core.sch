@@ -91,7 +91,7 @@ N -360 430 -360 580 {}
 N -360 580 -360 730 {}
 N -360 730 -360 840 {}
 N -900 -170 -840 -170 {}
-T {275 Ohm loads, 1.9 mA a side, sized for 0.3 V} 560 -330 0 0 0.2 0.2 {}
+T {275 Ohm loads, 2.2 mA a side} 560 -330 0 0 0.2 0.2 {}
 T {at the LO port at slow_cold} 560 -310 0 0 0.2 0.2 {}
 T {150 fF, about 10x the base node} -900 230 0 0 0.2 0.2 {}
 T {base bias from vbq, about 5 kOhm} -900 255 0 0 0.2 0.2 {}

@@ -57,8 +57,8 @@ fixed-seed samples at tt. doc/datasheet.md gives the figures of the release befo
 | detector phase against the LO port's, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.81 | | | pd | none |
 | detector bench V_CE (own row) | ≤ 1.5 V | 1.30 | 1.35 | 1.31 | pd | none |
 | detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
-| least phase margin of the twelve feedback loops (own rows, one a loop) | ≥ 45 deg | 86.7 | 87.9 | 85.4 | loops | extracted |
-| least gain margin of the twelve loops (own rows, one a loop) | ≥ 10 dB | 11.7 | 13.2 | 12.1 | loops | extracted |
+| least phase margin of the thirteen feedback loops (own rows, one a loop) | ≥ 45 deg | 86.7 | 87.9 | 85.4 | loops | extracted |
+| least gain margin of the thirteen loops (own rows, one a loop) | ≥ 10 dB | 11.7 | 13.2 | 12.1 | loops | extracted |
 | model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.19 | | | model | extracted |
 | model's fitted MSB weight over the next bit's, I / Q (own rows) | 1.9 to 2.1 | 1.998 / 2.000 | 1.997 / 2.000 | 1.999 / 2.001 | model | extracted |
 | RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.37 | 0.37 | 0.38 | model | model |
@@ -67,7 +67,7 @@ fixed-seed samples at tt. doc/datasheet.md gives the figures of the release befo
 | flow: period, routing violations | ≤ 20 ns, 0 | 20, 0 | | | flow | |
 | flow: worst setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.73 / 0.20 | | | flow | |
 
-The twelve feedback loops are those of the bias cell, the DAC, the detector and the buffer
+The thirteen feedback loops are those of the bias cell, the DAC, the detector and the buffer
 (Design notes, Feedback loops). The pd_mirror loop of the detector has the least gain margin and
 the buffer and pd_mirror loops the least phase margin.
 
@@ -166,10 +166,10 @@ corner.
 | tank_inductor | SPICE | lumped 1 nH differential, Q = 10 at 5.8 GHz (the kit has no inductor model) |
 | qvco | SPICE | two cores, Q lags I |
 | vga_core | xschem, drawn | both quads, coupling capacitors, base bias, the shared 275 Ohm rppd load; drawn in common centroid by layout/vga_core.py |
-| dac | xschem | 5-bit sign-magnitude current DAC, 1.4 mA full scale plus 0.25 mA keep-alive a side, 62 half units of 22.6 uA |
+| dac | xschem | 5-bit sign-magnitude current DAC, 1.61 mA full scale plus 0.29 mA keep-alive a side, 62 half units of 26 uA |
 | dac_driver | xschem | one bit's sign and magnitude steering into its four switch gates, placed five times in dac |
 | vector_modulator | SPICE | vga_core and two DACs |
-| buffer | xschem | npn followers, 2 mA each |
+| buffer | xschem | npn followers, 2 mA each, in a second-order low-pass with the summing load (1.5 kOhm in each base, 30 fF from the summing node back to the LO port) |
 | pd_mixer | xschem | Gilbert mixer: degenerated lv NMOS input pair on its own gate bias, quad of four npn13G2 instances a device, tail from vb_pd switched by en, RC low-pass |
 | phase_detector | SPICE | pd_mixer on I and on Q |
 | bias | xschem | reference with a switched start-up kick, beta-helped tail lines, vbq, vcas, vvar follower and the DAC references |

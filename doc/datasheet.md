@@ -80,6 +80,13 @@ bench holds it, and the other cells are schematics with estimated wire loads.
 | Predicted RMS amplitude error, 99th percentile of 2000 parts | 0.15 | 0.17 | 0.20 | dB | | model | model |
 | Phase noise at 1 MHz offset, estimate | -98.9 | -98.8 | -98.8 | dBc/Hz | ≤ -108 (stretch, missed) | phase_noise | model and .noise |
 
+The phase rows from the fit describe a mixer that answers to the fundamental of its LO, such as a
+Gilbert cell with a small, linear LO drive. A switching up-converter commutates at the zero
+crossings of lop - lon, and the zero-crossing rows describe what it sees. The third harmonic of the
+quads' switched currents turns against the fundamental from state to state and moves the
+crossings by up to its relative amplitude in radians. A second-order low-pass in the buffer holds
+it near -32 dBc, so the two phases differ by less than 1 deg in every state.
+
 The power at slow_cold and fast_hot is given for information, because the specification states
 it at tt. The largest V_CE sits on a buffer follower at fast_hot and on a VCO core transistor at
 slow_cold.
@@ -128,6 +135,60 @@ The selftest bench holds each state for 6 ns. It averages the detector voltages 
 1 ns of each state, as a tester's reading would, and fits the phase of the LO port over the last
 3 ns of the same state. The worst difference between the two phases is the self-test error in the
 table above.
+
+### Self-test error budget
+
+The detector's own error sets how closely a tester can judge the states. The pd bench drives the
+buffer and both mixers from bench sources set to the circuit's drive at each corner. The tank
+nodes carry the qvco's swing at 5.8 GHz with both detectors on (0.122, 0.127 and 0.119 V a side at
+tt, slow_cold and fast_hot), and the LO port carries the top bench's smallest state (0.377, 0.358
+and 0.383 V peak differential). Each figure is the worst state's error in degrees, from
+`signoff sim signoff/pipit.toml pd` runs of the design with the LO low-pass.
+
+| Term | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| Detector without mismatch | 0.88 | 1.12 | 0.89 | pd |
+| Detector with mismatch, worst of 8 samples | 3.84 | 4.28 | | pd, 8 samples |
+| The same with the 16-state mean removed | 2.53 | 3.10 | | pd, 8 samples |
+| Settling, read in the last 1 ns of a 6 ns state | 0.32 | 0.50 | 0.18 | pd, worst sample where run |
+| Third harmonic at the LO port, before the LO low-pass | 0.09 | 0.30 | 0.06 | whole circuit, then pd |
+| Feedthrough hidden by removing the mean | 0.34 | 0.40 | 0.29 | model |
+
+The mismatch rows include the first row, and the offset sets most of them. The worst sample at tt
+has 3.2 mV of offset against a 159 mV vector. Because the 16 states' vectors sum to zero, the mean
+of the 16 readings is the offset, and a tester can subtract it from each reading before taking
+atan2. What remains is the gain and phase mismatch between the two mixers. The pd bench prints
+both readings (selftest_error_deg and centred_error_deg).
+
+The settling row compares the reading over the last 1 ns of a 6 ns state, as the selftest bench
+and a tester take it, with the same state's settled reading. It shrinks with a longer dwell.
+
+Before the LO low-pass the LO port carried a third harmonic of -20 to -23 dBc (whole-circuit runs
+of states 0 to 3 at each corner's tuning voltage). Most of it turns against the fundamental as the
+state advances, so much of it mixes down to a rotation that is the same for every state and drops
+out of the relative phase. The row gives how far the worst state moved when the vector
+modulator's measured harmonic of that time was added to the pd bench's source. The low-pass now
+holds the third harmonic at -31 to -34 dBc, about a quarter of that amplitude, so the row is an
+upper bound and was not run again.
+
+The mean also holds what the LO port carries in every state, such as the vector modulator's
+feedthrough (-50.6, -49.1 and -51.8 dB against full scale, model bench). Removing the mean hides
+that vector, which can move one state against another by twice its relative size.
+
+A tester's limit on each state's measured error is the specification's 5 deg less the detector's
+own worst error, which is the sum of the mismatch row and the rows below it that apply.
+
+| Reading | Own error, tt | Test limit, tt | Own error, slow_cold | Test limit, slow_cold |
+|---|---|---|---|---|
+| atan2 of the raw readings | 4.25 | 0.75 | 5.08 | none |
+| 16-state mean removed | 3.28 | 1.72 | 4.30 | 0.70 |
+
+With raw readings the limit at tt (0.75 deg) sits just above the LO port's own worst state error
+(0.58 deg, top bench), and at slow_cold the detector's own error already exceeds 5 deg, so raw
+readings cannot screen parts. The tester should remove the mean, which leaves a limit of 1.7 deg
+at tt and 0.7 deg at slow_cold. The harmonic row is an upper bound, so these limits are
+conservative. No mismatch samples were run at fast_hot, where the rows without mismatch are alike
+to tt.
 
 ## Model
 
@@ -188,4 +249,7 @@ differential and the flicker corner 127 kHz. With a noise factor of 1 the same e
   small (tests/cases/varactor_substrate.sp).
 - The whole-circuit benches search their own tuning voltage for 5.8 GHz at each corner, as a PLL
   would, through a 100 Ohm source for the loop filter.
+- At the fast passives' crossing (ss, -40 C, 2.375 V, bcs passives) the LO low-pass's poles sit
+  highest, and the third harmonic at the LO port is -26.7 dBc against the -30 dBc that the
+  corners meet. The zero crossings still give 1.43 deg RMS there (doc/crossings.md).
 - Every row of the specification is met. The stretch phase-noise target is the only one missed.
