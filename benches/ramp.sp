@@ -15,9 +15,10 @@ Rrst rst_n_source rst_n 100
 
 .control
 set num_threads=1
-* 1.5 ps step, because at 2 ps the run stopped at 6.4 ns with a timestep too small in an off
-* detector npn (slow_cold, 2.625 V). 1.5 ps, 2.5 ps and gmin 1e-11 each ran, with equal V_CE.
-tran 1.5p 30n
+* 2.5 ps step. An off detector npn stops the run with a timestep too small at some steps
+* (slow_cold, 2.625 V): at 2 ps before the LO low-pass, and at 1.5 ps after it. 2.5 ps and 1.25 ps
+* both ran after it, with V_CE equal within 0.1 mV.
+tran 2.5p 30n
 write ramp.raw
 .endc
 .end

@@ -26,8 +26,11 @@ the summing node's common mode does not move with the code.
 ## Results
 
 Every figure is from ngspice 45 at transistor level, or from the model, logic simulators and flow
-where it says so. The rows come from `signoff run` on each configuration in a fresh clone of commit
-805c954 with an empty HOME (the CI run, `bash .ci/run`). A sign-off run leaves its figures in
+where it says so. The rows come from `signoff run signoff/pipit.toml` in a fresh clone of commit
+d29dc50 with an empty HOME (`bash .ci/run`). That run stopped the ramp bench with a timestep too
+small, which the next commit mends with a 2.5 ps step, so its ramp figure comes from a scratch run
+of the same deck; the crossings and vga_core configurations of that run are not quoted here. The
+CI times below are those of commit 805c954. A sign-off run leaves its figures in
 build/signoff/NAME/spec/values.csv. In every bench that holds vga_core (top, selftest, vm, vco,
 vco_start, model, loops), vga_core is the drawn core as Magic extracts it. The other cells are
 schematics with estimated wire loads, and the pd bench holds no vga_core. Mismatch rows run
@@ -36,40 +39,49 @@ fixed-seed samples at tt. doc/datasheet.md gives the figures of the release befo
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | vga_core |
 |---|---|---|---|---|---|---|
 | states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top | extracted |
-| RMS phase error over 16 states | ≤ 4 deg (≤ 2 at tt, stretch) | 0.48 | 0.34 | 0.54 | top | extracted |
-| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.062 | 0.060 | 0.062 | top | extracted |
-| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.343 | 0.335 | 0.339 | top | extracted |
+| RMS phase error over 16 states, from the fit | ≤ 4 deg (≤ 2 at tt, stretch) | 0.24 | 0.24 | 0.28 | top | extracted |
+| RMS phase error over 16 states, from the zero crossings (own row) | ≤ 1.5 deg | 0.75 | 0.84 | 0.75 | top | extracted |
+| third harmonic at the LO port, worst state (own row) | ≤ -30 dBc | -32.8 | -33.9 | -31.3 | top | extracted |
+| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.047 | 0.051 | 0.048 | top | extracted |
+| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.377 | 0.358 | 0.383 | top | extracted |
 | VCO frequency through the states, after the tuning search (own row) | 5.775 to 5.825 GHz | 5.799 | 5.797 | 5.799 | top | extracted |
 | tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.37 to 6.28 | 5.26 to 6.28 | 5.49 to 6.28 | vco | extracted |
 | tuning range at the four crossings (own rows, signoff/vco_crossings.toml) | 5.725 to 5.875 GHz | | | | vco | extracted |
 | VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 0.91 | | | vco | extracted |
 | start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.7 | 9.9 | 3.4 | vco_start | extracted |
-| self-test phase against the transient's phase | ≤ 5 deg | 1.57 | 1.55 | 1.17 | selftest | extracted |
-| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.793 | 5.792 | 5.794 | selftest | extracted |
-| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.37 | 1.44 | top | extracted |
-| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.37 | 1.44 | selftest | extracted |
-| largest npn13G2 V_CE through the supply ramp at 2.625 V (own row) | ≤ 1.5 V | | 1.37 | | ramp | extracted |
-| normal-mode power, worst state | ≤ 42 mW | 37.9 | | | top | extracted |
+| self-test phase against the transient's phase | ≤ 5 deg | 0.86 | 1.08 | 0.70 | selftest | extracted |
+| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.793 | 5.791 | 5.793 | selftest | extracted |
+| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.37 | 1.43 | top | extracted |
+| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.37 | 1.43 | selftest | extracted |
+| largest npn13G2 V_CE through the supply ramp at 2.625 V (own row, scratch run at 2.5 ps) | ≤ 1.5 V | | 1.37 | | ramp | extracted |
+| normal-mode power, worst state | ≤ 42 mW | 39.3 | | | top | extracted |
 | largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | top | extracted |
 | the same in test mode (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | selftest | extracted |
-| vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.78 | | | vm | extracted |
-| vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.13 | | | vm | extracted |
-| detector phase against the LO port's, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.81 | | | pd | none |
+| vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.80 | | | vm | extracted |
+| vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.12 | | | vm | extracted |
+| detector phase against the LO port's at the circuit's drive, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.84 | | | pd | none |
 | detector bench V_CE (own row) | ≤ 1.5 V | 1.30 | 1.35 | 1.31 | pd | none |
 | detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
-| least phase margin of the thirteen feedback loops (own rows, one a loop) | ≥ 45 deg | 86.7 | 87.9 | 85.4 | loops | extracted |
-| least gain margin of the thirteen loops (own rows, one a loop) | ≥ 10 dB | 11.7 | 13.2 | 12.1 | loops | extracted |
+| least phase margin of the thirteen feedback loops (own rows, one a loop) | ≥ 45 deg | 61.0 | 62.0 | 60.5 | loops | extracted |
+| least gain margin of the thirteen loops (own rows, one a loop) | ≥ 10 dB | 11.7 | 12.2 | 12.1 | loops | extracted |
 | model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.19 | | | model | extracted |
-| model's fitted MSB weight over the next bit's, I / Q (own rows) | 1.9 to 2.1 | 1.998 / 2.000 | 1.997 / 2.000 | 1.999 / 2.001 | model | extracted |
-| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.37 | 0.37 | 0.38 | model | model |
+| model's fitted MSB weight over the next bit's, I / Q (own rows) | 1.9 to 2.1 | 1.998 / 2.000 | 1.998 / 2.000 | 1.999 / 2.001 | model | extracted |
+| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.35 | 0.34 | 0.37 | model | model |
 | phase noise at 1 MHz, estimate from .noise and Leeson (stretch, missed) | ≤ -108 dBc/Hz | -98.8 | -98.9 | -98.8 | phase_noise | extracted |
 | logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | logic | |
 | flow: period, routing violations | ≤ 20 ns, 0 | 20, 0 | | | flow | |
 | flow: worst setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.73 / 0.20 | | | flow | |
 
 The thirteen feedback loops are those of the bias cell, the DAC, the detector and the buffer
-(Design notes, Feedback loops). The pd_mirror loop of the detector has the least gain margin and
-the buffer and pd_mirror loops the least phase margin.
+(Design notes, Feedback loops). The buffer follower has the least phase margin, and the
+detector's pd_mirror loop and the LO low-pass loop through the feedback capacitor the least gain
+margin.
+
+The fit's phase is what a mixer that answers to the fundamental of its LO sees. The up-converter
+is a switching mixer, which answers to the zero crossings of lop - lon, and the quads' switched
+currents give the LO port a third harmonic that moves the crossings from state to state. A
+second-order low-pass around the buffer followers holds that harmonic near -32 dBc, so the zero
+crossings stay within 1.5 deg RMS (Design notes, LO port).
 
 The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`: it starts at
 5.26 GHz (cold, high supply), 5.49 GHz (hot, low supply), 5.58 GHz (fast passives against slow
@@ -96,12 +108,13 @@ is the vco_start bench's.
 
 The crossings of the specification's ranges that the locked corners leave out (cold with the high
 supply, hot with the low supply, and fast or slow passives against the other transistors) are run
-outside CI by `make crossings`, and doc/crossings.md records them. In the last run every row met.
-The tuning range, which once ended at 5.815 GHz at the slow passives' crossing, is judged at the
-crossings in CI. The lv MOS row of top at cold with the high supply is 1.30 V since the DAC driver
-change (it was 1.378 V). At the fast passives' crossing the vm bench's smallest LO-port amplitude
-is 0.289 V and its phase error 0.65 deg; that bench reads about 25 mV below top at tt, and top was
-run only at cold with the high supply (0.352 V there).
+outside CI by `make crossings`, top among them, and doc/crossings.md records them. In the last run
+every row met except the third harmonic at the LO port at the fast passives' crossing, -26.7 dBc
+against the -30 dBc of the corners' own row, where the LO low-pass's poles sit highest. The zero
+crossings still gave 1.43 deg RMS there. The smallest LO-port amplitude at a crossing was 0.326 V,
+at the slow passives, where the poles sit lowest. The tuning range, which once ended at 5.815 GHz
+at the slow passives' crossing, is judged at the crossings in CI. A top run at a crossing in CI
+would add about 10 minutes to the CI run, so the crossing amplitude has no CI row.
 
 The Python model, the code table, the phase-noise estimate, the logic bench, reset test and
 OpenROAD flow are described with their figures in doc/datasheet.md.
@@ -120,7 +133,7 @@ OpenROAD flow are described with their figures in doc/datasheet.md.
 | `make plots` | the datasheet's plots in doc/ from a sign-off run's folder (`PLOT_RUN`, default build/signoff/pipit) |
 | `make logic` | the logic bench in Verilator and the reset test in Icarus |
 | `make flow` | pipit_ctrl through the stock OpenROAD flow on sg13g2_stdcell, with its timing at the slow and fast corners |
-| `make crossings` | outside CI: the vco, vco_start, vm and pd benches at the four crossings of the ranges, top at the cold, high-supply one, into doc/crossings.md |
+| `make crossings` | outside CI: the vco, vco_start, vm and pd benches at the four crossings of the ranges and top at the same crossings, into doc/crossings.md |
 | `bash .ci/run` | what CI runs: installs, builds from source, tests, signs off and prints the open items |
 
 The project needs `signoff`, the sign-off command of this machine, which judges every figure
@@ -186,7 +199,7 @@ corner.
 | vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V | 3 × 30 ns | 1.4 to 2.0 min | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
 | vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 2.7 to 3.1 min | 3 |
 | vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 to 3.3 min | 8 mismatch samples at tt |
-| pd | buffer and phase_detector on bench sources, en raised on a running part | 390 ns | 2.0 to 2.4 min | 3, and 8 mismatch samples at tt |
+| pd | buffer and phase_detector on bench sources at the corner's VCO swing and LO-port amplitude, en raised on a running part | 390 ns | 2.0 to 2.4 min | 3, and 8 mismatch samples at tt |
 | model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | search + 77 ns, and top's run | 4.4 to 7.7 min | 3 |
 | phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min | 3 |
 | loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.0 to 2.9 min | 3 |

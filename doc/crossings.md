@@ -17,20 +17,20 @@ signoff/vco_crossings.toml judges at the same crossings in CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency over the 0 to 2.5 V tuning range | at most 5.725 | 5.5835 | GHz | fast_passives | 5.1745 | 5.5835 | met on the schematic |
-| highest frequency over the 0 to 2.5 V tuning range | at least 5.875 | 5.9479 | GHz | slow_passives | 5.9479 | 6.593 | met on the schematic |
+| lowest frequency over the 0 to 2.5 V tuning range | at most 5.725 | 5.5794 | GHz | fast_passives | 5.1746 | 5.5794 | met on the schematic |
+| highest frequency over the 0 to 2.5 V tuning range | at least 5.875 | 5.9478 | GHz | slow_passives | 5.9478 | 6.593 | met on the schematic |
 | VCO start-up from the supply ramp to 90 % amplitude with Q lagging I, no initial condition | at most 100 | 14.416 | ns | fast_passives | 4.0633 | 14.416 | met on the schematic |
-| buffer and detector alone, en raised on a running part: largest npn13G2 V_CE | at most 1.5 | 1.3512 | V | cold_high | 1.3128 | 1.3512 | met on the schematic |
-| buffer and detector alone: largest voltage between two terminals of an lv MOS | at most 1.32 | 1.2962 | V | cold_high | 1.1669 | 1.2962 | met on the schematic |
+| buffer and detector alone, en raised on a running part: largest npn13G2 V_CE | at most 1.5 | 1.3511 | V | cold_high | 1.3125 | 1.3511 | met on the schematic |
+| buffer and detector alone: largest voltage between two terminals of an lv MOS | at most 1.32 | 1.296 | V | cold_high | 1.167 | 1.296 | met on the schematic |
 
 Figures that the runs printed:
 
 | vco | cold_high | fast_passives | hot_low | slow_passives |
 |---|---|---|---|---|
-| f_low_ghz | 5.257 | 5.584 | 5.494 | 5.175 |
+| f_low_ghz | 5.257 | 5.579 | 5.494 | 5.175 |
 | f_high_ghz | 6.189 | 6.593 | 6.389 | 5.948 |
-| quadrature_error_deg | 0.09925 | 0.9238 | 0.1584 | 0.1091 |
-| amplitude_v | 0.1125 | 0.1105 | 0.1172 | 0.123 |
+| quadrature_error_deg | 0.09913 | 0.7383 | 0.1472 | 0.1087 |
+| amplitude_v | 0.1125 | 0.1105 | 0.1173 | 0.1227 |
 
 | vco_start | cold_high | fast_passives | hot_low | slow_passives |
 |---|---|---|---|---|
@@ -38,42 +38,46 @@ Figures that the runs printed:
 
 | vm | cold_high | fast_passives | hot_low | slow_passives |
 |---|---|---|---|---|
-| phase_rms_deg | 0.3601 | 0.6535 | 0.2851 | 0.2903 |
-| amplitude_rms_db | 0.07005 | 0.06671 | 0.06376 | 0.0629 |
-| port_amplitude_min_v | 0.3043 | 0.2887 | 0.317 | 0.3291 |
-| vce_max_v | 1.421 | 1.453 | 1.312 | 1.288 |
+| phase_rms_deg | 0.3032 | 0.7457 | 0.273 | 0.2395 |
+| amplitude_rms_db | 0.06505 | 0.06192 | 0.06054 | 0.05978 |
+| port_amplitude_min_v | 0.3492 | 0.3293 | 0.3531 | 0.3675 |
+| vce_max_v | 1.38 | 1.42 | 1.278 | 1.247 |
 
 | pd | cold_high | fast_passives | hot_low | slow_passives |
 |---|---|---|---|---|
-| selftest_error_deg | 1.579 | 1.667 | 1.003 | 0.8457 |
-| vector_mv | 163.1 | 143.2 | 135.5 | 159.5 |
-| turn_on_ns | 17.13 | 21.56 | 17.68 | 19.05 |
-| vce_max_v | 1.351 | 1.346 | 1.313 | 1.332 |
-| lvmos_max_v | 1.296 | 1.181 | 1.167 | 1.284 |
+| selftest_error_deg | 1.127 | 2.071 | 0.9015 | 0.6652 |
+| vector_mv | 161.6 | 149.3 | 137.7 | 140.1 |
+| turn_on_ns | 17.55 | 15.26 | 16.04 | 17.35 |
+| vce_max_v | 1.351 | 1.346 | 1.312 | 1.332 |
+| lvmos_max_v | 1.296 | 1.18 | 1.167 | 1.284 |
 
-## signoff sim benches/crossings.toml top, cold_high
+## signoff sim benches/crossings.toml top, every crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | states at the LO port within 11.25 deg of their place and at least 0.3 V peak differential, typical | at least 16 | 16 |  | cold_high | 16 | 16 | met on the schematic |
 | states at the LO port within 11.25 deg of their place and at least 0.3 V peak differential | at least 16 | 16 |  | cold_high | 16 | 16 | met on the schematic |
-| RMS phase error over the 16 states, relative to state 0 | at most 4 | 0.42512 | deg | cold_high | 0.42512 | 0.42512 | met on the schematic |
-| RMS amplitude error over the 16 states, about their mean in dB | at most 1 | 0.063604 | dB | cold_high | 0.063604 | 0.063604 | met on the schematic |
-| RMS phase error at typical (stretch) | at most 2 | 0.42512 | deg | cold_high | 0.42512 | 0.42512 | met on the schematic (stretch) |
-| largest npn13G2 collector-emitter voltage in transient, normal mode | at most 1.5 | 1.4117 | V | cold_high | 1.4117 | 1.4117 | met on the schematic |
-| normal-mode power from both supplies, self-test off, worst state | at most 42 | 38.961 | mW | cold_high | 38.961 | 38.961 | met on the schematic |
-| VCO frequency through the 16 states, after the tuning search | at least 5.775, at most 5.825 | 5.8077 | GHz | cold_high | 5.8077 | 5.8077 | met on the schematic |
-| largest voltage between any two terminals of any lv MOS in transient, normal mode | at most 1.32 | 1.3029 | V | cold_high | 1.3029 | 1.3029 | met on the schematic |
+| RMS phase error over the 16 states, relative to state 0 | at most 4 | 0.452 | deg | fast_passives | 0.22807 | 0.452 | met on the schematic |
+| RMS amplitude error over the 16 states, about their mean in dB | at most 1 | 0.057562 | dB | fast_passives | 0.045951 | 0.057562 | met on the schematic |
+| RMS phase error at typical (stretch) | at most 2 | 0.452 | deg | fast_passives | 0.22807 | 0.452 | met on the schematic (stretch) |
+| largest npn13G2 collector-emitter voltage in transient, normal mode | at most 1.5 | 1.4387 | V | slow_passives | 1.263 | 1.4387 | met on the schematic |
+| normal-mode power from both supplies, self-test off, worst state | at most 42 | 41.759 | mW | slow_passives | 36.481 | 41.759 | met on the schematic |
+| VCO frequency through the 16 states, after the tuning search | at least 5.775, at most 5.825 | 5.7903 | GHz | slow_passives | 5.7903 | 5.7989 | met on the schematic |
+| largest voltage between any two terminals of any lv MOS in transient, normal mode | at most 1.32 | 1.3027 | V | cold_high | 1.1776 | 1.3027 | met on the schematic |
+| RMS phase error over the 16 states from the zero crossings of the LO port, what a switching up-converter answers to | at most 1.5 | 1.4317 | deg | fast_passives | 0.41638 | 1.4317 | met on the schematic |
+| third harmonic at the LO port against its fundamental, worst state | at most -30 | -26.747 | dBc | fast_passives | -38.778 | -26.747 | missed on the schematic |
 
 Figures that the runs printed:
 
-| top | cold_high |
-|---|---|
-| phase_rms_deg | 0.4251 |
-| amplitude_rms_db | 0.0636 |
-| lo_min_v | 0.3521 |
-| states_ok | 16 |
-| f_ghz | 5.808 |
-| vce_max_v | 1.412 |
-| lvmos_max_v | 1.303 |
+| top | cold_high | fast_passives | hot_low | slow_passives |
+|---|---|---|---|---|
+| phase_rms_deg | 0.2283 | 0.452 | 0.2915 | 0.2281 |
+| amplitude_rms_db | 0.04595 | 0.05756 | 0.05003 | 0.05113 |
+| lo_min_v | 0.3764 | 0.3756 | 0.3676 | 0.3258 |
+| zero_crossing_rms_deg | 0.7904 | 1.432 | 0.7632 | 0.4164 |
+| hd3_dbc | -33.77 | -26.75 | -31.36 | -38.78 |
+| states_ok | 16 | 16 | 16 | 16 |
+| f_ghz | 5.797 | 5.798 | 5.799 | 5.79 |
+| vce_max_v | 1.412 | 1.433 | 1.263 | 1.439 |
+| lvmos_max_v | 1.303 | 1.203 | 1.178 | 1.297 |
 
