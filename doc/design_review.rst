@@ -378,8 +378,14 @@ margins are at tt, slow_cold and fast_hot.
      - buffer: follower Q1 into the LO port and the detector inputs
      - emitter of Q1
      - follows vb_buf
-     - 86.9 / 87.9 / 86.7
-     - 23.2 / 23.7 / 22.6
+     - 61.0 / 62.0 / 60.5
+     - 28.4 / 28.3 / 28.3
+   * - buffer_feedback
+     - buffer: the LO low-pass loop, Q1 back through C3 and R7
+     - base of Q1
+     - follows vb_buf
+     - 180 (|T| < 1)
+     - 12.7 / 12.2 / 13.2
    * - vb_vco, vb_buf, vb_pd
      - bias: beta-helper followers Qh_vco, Qh_buf and Qh_pd
      - their emitters

@@ -83,12 +83,13 @@ currents give the LO port a third harmonic that moves the crossings from state t
 second-order low-pass around the buffer followers holds that harmonic near -32 dBc, so the zero
 crossings stay within 1.5 deg RMS (Design notes, LO port).
 
-The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml`: it starts at
+The tuning range at the crossings, from `signoff run signoff/vco_crossings.toml` in the CI run of
+805c954: it starts at
 5.26 GHz (cold, high supply), 5.49 GHz (hot, low supply), 5.58 GHz (fast passives against slow
 transistors) and 5.17 GHz (slow passives against fast transistors), and reaches 6.19, 6.39, 6.59
 and 5.95 GHz there.
 
-The drawn core alone, from `signoff run signoff/vga_core.toml` in the same CI run: the kit's DRC finds
+The drawn core alone, from `signoff run signoff/vga_core.toml` in the CI run of 805c954: the kit's DRC finds
 no violation, netgen matches 18 devices and 13 ports, Magic extracts 96.3 fF of wiring, and the I
 and Q input capacitances at 5.8 GHz differ by 0.20 fF at tt, slow_cold and fast_hot (limit
 0.5 fF, own row, core_input bench). The planted fault core_output_swap fails LVS, and

@@ -57,6 +57,8 @@ bench holds it, and the other cells are schematics with estimated wire loads.
 | Phase states within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | | 16 | top | extracted core |
 | RMS phase error over 16 states | 0.37 | 0.49 | 0.55 | deg | ≤ 4 (≤ 2 at tt, stretch) | top | extracted core |
 | Largest phase error of one state | 0.68 | 0.81 | 0.87 | deg | | top | extracted core |
+| RMS phase error from the zero crossings (CI of d29dc50) | 0.75 | 0.75 | 0.84 | deg | ≤ 1.5 (own row) | top | extracted core |
+| Third harmonic at the LO port, worst state (CI of d29dc50) | -33.9 | -32.8 | -31.3 | dBc | ≤ -30 (own row) | top | extracted core |
 | RMS amplitude error over 16 states | 0.061 | 0.062 | 0.062 | dB | ≤ 1.0 | top | extracted core |
 | Smallest LO-port amplitude, peak differential | 0.335 | 0.343 | 0.343 | V | ≥ 0.3 | top | extracted core |
 | VCO frequency through the states | 5.801 | 5.801 | 5.808 | GHz | 5.775 to 5.825 | top | extracted core |
@@ -82,7 +84,9 @@ bench holds it, and the other cells are schematics with estimated wire loads.
 
 The phase rows from the fit describe a mixer that answers to the fundamental of its LO, such as a
 Gilbert cell with a small, linear LO drive. A switching up-converter commutates at the zero
-crossings of lop - lon, and the zero-crossing rows describe what it sees. The third harmonic of the
+crossings of lop - lon, and the zero-crossing row describes what it sees. The two rows marked CI
+of d29dc50 come from the design with the LO low-pass and the 15 % larger DAC full scale, and the
+rest of the table from the release before it. The third harmonic of the
 quads' switched currents turns against the fundamental from state to state and moves the
 crossings by up to its relative amplitude in radians. A second-order low-pass in the buffer holds
 it near -32 dBc, so the two phases differ by less than 1 deg in every state.
