@@ -36,7 +36,7 @@ LOOPS = [
     Loop("mirror", "bias", "xbias", "dp", "gate"),
     Loop("vcas", "bias", "xbias", "dn", "gate"),
     Loop("vbq", "bias", "xbias", "vbq", "base", {"collector": "vbq"}),
-    Loop("vvar", "bias", "xbias", "vvar", "emitter", {"base": "vvb"}, follower=True),
+    Loop("vvar", "bias", "xbias", "vvar", "emitter", {"base": "iref"}, follower=True),
     Loop("dac", "dac", "xvm.xdac_i", "iref", "gate"),
     Loop("pd_mirror", "pd_mixer", "xpd.xi", "mirror_gate", "gate"),
     Loop("pd_tail", "pd_mixer", "xpd.xi", "tail_bias", "gate"),

@@ -136,21 +136,6 @@ N 2200 -380 2280 -380 {}
 N 2280 -380 2280 -370 {}
 N 2280 -310 2280 120 {}
 N 2280 -380 2340 -380 {}
-N 2560 -460 2560 -520 {}
-N 2560 -400 2560 -380 {}
-N 2560 -380 2560 -360 {}
-N 2560 -380 2500 -380 {}
-N 2500 -380 2500 -330 {}
-N 2500 -330 2520 -330 {}
-N 2560 -300 2560 -280 {}
-N 2560 -280 2560 -260 {}
-N 2560 -280 2500 -280 {}
-N 2500 -280 2500 -230 {}
-N 2500 -230 2520 -230 {}
-N 2560 -200 2560 -160 {}
-N 2560 -100 2560 120 {}
-N 2560 -380 2660 -380 {}
-N 2660 -380 2660 -330 {}
 N 2660 -330 2680 -330 {}
 N 2720 -360 2720 -520 {}
 N 2720 -300 2720 -280 {}
@@ -239,8 +224,8 @@ T {R7: 400 uA at tt, 8 ns into the cascode gates} 2160 -700 0 0 0.2 0.2 {}
 T {R8: 0.38 V at 400 uA} 2160 -675 0 0 0.2 0.2 {}
 T {M5: 37.5 uA/um, the cascodes' density} 2160 180 0 0 0.2 0.2 {}
 T {VVAR} 2520 -740 0 0 0.3 0.3 {}
-T {R9: vvb = vdd / 2 + one V_BE, 36 uA} 2520 -700 0 0 0.2 0.2 {}
-T {Q13: vvar follower, 1 mA through R12 so that it also sinks the charge} 2520 -675 0 0 0.2 0.2 {}
+T {Q13: vvar follower on iref, one V_BE below the reference, so vvar does not follow vdd} 2520 -700 0 0 0.2 0.2 {}
+T {R12: 1 mA, so that the follower also sinks the charge} 2520 -675 0 0 0.2 0.2 {}
 T {that the ramp leaves on the varactor gates} 2520 -655 0 0 0.2 0.2 {}
 T {VBQ} 3040 -740 0 0 0.3 0.3 {}
 T {R10: vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 3040 -700 0 0 0.2 0.2 {}
@@ -330,16 +315,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=3.06p ad=3.06p ps=21.7u pd=21.7u}
 C {devices/lab_pin.sym} 2200 -280 0 1 {name=l36 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 2280 -340 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2560 -430 0 0 {name=R9 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2540 -330 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2560 -380 0 1 {name=l38 sig_type=std_logic lab=vvb}
-C {devices/lab_pin.sym} 2560 -330 0 1 {name=l39 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2540 -230 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2560 -280 0 1 {name=l40 sig_type=std_logic lab=vd1}
-C {devices/lab_pin.sym} 2560 -230 0 1 {name=l41 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 2560 -130 0 0 {name=R13 w=0.5u l=24.05u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2560 -160 0 1 {name=l42 sig_type=std_logic lab=vd2}
 C {sg13g2_pr/npn13G2.sym} 2700 -330 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
+C {devices/lab_pin.sym} 2660 -330 0 0 {name=l38 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2720 -330 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=2.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2800 -230 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
