@@ -5,7 +5,9 @@
 * powered = 1 holds the supplies, reference and LO port at their final levels from the start, for
 * runs that leave out the supply ramp
 .param powered=0
-Vdd vdd 0 pwl(0 {powered * vdd} 10n {vdd})
+* supply_step moves vdd off the corner's value, for the pushing bench
+.param supply_step=0
+Vdd vdd 0 pwl(0 {powered * (vdd + supply_step)} 10n {vdd + supply_step})
 Vlogic vlogic 0 pwl(0 {powered * vlogic} 10n {vlogic})
 
 * REFERENCE AND TUNING

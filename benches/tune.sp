@@ -11,7 +11,7 @@ Inoise 0 ip dc 0 trrandom(2 5p 0 25u 0)
 * The search starts powered, with the I tank kicked, because vco_start covers the start-up. After a
 * supply ramp the varactor gates were still moving at 37 ns and read 3.7 MHz low. From the kick the
 * frequency holds within 0.2 MHz of its value at 30 ns from 5 ns on.
-.ic v(ip)={vdd + 0.02} v(in)={vdd - 0.02}
+.ic v(ip)={vdd + supply_step + 0.02} v(in)={vdd + supply_step - 0.02}
 
 * MEASUREMENTS
 * the model bench fits the tank voltages from 5 ns on

@@ -72,8 +72,8 @@ class Runner:
         return text
 
 
-def frequency(runner, vtune, step):
-    log = runner.run("tune", f"tune_{step}", vtune_set=vtune)
+def frequency(runner, vtune, step, **params):
+    log = runner.run("tune", f"tune_{step}", vtune_set=vtune, **params)
     match = re.search(r"(?m)^f_ghz\s*=\s*(\S+)", log)
     if not match:
         raise BenchError(f"tune_{step}.log has no f_ghz")

@@ -137,7 +137,8 @@ N 2280 -380 2280 -370 {}
 N 2280 -310 2280 120 {}
 N 2280 -380 2340 -380 {}
 N 2660 -330 2680 -330 {}
-N 2720 -360 2720 -520 {}
+N 2720 -460 2720 -520 {}
+N 2720 -400 2720 -360 {}
 N 2720 -300 2720 -280 {}
 N 2720 -280 2720 -260 {}
 N 2720 -200 2720 120 {}
@@ -227,6 +228,7 @@ T {VVAR} 2520 -740 0 0 0.3 0.3 {}
 T {Q13: vvar follower on iref, one V_BE below the reference, so vvar does not follow vdd} 2520 -700 0 0 0.2 0.2 {}
 T {R12: 1 mA, so that the follower also sinks the charge} 2520 -675 0 0 0.2 0.2 {}
 T {that the ramp leaves on the varactor gates} 2520 -655 0 0 0.2 0.2 {}
+T {R9: V_CE margin at fast_hot} 2520 -630 0 0 0.2 0.2 {}
 T {VBQ} 3040 -740 0 0 0.3 0.3 {}
 T {R10: vbq = 0.85 vdd less 200 uA of the reference in 1.3 kOhm, 1.86 V at tt} 3040 -700 0 0 0.2 0.2 {}
 T {Q9: keeps the sink's V_CE low.  Q10: two reference units} 3040 -675 0 0 0.2 0.2 {}
@@ -315,7 +317,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=3.06p ad=3.06p ps=21.7u pd=21.7u}
 C {devices/lab_pin.sym} 2200 -280 0 1 {name=l36 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 2280 -340 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2720 -430 0 0 {name=R9 w=2u l=3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2700 -330 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=5}
+C {devices/lab_pin.sym} 2720 -380 0 1 {name=l39 sig_type=std_logic lab=cvar}
 C {devices/lab_pin.sym} 2660 -330 0 0 {name=l38 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2720 -330 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 2720 -230 0 0 {name=R12 w=2.5u l=12.03u model=rppd body=gnd spiceprefix=X b=0 m=1}
