@@ -46,11 +46,18 @@ layout-image: doc/vga_core_layout.png
 doc/vga_core_layout.png: $(GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
-# datasheet plots from a sign-off run's folder, and the phase-noise curve from PN_RUN if given
+# datasheet plots from a sign-off run's folder, the phase-noise curves from PN_RUN if given, and the
+# ISF curve of a make isf run from ISF_RUN if given
 .PHONY: plots
 PLOT_RUN ?= build/signoff/pipit
 plots:
-	$(PYTHON) -m pipit.plots $(PLOT_RUN) --out doc $(if $(PN_RUN),--phase-noise $(PN_RUN))
+	$(PYTHON) -m pipit.plots $(PLOT_RUN) --out doc $(if $(PN_RUN),--phase-noise $(PN_RUN)) $(if $(ISF_RUN),--isf $(ISF_RUN))
+
+# outside CI: phase noise at 1 MHz from the impulse sensitivity function at tt, into build/isf, on the
+# schematics or on the cells of a sign-off run (ISF_CELLS, such as a phase_noise run's cells.spice)
+.PHONY: isf
+isf: all
+	$(PYTHON) -m pipit.isf --out build/isf $(if $(ISF_CELLS),--cells $(ISF_CELLS))
 
 # the code table from the model's typical parameters, into rtl/ and the vm bench's code sources
 .PHONY: table

@@ -208,21 +208,36 @@ def selftest(plt, run, out):
     _save(plt, figure, out / "selftest.png")
 
 
-def phase_noise(plt, run, out):
+def isf_label(folder):
+    """The ISF run's folder and the cells it simulated, from its log."""
+    match = re.search(r"(?m)^cells: (.+)$", text(Path(folder) / "isf.log"))
+    if not match:
+        raise PlotError(f"{Path(folder) / 'isf.log'} does not name its cells")
+    return f"python3 -m pipit.isf, {folder}, tt, cells: {match[1].strip()}"
+
+
+def phase_noise(plt, run, out, isf_folder=None):
     figure, axis = _figure(plt)
-    for corner in CORNERS:
-        try:
+    try:
+        for corner in CORNERS:
             offsets, levels = read_curve(run.bench("phase_noise", corner) / "pn_curve.csv")
-        except NoiseError as error:
-            raise PlotError(str(error)) from None
-        axis.semilogx(offsets, levels, color=COLORS[corner], label=corner)
+            axis.semilogx(offsets, levels, color=COLORS[corner], label=f"Leeson, {corner}")
+        caption = run.caption("phase_noise", True)
+        sources = [f"Leeson: {caption}" + ("" if str(run.folder) in caption else f", in {run.folder}")]
+        if isf_folder:
+            offsets, levels = read_curve(Path(isf_folder) / "isf_curve.csv")
+            axis.semilogx(offsets, levels, "k--", label=f"ISF, tt ({isf_folder})")
+            sources.append(f"ISF: {isf_label(isf_folder)}")
+    except (NoiseError, PlotError) as error:
+        plt.close(figure)
+        raise PlotError(str(error)) from None
     axis.plot(1e6, -108, "kv", label="stretch limit at 1 MHz")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
-    axis.set_title(f"phase noise at 5.8 GHz, an estimate from .noise and Leeson's model\n{run.caption('phase_noise', True)}",
-                   fontsize=8)
+    axis.set_title("phase noise at 5.8 GHz, estimates from .noise, not a periodic noise analysis\n" + "\n".join(sources),
+                   fontsize=7)
     _save(plt, figure, out / "phase_noise.png")
 
 
@@ -232,6 +247,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     parser.add_argument("--label", help="the command that made the run, for the titles")
     parser.add_argument("--phase-noise", help="another run folder that holds the phase_noise bench")
+    parser.add_argument("--isf", help="a run folder of python3 -m pipit.isf, drawn with the Leeson curves")
     args = parser.parse_args(argv)
 
     import matplotlib
@@ -245,8 +261,8 @@ def main(argv=None):
         for plot in (states_polar, state_errors, tuning, selftest):
             plot(plt, run, out)
         noise_run = Run(args.phase_noise) if args.phase_noise else run
-        if args.phase_noise or (noise_run.folder / "spec" / "phase_noise").is_dir():
-            phase_noise(plt, noise_run, out)
+        if args.phase_noise or args.isf or (noise_run.folder / "spec" / "phase_noise").is_dir():
+            phase_noise(plt, noise_run, out, args.isf)
         else:
             print(f"no phase_noise bench in {noise_run.folder}: phase_noise.png not made")
     except PlotError as error:

@@ -122,3 +122,47 @@ def test_rppd_makes_thermal_noise(tmp_path):
     match = re.search(r"(?m)^noise_ratio = (\S+)", done.stdout)
     assert done.returncode == 0 and match, done.stdout + done.stderr
     assert float(match[1]) == pytest.approx(1.0, abs=0.02)
+
+
+class TuneRunner:
+    """Stands in for the bench's runner: the tune deck reads 5.0 GHz + 0.6 GHz/V, and other decks are recorded."""
+
+    def __init__(self, folder, header="* tt\n.temp 27\n"):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.header.write_text(header)
+        self.calls = []
+
+    def run(self, bench, name, **params):
+        self.calls.append((bench, params))
+        if bench == "tune":
+            return f"f_ghz = {5.0 + 0.6 * params['vtune_set']:.6f}\n"
+        raise phase_noise.BenchError(f"{name} is not simulated here")
+
+
+def test_tuning_finds_the_voltage_for_5_8_ghz(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    runner = TuneRunner(tmp_path)
+    vtune, hertz = phase_noise.tuning(runner)
+    assert vtune == pytest.approx(0.8 / 0.6, abs=1e-3)
+    assert hertz == pytest.approx(5.8e9, abs=1e6)
+    assert all(bench == "tune" for bench, _ in runner.calls)
+
+
+def test_the_noise_decks_run_at_the_searched_voltage(tmp_path, monkeypatch, capsys):
+    runner = TuneRunner(tmp_path)
+    monkeypatch.setattr(phase_noise, "Runner", lambda: runner)
+    assert phase_noise.main() == 1
+    benches = [bench for bench, _ in runner.calls]
+    assert benches[-1] == "pn_swing" and set(benches[:-1]) == {"tune"}
+    assert runner.calls[-1][1]["vtune_set"] == pytest.approx(0.8 / 0.6, abs=1e-3)
+    assert "pn_1mhz_dbc" not in capsys.readouterr().out
+
+
+def test_a_failed_search_gives_no_figure(tmp_path, monkeypatch, capsys):
+    runner = TuneRunner(tmp_path)
+    runner.run = lambda bench, name, **params: "no frequency here\n"
+    monkeypatch.setattr(phase_noise, "Runner", lambda: runner)
+    assert phase_noise.main() == 1
+    captured = capsys.readouterr()
+    assert "f_ghz" in captured.err and "=" not in captured.out

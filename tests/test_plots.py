@@ -78,3 +78,45 @@ def test_run_label(tmp_path):
     (tmp_path / "report.json").write_text("{")
     with pytest.raises(plots.PlotError):
         plots.run_label(tmp_path)
+
+
+def noise_runs(tmp_path):
+    from pipit.phase_noise import write_curve
+
+    offsets = [1e4, 1e6, 1e8]
+    for corner in plots.CORNERS:
+        folder = tmp_path / "pn" / "spec" / "phase_noise" / corner
+        folder.mkdir(parents=True)
+        write_curve(folder / "pn_curve.csv", offsets, [-60.0, -98.7, -138.7])
+        (folder / "cells.spice").write_text("* vga_core, extracted by Magic\n.subckt vga_core ip in\n")
+    isf_folder = tmp_path / "isf"
+    isf_folder.mkdir()
+    write_curve(isf_folder / "isf_curve.csv", offsets, [-65.0, -103.0, -143.0], note="python3 -m pipit.isf")
+    (isf_folder / "isf.log").write_text("cells: schematics from build/xschem\npn_1mhz_dbc = -103\n")
+    return plots.Run(tmp_path / "pn", "test run"), isf_folder
+
+
+def test_phase_noise_plot_names_both_runs(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run, isf_folder = noise_runs(tmp_path)
+    assert plots.isf_label(isf_folder) == f"python3 -m pipit.isf, {isf_folder}, tt, cells: schematics from build/xschem"
+    plots.phase_noise(plt, run, tmp_path, isf_folder)
+    assert (tmp_path / "phase_noise.png").stat().st_size > 0
+
+
+def test_phase_noise_plot_fails_without_the_isf_run(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run, isf_folder = noise_runs(tmp_path)
+    (isf_folder / "isf.log").write_text("pn_1mhz_dbc = -103\n")
+    with pytest.raises(plots.PlotError):
+        plots.phase_noise(plt, run, tmp_path, isf_folder)
+    (isf_folder / "isf_curve.csv").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.phase_noise(plt, run, tmp_path, isf_folder)
+    assert not (tmp_path / "phase_noise.png").exists()
