@@ -12,8 +12,7 @@ N 0 -260 -40 -260 {}
 N -40 -260 -40 -200 {}
 N -120 -290 -120 -260 {}
 N -120 -260 -40 -260 {}
-N -120 -260 -320 -260 {}
-N -320 -260 -420 -260 {}
+N -120 -260 -420 -260 {}
 N 0 -170 0 -150 {}
 N 0 -150 0 -130 {}
 N 0 -70 0 -40 {}
@@ -206,13 +205,15 @@ N 3160 120 3240 120 {}
 N 3240 120 3320 120 {}
 T {REFERENCE} -300 -740 0 0 0.3 0.3 {}
 T {Q0 diode: Q1 V_CE is one V_BE at any current, ramp included} -300 -700 0 0 0.2 0.2 {}
-T {C1: 2 pF kick from the vdd ramp through M20, which R20 and C20 hold on while vdd rises} -300 -675 0 0 0.2 0.2 {}
+T {C1: 2.5 pF kick from the vdd ramp through M20, which R20 and C20 hold on while vdd rises} -300 -675 0 0 0.2 0.2 {}
 T {and open 4 ns after it stops, so that C1 leaves the reference loop} -300 -655 0 0 0.2 0.2 {}
-T {C21: 0.5 pF direct kick for the first volts of the ramp, before M20 conducts} -300 -630 0 0 0.2 0.2 {}
+T {No capacitor from vdd to iref, which vvar and vb_vco follow} -300 -630 0 0 0.2 0.2 {}
 T {Q1: 100 uA reference} -300 -60 0 0 0.2 0.2 {}
 T {R2: 0.35 V degeneration} -300 -35 0 0 0.2 0.2 {}
 T {BETA HELPERS} 200 -740 0 0 0.3 0.3 {}
 T {Rc: V_CE margin at fast_hot} 200 -700 0 0 0.2 0.2 {}
+T {Ch: 0.25 pF with Rc filters the collector supply, whose ripple C_CB would put on iref,} 200 -650 0 0 0.2 0.2 {}
+T {and holds V_CE down in the ramp} 200 -630 0 0 0.2 0.2 {}
 T {Rp: helper bias.  Cl: line decoupling} 200 -675 0 0 0.2 0.2 {}
 T {MIRROR TO THE DACS} 1420 -740 0 0 0.3 0.3 {}
 T {Q2: mirror of the reference.  Q4: cascode, base on vbq} 1420 -700 0 0 0.2 0.2 {}
@@ -246,7 +247,7 @@ C {devices/iopin.sym} 1460 -120 1 0 {name=p31 lab=iref_i}
 C {devices/iopin.sym} 1900 -120 1 0 {name=p35 lab=iref_q}
 C {devices/iopin.sym} -420 -520 0 1 {name=p51 lab=vdd}
 C {devices/iopin.sym} -420 120 0 1 {name=p52 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -120 -420 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -120 -420 0 0 {name=C1 model=cap_cmim w=40.25u l=40.25u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=l5 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -259,6 +260,7 @@ C {sg13g2_pr/npn13G2.sym} 240 -280 0 0 {name=Qh_ref model=npn13G2 spiceprefix=X 
 C {devices/lab_pin.sym} 260 -340 0 0 {name=l9 sig_type=std_logic lab=ch_ref}
 C {devices/lab_pin.sym} 260 -280 0 1 {name=l10 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rp_ref w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 340 -310 0 0 {name=Ch_ref model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 340 -120 0 0 {name=Cl_ref model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -170 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} 560 -390 0 0 {name=Rc_vco w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -266,18 +268,21 @@ C {sg13g2_pr/npn13G2.sym} 540 -280 0 0 {name=Qh_vco model=npn13G2 spiceprefix=X 
 C {devices/lab_pin.sym} 560 -340 0 0 {name=l12 sig_type=std_logic lab=ch_vco}
 C {devices/lab_pin.sym} 560 -280 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 560 -120 0 0 {name=Rp_vco w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 -310 0 0 {name=Ch_vco model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 640 -120 0 0 {name=Cl_vco model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 860 -390 0 0 {name=Rc_buf w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 840 -280 0 0 {name=Qh_buf model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 860 -340 0 0 {name=l15 sig_type=std_logic lab=ch_buf}
 C {devices/lab_pin.sym} 860 -280 0 1 {name=l16 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 860 -120 0 0 {name=Rp_buf w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 940 -310 0 0 {name=Ch_buf model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 940 -120 0 0 {name=Cl_buf model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1160 -390 0 0 {name=Rc_pd w=0.5u l=15.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 1140 -280 0 0 {name=Qh_pd model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1160 -340 0 0 {name=l18 sig_type=std_logic lab=ch_pd}
 C {devices/lab_pin.sym} 1160 -280 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1160 -120 0 0 {name=Rp_pd w=0.5u l=58.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1240 -310 0 0 {name=Ch_pd model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1240 -120 0 0 {name=Cl_pd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -420 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -342,8 +347,6 @@ N -160 -490 -200 -490 {}
 N -200 -490 -200 -430 {}
 N -240 -460 -240 -430 {}
 N -240 -430 -200 -430 {}
-N -320 -450 -320 -520 {}
-N -320 -390 -320 -260 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 -490 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.16p ad=1.16p ps=8.58u pd=8.58u}
@@ -351,4 +354,11 @@ C {devices/lab_pin.sym} -120 -490 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} -240 -490 0 0 {name=R20 w=0.5u l=38.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=C20 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -370 0 0 {name=l302 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -320 -420 0 0 {name=C21 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N 260 -340 340 -340 {}
+C {devices/lab_pin.sym} 340 -280 0 1 {name=l303 sig_type=std_logic lab=gnd}
+N 560 -340 640 -340 {}
+C {devices/lab_pin.sym} 640 -280 0 1 {name=l305 sig_type=std_logic lab=gnd}
+N 860 -340 940 -340 {}
+C {devices/lab_pin.sym} 940 -280 0 1 {name=l307 sig_type=std_logic lab=gnd}
+N 1160 -340 1240 -340 {}
+C {devices/lab_pin.sym} 1240 -280 0 1 {name=l309 sig_type=std_logic lab=gnd}
