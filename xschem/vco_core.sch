@@ -16,8 +16,6 @@ N 900 -530 900 -400 {}
 N 900 -400 900 -260 {}
 N 900 -260 900 -160 {}
 N 900 -160 900 -130 {}
-N 0 -660 300 -660 {}
-N 300 -600 900 -600 {}
 N 0 -530 80 -530 {}
 N 900 -530 820 -530 {}
 N 80 -470 140 -470 {}
@@ -53,19 +51,19 @@ N 500 -230 500 -290 {}
 N 500 -290 0 -290 {}
 N 200 -40 450 -40 {}
 N 450 -40 700 -40 {}
-N 0 -70 0 0 {}
+N 0 -10 0 0 {}
 N 0 0 450 0 {}
 N 450 0 900 0 {}
-N 900 0 900 -70 {}
+N 900 0 900 -10 {}
 N 450 80 400 80 {}
 N -180 -130 -180 -160 {}
 N -180 -160 0 -160 {}
 N 1080 -130 1080 -160 {}
 N 1080 -160 900 -160 {}
-N -180 -70 -180 40 {}
+N -180 -10 -180 40 {}
 N -180 40 960 40 {}
 N 960 40 1080 40 {}
-N 1080 40 1080 -70 {}
+N 1080 40 1080 -10 {}
 N -740 -220 -640 -220 {}
 N -640 -100 -550 -100 {}
 N -550 -100 -470 -100 {}
@@ -117,22 +115,23 @@ N -760 -720 -700 -720 {}
 N -760 -680 -700 -680 {}
 T {QUADRATURE VCO CORE} -760 -840 0 0 0.5 0.5 {}
 T {TANK} 60 -760 0 0 0.3 0.3 {}
-T {CV: ten varactors, each its own mismatch draw. Own format, because the kit symbol lists its pins} 1700 -560 0 0 0.2 0.2 {}
+T {CV: eleven varactors, each its own mismatch draw. Own format, because the kit symbol lists its pins} 1700 -560 0 0 0.2 0.2 {}
 T {out of subckt order. bn is on vtune because the kit substrate diode (vj = 0.1 V) stops transients} 1700 -535 0 0 0.2 0.2 {}
 T {above 52 C with the well above the substrate. It only loads vtune, so the tank is not affected.} 1700 -510 0 0 0.2 0.2 {}
 T {C9, C10: 3.6 pF, sized for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
-T {R12, R13: 625 Ohm gate bias from vvar: the gates settle in 4 ns after the ramp, for 4 % of the swing} 1700 -445 0 0 0.2 0.2 {}
-T {C11: tank centring trim} 1700 -395 0 0 0.2 0.2 {}
+T {R12, R13: 2 kOhm gate bias from vvar. 625 Ohm settled faster after the ramp but took 1/7 of the tank's loss} 1700 -445 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
-T {Q1, Q2: switching pair, 0.65 mA each} 1700 -300 0 0 0.2 0.2 {}
-T {C1, C2: 300 fF AC cross coupling} 1700 -275 0 0 0.2 0.2 {}
-T {R1, R2: 10k from the vdd - 0.4 V bias} 1700 -250 0 0 0.2 0.2 {}
-T {Q3, Q4: coupling pair, 0.65 mA each, driven from the other core} 1700 -200 0 0 0.2 0.2 {}
-T {C3, C4: DC block from the other core} 1700 -175 0 0 0.2 0.2 {}
-T {R3, R4: about 30 deg lag with C5 and the base, so Q lags I} 1700 -150 0 0 0.2 0.2 {}
-T {C5, C6: phase lag C.  R5, R6: 10k from the vdd - 0.25 V bias} 1700 -125 0 0 0.2 0.2 {}
-T {13 units, 1.3 mA} 680 140 0 0 0.2 0.2 {}
-T {13 units, 1.3 mA} -330 140 0 0 0.2 0.2 {}
+T {Q1, Q2: switching pair, 1.1 mA each. Nx = 4 for less base resistance noise} 1700 -300 0 0 0.2 0.2 {}
+T {RE1, RE2: 35 Ohm, gm Re = 1.5. Cuts the pair's shot and base noise by 2.5x and keeps a loop gain near 1.7} 1700 -275 0 0 0.2 0.2 {}
+T {C1, C2: 300 fF AC cross coupling} 1700 -250 0 0 0.2 0.2 {}
+T {R1, R2: 10k from the vdd - 0.4 V bias} 1700 -225 0 0 0.2 0.2 {}
+T {Q3, Q4: coupling pair, 0.35 mA each (coupling ratio 0.32), driven from the other core} 1700 -200 0 0 0.2 0.2 {}
+T {RE3, RE4: 150 Ohm, gm Re = 2. The pair still switches at full swing, and R3, R4 are heard less} 1700 -175 0 0 0.2 0.2 {}
+T {C3, C4: DC block from the other core} 1700 -150 0 0 0.2 0.2 {}
+T {R3, R4: about 30 deg lag with C5 and the base, so Q lags I} 1700 -125 0 0 0.2 0.2 {}
+T {C5, C6: phase lag C.  R5, R6: 10k from the vdd - 0.25 V bias} 1700 -100 0 0 0.2 0.2 {}
+T {22 units, 2.2 mA} 680 140 0 0 0.2 0.2 {}
+T {7 units, 0.7 mA} -330 140 0 0 0.2 0.2 {}
 T {0.35 V degeneration} 680 240 0 0 0.2 0.2 {}
 T {0.35 V degeneration} -330 240 0 0 0.2 0.2 {}
 T {R9: 0.25 V at 100 uA, divider top} 1700 150 0 0 0.2 0.2 {}
@@ -149,16 +148,15 @@ C {devices/ipin.sym} 450 -330 3 0 {name=p7 lab=vvar}
 C {devices/ipin.sym} 250 380 3 0 {name=p47 lab=vb}
 C {devices/iopin.sym} -760 -720 0 1 {name=p52 lab=vdd}
 C {devices/iopin.sym} -760 -680 0 1 {name=p54 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 300 -630 0 0 {name=C11 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C9 model=cap_cmim w=49.1u l=49.1u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 820 -500 0 0 {name=C10 model=cap_cmim w=49.1u l=49.1u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 450 -470 0 1 {name=CV[9:0] model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X
+C {sg13g2_pr/sg13_svaricap.sym} 450 -470 0 1 {name=CV[10:0] model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X
 format="@spiceprefix@name @@G1 @@NW @@G2 @@bn @model w=@w l=@l Nx=@Nx"}
 C {devices/lab_pin.sym} 390 -470 0 0 {name=l3 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 510 -470 0 1 {name=l4 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 450 -420 0 1 {name=l6 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=4u l=30.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=4u l=30.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 290 -500 2 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 290 -530 0 0 {name=l9 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 610 -500 2 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
@@ -167,8 +165,8 @@ C {sg13g2_pr/cap_cpara.sym} -60 -370 0 0 {name=CP1 model=cparasitic C=20f spicep
 C {devices/lab_pin.sym} -60 -340 0 0 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 -370 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 960 -340 0 1 {name=l13 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 880 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 880 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C1 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C2 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 330 -100 0 0 {name=l14 sig_type=std_logic lab=bp}
@@ -185,8 +183,8 @@ C {devices/lab_pin.sym} 900 -100 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l21 sig_type=std_logic lab=es}
 C {sg13g2_pr/cap_cpara.sym} 400 110 0 0 {name=CP7 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1100 -100 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1100 -100 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l24 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 70 0 0 {name=CP8 model=cparasitic C=10f spiceprefix=X}
@@ -212,18 +210,18 @@ C {devices/lab_pin.sym} 1370 -40 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1280 -70 2 0 {name=R6 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -40 0 1 {name=l37 sig_type=std_logic lab=cbias}
 C {devices/lab_pin.sym} 1170 -100 0 1 {name=l38 sig_type=std_logic lab=cbn}
-C {sg13g2_pr/npn13G2.sym} 470 150 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} 590 150 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 470 150 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 590 150 0 0 {name=Q6[1:0] model=npn13G2 spiceprefix=X Nx=7}
 C {devices/lab_pin.sym} 450 150 0 0 {name=l39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 610 150 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=1.81u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=0.954u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 450 270 0 0 {name=l41 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 450 210 0 0 {name=l42 sig_type=std_logic lab=ts}
-C {sg13g2_pr/npn13G2.sym} -160 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} -40 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} -160 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} -40 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} -180 150 0 0 {name=l43 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -20 150 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=1.81u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=3.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -180 270 0 0 {name=l45 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -180 210 0 0 {name=l46 sig_type=std_logic lab=tc}
 C {sg13g2_pr/rppd.sym} 1160 160 0 0 {name=R9 w=0.5u l=4.59u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -237,3 +235,11 @@ C {sg13g2_pr/cap_cmim.sym} 1300 160 2 0 {name=C7 model=cap_cmim w=25.77u l=25.77
 C {sg13g2_pr/cap_cmim.sym} 1380 280 2 0 {name=C8 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -720 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 -680 0 1 {name=l55 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 0 -40 0 0 {name=RE1 w=2u l=8.71u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 900 -40 0 0 {name=RE2 w=2u l=8.71u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -40 0 0 {name=RE3 w=2u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -40 0 0 {name=RE4 w=2u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l56 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 900 -70 0 1 {name=l57 sig_type=std_logic lab=e2}
+C {devices/lab_pin.sym} -180 -70 0 0 {name=l58 sig_type=std_logic lab=e3}
+C {devices/lab_pin.sym} 1080 -70 0 1 {name=l59 sig_type=std_logic lab=e4}
