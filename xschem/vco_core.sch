@@ -121,18 +121,18 @@ T {above 52 C with the well above the substrate. It only loads vtune, so the tan
 T {C9, C10: 3.6 pF, sized for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
 T {R12, R13: 2 kOhm gate bias from vvar. 625 Ohm settled faster after the ramp but took 1/7 of the tank's loss} 1700 -445 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
-T {Q1, Q2: switching pair, 0.8 mA each. Nx = 6 for less base resistance noise} 1700 -300 0 0 0.2 0.2 {}
-T {RE1, RE2: 35 Ohm, gm Re = 1.1. Halves the pair's shot and base noise and keeps the loop gain above 2} 1700 -275 0 0 0.2 0.2 {}
+T {Q1, Q2: switching pair, 0.7 mA each. Nx = 6 for less base resistance noise} 1700 -300 0 0 0.2 0.2 {}
+T {RE1, RE2: 35 Ohm, gm Re = 0.9. Cuts the pair's shot and base noise by 3.6x and keeps the loop gain near 2} 1700 -275 0 0 0.2 0.2 {}
 T {C1, C2: 300 fF AC cross coupling} 1700 -250 0 0 0.2 0.2 {}
 T {R1, R2: 10k from the vdd - 0.4 V bias} 1700 -225 0 0 0.2 0.2 {}
-T {Q3, Q4: coupling pair, 0.65 mA each, driven from the other core. A coupling ratio of 0.8, because} 1700 -200 0 0 0.2 0.2 {}
-T {at 0.3 the quadrature error of the mismatch run reached 9 deg} 1700 -175 0 0 0.2 0.2 {}
-T {RE3, RE4: 74 Ohm, gm Re = 1.9, so R3 and R4 are heard less} 1700 -150 0 0 0.2 0.2 {}
+T {Q3, Q4: coupling pair, 0.7 mA each (coupling ratio 1), driven from the other core. At a ratio of} 1700 -200 0 0 0.2 0.2 {}
+T {0.3 the quadrature error of the mismatch run reached 9 deg, and at 0.8 it was 3.1 to 3.6 deg} 1700 -175 0 0 0.2 0.2 {}
+T {RE3, RE4: 74 Ohm, gm Re = 2, so R3 and R4 are heard less} 1700 -150 0 0 0.2 0.2 {}
 T {C3, C4: DC block from the other core} 1700 -125 0 0 0.2 0.2 {}
-T {R3, R4: about 30 deg lag with C5 and the base, so Q lags I. Small C5 for less loss on the other tank} 1700 -100 0 0 0.2 0.2 {}
+T {R3, R4: about 30 deg lag with C5 and the base, so Q lags I} 1700 -100 0 0 0.2 0.2 {}
 T {C5, C6: phase lag C.  R5, R6: 10k from the vdd - 0.25 V bias} 1700 -75 0 0 0.2 0.2 {}
-T {16 units, 1.6 mA} 680 140 0 0 0.2 0.2 {}
-T {13 units, 1.3 mA} -330 140 0 0 0.2 0.2 {}
+T {14 units, 1.4 mA} 680 140 0 0 0.2 0.2 {}
+T {14 units, 1.4 mA} -330 140 0 0 0.2 0.2 {}
 T {0.35 V degeneration} 680 240 0 0 0.2 0.2 {}
 T {0.35 V degeneration} -330 240 0 0 0.2 0.2 {}
 T {R9: 0.25 V at 100 uA, divider top} 1700 150 0 0 0.2 0.2 {}
@@ -192,9 +192,9 @@ C {sg13g2_pr/cap_cpara.sym} 960 70 0 0 {name=CP8 model=cparasitic C=10f spicepre
 C {devices/lab_pin.sym} 960 100 0 1 {name=l25 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1080 40 0 1 {name=l26 sig_type=std_logic lab=ec}
 C {sg13g2_pr/cap_cmim.sym} -640 -190 0 0 {name=C3 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -640 -130 0 0 {name=R3 w=2u l=1.75u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -640 -130 0 0 {name=R3 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -640 -160 0 0 {name=l28 sig_type=std_logic lab=xp}
-C {sg13g2_pr/cap_cmim.sym} -550 -70 0 0 {name=C5 model=cap_cmim w=4.24u l=4.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -550 -70 0 0 {name=C5 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -550 -40 0 0 {name=l29 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -470 -70 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -470 -40 0 0 {name=l30 sig_type=std_logic lab=gnd}
@@ -202,27 +202,27 @@ C {sg13g2_pr/rppd.sym} -380 -70 2 0 {name=R5 w=0.5u l=19.2u model=rppd body=gnd 
 C {devices/lab_pin.sym} -380 -40 0 0 {name=l31 sig_type=std_logic lab=cbias}
 C {devices/lab_pin.sym} -270 -100 0 0 {name=l32 sig_type=std_logic lab=cbp}
 C {sg13g2_pr/cap_cmim.sym} 1540 -190 0 0 {name=C4 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1540 -130 0 0 {name=R4 w=2u l=1.75u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1540 -130 0 0 {name=R4 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1540 -160 0 1 {name=l34 sig_type=std_logic lab=xn}
-C {sg13g2_pr/cap_cmim.sym} 1450 -70 0 0 {name=C6 model=cap_cmim w=4.24u l=4.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1450 -70 0 0 {name=C6 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1450 -40 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1370 -70 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -40 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1280 -70 2 0 {name=R6 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -40 0 1 {name=l37 sig_type=std_logic lab=cbias}
 C {devices/lab_pin.sym} 1170 -100 0 1 {name=l38 sig_type=std_logic lab=cbn}
-C {sg13g2_pr/npn13G2.sym} 470 150 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
-C {sg13g2_pr/npn13G2.sym} 590 150 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 470 150 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 590 150 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=7}
 C {devices/lab_pin.sym} 450 150 0 0 {name=l39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 610 150 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=1.437u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=1.654u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 450 270 0 0 {name=l41 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 450 210 0 0 {name=l42 sig_type=std_logic lab=ts}
 C {sg13g2_pr/npn13G2.sym} -160 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=7}
-C {sg13g2_pr/npn13G2.sym} -40 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} -40 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=7}
 C {devices/lab_pin.sym} -180 150 0 0 {name=l43 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -20 150 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=1.81u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=1.654u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -180 270 0 0 {name=l45 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -180 210 0 0 {name=l46 sig_type=std_logic lab=tc}
 C {sg13g2_pr/rppd.sym} 1160 160 0 0 {name=R9 w=0.5u l=4.59u model=rppd body=gnd spiceprefix=X b=0 m=1}
