@@ -119,7 +119,7 @@ T {CV: eleven varactors, each its own mismatch draw. Own format, because the kit
 T {out of subckt order. bn is on vtune because the kit substrate diode (vj = 0.1 V) stops transients} 1700 -535 0 0 0.2 0.2 {}
 T {above 52 C with the well above the substrate. It only loads vtune, so the tank is not affected.} 1700 -510 0 0 0.2 0.2 {}
 T {C9, C10: 3.6 pF, sized for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
-T {R12, R13: 2 kOhm gate bias from vvar. 625 Ohm settled faster after the ramp but took 1/7 of the tank's loss} 1700 -445 0 0 0.2 0.2 {}
+T {R12, R13: 625 Ohm gate bias from vvar: the gates settle in 4 ns after the ramp. 2 kOhm moved state 0 by 0.6 deg in top} 1700 -445 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
 T {Q1, Q2: switching pair, 0.7 mA each. Nx = 6 for less base resistance noise} 1700 -300 0 0 0.2 0.2 {}
 T {RE1, RE2: 35 Ohm, gm Re = 0.9. Cuts the pair's shot and base noise by 3.6x and keeps the loop gain near 2} 1700 -275 0 0 0.2 0.2 {}
@@ -156,8 +156,8 @@ format="@spiceprefix@name @@G1 @@NW @@G2 @@bn @model w=@w l=@l Nx=@Nx"}
 C {devices/lab_pin.sym} 390 -470 0 0 {name=l3 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 510 -470 0 1 {name=l4 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 450 -420 0 1 {name=l6 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=4u l=30.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=4u l=30.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 290 -500 2 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 290 -530 0 0 {name=l9 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 610 -500 2 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
