@@ -15,7 +15,7 @@ TOLERANCE_HZ = 1e6
 MAX_RUNS = 8
 MAX_STEP_V = 0.6
 # where each corner's search ended last, and the tuning slope near 5.8 GHz at tt
-START_V = {"tt": 1.40, "slow_cold": 1.43, "fast_hot": 1.32}
+START_V = {"tt": 1.21, "slow_cold": 1.41, "fast_hot": 0.98}
 DEFAULT_START_V = 1.40
 SLOPE_HZ_PER_V = 1.0e9
 
