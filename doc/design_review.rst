@@ -219,8 +219,8 @@ Review of the release
 
 A review of the released design read its netlists, benches and logs, reran parts of them with
 other loads, supplies, drives and seeds, and found the cases below. This table holds the ones on
-the LO port, the detector's drive, sign-off time, loop stability and smaller repairs. E2 and E11
-(supply pushing and phase noise) are not built yet.
+the LO port, the detector's drive, supply pushing, phase noise, sign-off time, loop stability and
+smaller repairs.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,20 @@ the LO port, the detector's drive, sign-off time, loop stability and smaller rep
      - Own rows ``zero_crossing_rms`` and ``lo_hd3`` of the top bench, every corner; the loop
        through the capacitor in own rows ``buffer_feedback_*``; pytest ``test_measure``
        (synthetic carriers with a known third harmonic).
+   * - E2
+     - vvar followed a divider of vdd and the cores' base dividers follow vdd. The tune deck at tt
+       gave -543 MHz/V.
+     - high
+     - vvar is a follower on the reference node iref, which vdd does not move, with a collector
+       resistor for V_CE. With vvar held fixed the base dividers gave -0.2 MHz/V against
+       +2.5 MHz/V when held fixed too, so they stay a ratio of vdd. The kick capacitor that tied
+       vdd to iref is folded into the switched kick, and the beta helpers' collectors are
+       filtered, so vdd reaches vvar and vb_vco at -37 dB or less up to 10 GHz. The pushing
+       bench gives +0.22, -1.01 and -0.03 MHz/V at tt, slow_cold and fast_hot (sign-off run of
+       1c82059).
+     - Own row ``supply_pushing`` (at most 50 MHz/V) of the ``pushing`` bench, every corner:
+       the tuning search, then vdd 50 mV either side; pytest ``test_pushing``. The AC figures come
+       from a scratch run of the bias cell, not CI.
    * - E3
      - The pd bench drove the detector at 0.18 V a side and a 0.379 V LO port, while the circuit
        gives about 0.12 V and 0.34 V. At the real drive the worst mismatch sample moved from 3.83
@@ -309,6 +323,18 @@ the LO port, the detector's drive, sign-off time, loop stability and smaller rep
      - The raw reader names the file and the missing points or header line in one line.
      - pytest ``test_truncated_*``, ``test_raw_without_point_count_names_the_line``,
        ``test_missing_raw_names_the_file``.
+   * - E11
+     - Phase noise -98.8 dBc/Hz at 1 MHz, read at vtune 1.25 V: swing 0.24 V, noise factor 9.7,
+       the four Nx = 1 pair transistors of a core and the lag resistors the main sources.
+     - medium
+     - Both pairs degenerated, the switching pair at Nx = 6, the tank at 0.91 nH with eleven
+       varactor rows. The noise factor is 4.7 and the estimate -102.3, -103.8 and -101.2 dBc/Hz
+       at tt, slow_cold and fast_hot at each corner's 5.8 GHz tuning voltage. The ISF cross-check
+       gives -104.5 dBc/Hz at tt (``make isf`` of b98b502). Not met: -108 dBc/Hz. A coupling ratio of 0.32 gave
+       -106.0 dBc/Hz but 9.1 deg of quadrature error under mismatch, and 0.8 gave 3.1 to 3.6 deg,
+       so the ratio stays at 1 and the swing near 0.23 V.
+     - Stretch row ``phase_noise`` (Leeson), every corner, at the searched voltage, in the
+       sign-off run of 1c82059 and CI; ``make isf`` outside CI; pytest ``test_phase_noise`` and ``test_isf``.
 
 Feedback loops and start-up
 ---------------------------

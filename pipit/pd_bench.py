@@ -6,12 +6,13 @@ import sys
 
 from . import bench
 
-# Stand-in amplitudes a side, V (benches/pd.sp, DRIVE). vco_drive gives the tank nodes 0.1222,
-# 0.1272 and 0.1194 V, and vga_drive the LO port 0.377, 0.358 and 0.383 V peak differential.
+# Stand-in amplitudes a side, V (benches/pd.sp, DRIVE). vco_drive gives the tank nodes 0.1146,
+# 0.1223 and 0.1097 V (phase_noise swing at 5.8 GHz), and vga_drive the LO port 0.367, 0.353 and
+# 0.370 V peak differential (top), in the sign-off run of 1c82059.
 DRIVE = {
-    "tt": {"vco_drive": 0.1244, "vga_drive": 0.2154},
-    "slow_cold": {"vco_drive": 0.1297, "vga_drive": 0.2099},
-    "fast_hot": {"vco_drive": 0.1214, "vga_drive": 0.2140},
+    "tt": {"vco_drive": 0.1167, "vga_drive": 0.2096},
+    "slow_cold": {"vco_drive": 0.1247, "vga_drive": 0.2068},
+    "fast_hot": {"vco_drive": 0.1116, "vga_drive": 0.2068},
 }
 # the crossings take the locked corner of their transistors and temperature
 SAME_DRIVE = {"cold_high": "slow_cold", "fast_passives": "slow_cold",

@@ -32,7 +32,7 @@ def text(path):
 
 def read_states(log):
     """Each state's lag behind state 0 (deg), its phase error (deg) and its amplitude (V) from a bench log."""
-    pattern = rf"(?m)^state\s+(\d+): lag\s+({NUMBER}) deg, error\s+({NUMBER}) deg, amplitude\s+({NUMBER}) V$"
+    pattern = rf"(?m)^state\s+(\d+): lag\s+({NUMBER}) deg, error\s+({NUMBER}) deg, amplitude\s+({NUMBER}) V(?:,.*)?$"
     rows = [(int(k), float(lag), float(error), float(amplitude)) for k, lag, error, amplitude in re.findall(pattern, log)]
     if [row[0] for row in rows] != list(range(measure.STATES)):
         raise PlotError(f"expected states 0 to {measure.STATES - 1} once each, found {[row[0] for row in rows]}")

@@ -19,6 +19,12 @@ def test_states_of_a_known_log():
     assert amplitudes[0] == pytest.approx(0.340) and amplitudes[15] == pytest.approx(0.355)
 
 
+def test_states_with_zero_crossings_and_hd3():
+    log = TOP_LOG.replace(" V\n", " V, zero-crossing error  +0.43 deg, HD3  -36.8 dBc\n")
+    lags, errors, amplitudes = plots.read_states(log)
+    assert lags[3] == pytest.approx(68.0) and amplitudes[15] == pytest.approx(0.355)
+
+
 def test_a_missing_or_garbled_state_fails():
     with pytest.raises(plots.PlotError):
         plots.read_states(TOP_LOG.replace("state  5:", "state 5 :"))

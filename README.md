@@ -26,35 +26,35 @@ the summing node's common mode does not move with the code.
 ## Results
 
 Every figure is from ngspice 45 at transistor level, or from the model, logic simulators and flow
-where it says so. The rows come from `signoff run signoff/pipit.toml` in a fresh clone of commit
-d29dc50 with an empty HOME (`bash .ci/run`). That run stopped the ramp bench with a timestep too
-small, which the next commit mends with a 2.5 ps step, so its ramp figure comes from a scratch run
-of the same deck; the crossings and vga_core configurations of that run are not quoted here. The
-CI times below are those of commit 805c954. A sign-off run leaves its figures in
-build/signoff/NAME/spec/values.csv. In every bench that holds vga_core (top, selftest, vm, vco,
-vco_start, model, loops), vga_core is the drawn core as Magic extracts it. The other cells are
-schematics with estimated wire loads, and the pd bench holds no vga_core. Mismatch rows run
-fixed-seed samples at tt. doc/datasheet.md gives the figures of the release before this run.
+where it says so. The rows come from `signoff run signoff/pipit.toml` of commit 1c82059 in the
+working tree, which ended SPEC 60 of 60 passed. The pd bench of that run drove the detector at the
+previous VCO's swing, and its stand-ins now follow the redesigned VCO, so the CI run of the final
+commit holds its figures. The CI times below are those of commit 805c954. A sign-off run leaves its
+figures in build/signoff/NAME/spec/values.csv. In every bench that holds vga_core (top, selftest,
+vm, vco, vco_start, model, loops, phase_noise, pushing), vga_core is the drawn core as Magic
+extracts it. The other cells are schematics with estimated wire loads, and the pd bench holds no
+vga_core. Mismatch rows run fixed-seed samples at tt. doc/datasheet.md gives the figures of the
+release before this run, apart from the rows and paragraphs that name a later run.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | vga_core |
 |---|---|---|---|---|---|---|
 | states at the LO port within 11.25 deg and at least 0.3 V | 16 | 16 | 16 | 16 | top | extracted |
-| RMS phase error over 16 states, from the fit | ≤ 4 deg (≤ 2 at tt, stretch) | 0.24 | 0.24 | 0.28 | top | extracted |
-| RMS phase error over 16 states, from the zero crossings (own row) | ≤ 1.5 deg | 0.75 | 0.84 | 0.75 | top | extracted |
-| third harmonic at the LO port, worst state (own row) | ≤ -30 dBc | -32.8 | -33.9 | -31.3 | top | extracted |
-| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.047 | 0.051 | 0.048 | top | extracted |
-| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.377 | 0.358 | 0.383 | top | extracted |
+| RMS phase error over 16 states, from the fit | ≤ 4 deg (≤ 2 at tt, stretch) | 0.23 | 0.24 | 0.27 | top | extracted |
+| RMS phase error over 16 states, from the zero crossings (own row) | ≤ 1.5 deg | 0.67 | 0.77 | 0.65 | top | extracted |
+| third harmonic at the LO port, worst state (own row) | ≤ -30 dBc | -33.5 | -34.3 | -32.3 | top | extracted |
+| RMS amplitude error over 16 states | ≤ 1.0 dB | 0.049 | 0.050 | 0.050 | top | extracted |
+| smallest LO-port amplitude, peak differential | ≥ 0.3 V | 0.367 | 0.353 | 0.370 | top | extracted |
 | VCO frequency through the states, after the tuning search (own row) | 5.775 to 5.825 GHz | 5.799 | 5.797 | 5.799 | top | extracted |
-| tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.37 to 6.28 | 5.26 to 6.28 | 5.49 to 6.28 | vco | extracted |
+| tuning range over vtune 0 to 2.5 V | 5.725 to 5.875 GHz | 5.44 to 6.42 | 5.32 to 6.34 | 5.59 to 6.54 | vco | extracted |
 | tuning range at the four crossings (own rows, signoff/vco_crossings.toml) | 5.725 to 5.875 GHz | | | | vco | extracted |
-| VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 0.91 | | | vco | extracted |
-| start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 4.7 | 9.9 | 3.4 | vco_start | extracted |
-| self-test phase against the transient's phase | ≤ 5 deg | 0.86 | 1.08 | 0.70 | selftest | extracted |
-| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.793 | 5.791 | 5.793 | selftest | extracted |
-| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.32 | 1.37 | 1.43 | top | extracted |
-| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.32 | 1.37 | 1.43 | selftest | extracted |
-| largest npn13G2 V_CE through the supply ramp at 2.625 V (own row, scratch run at 2.5 ps) | ≤ 1.5 V | | 1.37 | | ramp | extracted |
-| normal-mode power, worst state | ≤ 42 mW | 39.3 | | | top | extracted |
+| VCO quadrature error, worst of 16 mismatch samples | ≤ 3 deg | 1.74 | | | vco | extracted |
+| start-up to 90 % amplitude, Q lagging I | ≤ 100 ns | 8.1 | 9.9 | 6.5 | vco_start | extracted |
+| self-test phase against the transient's phase | ≤ 5 deg | 0.76 | 0.98 | 0.70 | selftest | extracted |
+| VCO frequency through the test sequence (own row) | 5.775 to 5.825 GHz | 5.794 | 5.791 | 5.793 | selftest | extracted |
+| largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.30 | 1.35 | 1.41 | top | extracted |
+| largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.30 | 1.35 | 1.41 | selftest | extracted |
+| largest npn13G2 V_CE through the supply ramp at 2.625 V (own row) | ≤ 1.5 V | | 1.35 | | ramp | extracted |
+| normal-mode power, worst state | ≤ 42 mW | 39.6 | | | top | extracted |
 | largest lv MOS terminal-to-terminal voltage (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | top | extracted |
 | the same in test mode (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | selftest | extracted |
 | vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.80 | | | vm | extracted |
@@ -64,10 +64,11 @@ fixed-seed samples at tt. doc/datasheet.md gives the figures of the release befo
 | detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
 | least phase margin of the thirteen feedback loops (own rows, one a loop) | ≥ 45 deg | 61.0 | 62.0 | 60.5 | loops | extracted |
 | least gain margin of the thirteen loops (own rows, one a loop) | ≥ 10 dB | 11.7 | 12.2 | 12.1 | loops | extracted |
-| model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.19 | | | model | extracted |
-| model's fitted MSB weight over the next bit's, I / Q (own rows) | 1.9 to 2.1 | 1.998 / 2.000 | 1.998 / 2.000 | 1.999 / 2.001 | model | extracted |
-| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.35 | 0.34 | 0.37 | model | model |
-| phase noise at 1 MHz, estimate from .noise and Leeson (stretch, missed) | ≤ -108 dBc/Hz | -98.8 | -98.9 | -98.8 | phase_noise | extracted |
+| model against transistors, RMS of per-state phase differences | ≤ 1.5 deg at tt | 0.21 | | | model | extracted |
+| model's fitted MSB weight over the next bit's, I / Q (own rows) | 1.9 to 2.1 | 1.999 / 2.000 | 1.998 / 2.000 | 1.999 / 2.001 | model | extracted |
+| RMS phase error predicted by the model (own row, stretch) | ≤ 4 deg | 0.35 | 0.33 | 0.37 | model | model |
+| phase noise at 1 MHz at the 5.8 GHz tuning voltage, estimate from .noise and Leeson (stretch, missed) | ≤ -108 dBc/Hz | -102.3 | -103.8 | -101.2 | phase_noise | extracted |
+| VCO supply pushing at the 5.8 GHz tuning voltage, vdd ± 50 mV (own row) | ≤ 50 MHz/V | +0.22 | -1.01 | -0.03 | pushing | extracted |
 | logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | logic | |
 | flow: period, routing violations | ≤ 20 ns, 0 | 20, 0 | | | flow | |
 | flow: worst setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.73 / 0.20 | | | flow | |
@@ -131,9 +132,10 @@ OpenROAD flow are described with their figures in doc/datasheet.md.
 | `make layout-image` | remakes doc/vga_core_layout.png from the GDS |
 | `signoff run signoff/vco_crossings.toml` | the tuning range at the four crossings of the ranges, in CI too |
 | `make table` | runs the model bench at tt and writes the code table from its parameters into rtl/pipit_table.svh, rtl/pipit_table.hex and the vm bench's code sources |
-| `make plots` | the datasheet's plots in doc/ from a sign-off run's folder (`PLOT_RUN`, default build/signoff/pipit) |
+| `make plots` | the datasheet's plots in doc/ from a sign-off run's folder (`PLOT_RUN`, default build/signoff/pipit), with the ISF curve from `ISF_RUN` |
 | `make logic` | the logic bench in Verilator and the reset test in Icarus |
 | `make flow` | pipit_ctrl through the stock OpenROAD flow on sg13g2_stdcell, with its timing at the slow and fast corners |
+| `make isf` | outside CI: the phase noise at 1 MHz at tt from the impulse sensitivity function, into build/isf (`ISF_CELLS` takes a sign-off run's cells.spice, for the extracted vga_core) |
 | `make crossings` | outside CI: the vco, vco_start, vm and pd benches at the four crossings of the ranges and top at the same crossings, into doc/crossings.md |
 | `bash .ci/run` | what CI runs: installs, builds from source, tests, signs off and prints the open items |
 
@@ -202,7 +204,8 @@ corner.
 | vm | vector_modulator on a bench quadrature source, 16 states | 62 ns | 2.6 to 3.3 min | 8 mismatch samples at tt |
 | pd | buffer and phase_detector on bench sources at the corner's VCO swing and LO-port amplitude, en raised on a running part | 390 ns | 2.0 to 2.4 min | 3, and 8 mismatch samples at tt |
 | model | eight DACs at DC on mismatch models, the tuning search on the qvco with its loads, the vector modulator on 21 single-path codes, and at tt the whole top bench beside them | search + 77 ns, and top's run | 4.4 to 7.7 min | 3 |
-| phase_noise | .noise of the biased qvco, AC of its loaded tank, a 30 ns transient | 30 ns | 0.5 to 0.6 min | 3 |
+| phase_noise | tuning search (tune deck), then .noise of the biased qvco, AC of its loaded tank and a 30 ns transient from a powered start, all at the corner's 5.8 GHz voltage | search + 30 ns | 1.5 to 1.7 min | 3 |
+| pushing | tuning search (tune deck), then the tune deck at vdd 50 mV either side of the corner's supply, both at once | search + 2 × 13.5 ns | 1.1 to 1.7 min | 3 |
 | loops | the analog blocks at their operating point, each loop cut at one device terminal: AC double injection from 1 kHz to 200 GHz, then a small current step | one step a loop | 2.0 to 2.9 min | 3 |
 | logic | logic bench in Verilator and reset test in Icarus | | 0.1 min | 1 |
 | flow | pipit_ctrl through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | | 1.2 min | 1 |

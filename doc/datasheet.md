@@ -62,11 +62,12 @@ bench holds it, and the other cells are schematics with estimated wire loads.
 | RMS amplitude error over 16 states | 0.061 | 0.062 | 0.062 | dB | ≤ 1.0 | top | extracted core |
 | Smallest LO-port amplitude, peak differential | 0.335 | 0.343 | 0.343 | V | ≥ 0.3 | top | extracted core |
 | VCO frequency through the states | 5.801 | 5.801 | 5.808 | GHz | 5.775 to 5.825 | top | extracted core |
-| Tuning voltage for 5.8 GHz | 1.32 | 1.40 | 1.44 | V | | top | extracted core |
-| Lowest frequency, vtune 0 V | 5.26 | 5.37 | 5.49 | GHz | ≤ 5.725 | vco | extracted core |
-| Highest frequency, vtune 2.5 V | 6.28 | 6.28 | 6.28 | GHz | ≥ 5.875 | vco | extracted core |
-| VCO quadrature error, worst of 16 mismatch samples | | | 0.91 | deg | ≤ 3 | vco | extracted core |
-| Start-up from the supply ramp, Q lagging I | 3.4 | 4.7 | 9.9 | ns | ≤ 100 | vco_start | extracted core |
+| Tuning voltage for 5.8 GHz (run of 1c82059) | 0.91 | 1.21 | 1.42 | V | | top | extracted core |
+| Lowest frequency, vtune 0 V (run of 1c82059) | 5.32 | 5.44 | 5.59 | GHz | ≤ 5.725 | vco | extracted core |
+| Highest frequency, vtune 2.5 V (run of 1c82059) | 6.34 | 6.42 | 6.54 | GHz | ≥ 5.875 | vco | extracted core |
+| VCO quadrature error, worst of 16 mismatch samples (run of 1c82059) | | | 1.74 | deg | ≤ 3 | vco | extracted core |
+| VCO supply pushing at 5.8 GHz, vdd ± 50 mV (run of 1c82059) | -1.01 | +0.22 | +0.22 | MHz/V | magnitude ≤ 50 (own row) | pushing | extracted core |
+| Start-up from the supply ramp, Q lagging I (run of 1c82059) | 6.5 | 8.1 | 9.9 | ns | ≤ 100 | vco_start | extracted core |
 | Self-test phase against transient phase, worst state | 1.22 | 1.53 | 1.53 | deg | ≤ 5 | selftest | extracted core |
 | Detector phase error alone, worst of 8 mismatch samples | | | 3.83 | deg | ≤ 5 | pd | schematic |
 | Vector modulator RMS phase error, worst of 8 mismatch samples | | | 0.78 | deg | ≤ 1.0 | vm | extracted core |
@@ -75,18 +76,20 @@ bench holds it, and the other cells are schematics with estimated wire loads.
 | Largest npn13G2 V_CE, test mode entered and left | 1.32 | 1.32 | 1.44 | V | ≤ 1.5 | selftest | extracted core |
 | Largest npn13G2 V_CE through the supply ramp, slow_cold at 2.625 V | | | 1.37 | V | ≤ 1.5 | ramp | extracted core |
 | Largest lv MOS terminal-to-terminal voltage | 1.20 | 1.24 | 1.30 | V | ≤ 1.32 | top, selftest | extracted core |
-| Normal-mode power, worst state | 34.3 | 37.8 | 41.6 | mW | ≤ 42 at tt | top | extracted core |
+| Normal-mode power, worst state (run of 1c82059) | 36.3 | 39.6 | 43.1 | mW | ≤ 42 at tt | top | extracted core |
 | Model against transistors, RMS of per-state phase differences | | 0.20 | | deg | ≤ 1.5 at tt | model | model and extracted core |
 | Predicted RMS phase error of the code table | 0.377 | 0.377 | 0.388 | deg | | model | model |
 | Predicted RMS phase error, 99th percentile of 2000 parts | 1.14 | 1.29 | 1.52 | deg | | model | model |
 | Predicted RMS amplitude error, 99th percentile of 2000 parts | 0.15 | 0.17 | 0.20 | dB | | model | model |
-| Phase noise at 1 MHz offset, estimate | -98.9 | -98.8 | -98.8 | dBc/Hz | ≤ -108 (stretch, missed) | phase_noise | model and .noise |
+| Phase noise at 1 MHz offset, Leeson estimate at 5.8 GHz (run of 1c82059) | -103.8 | -102.3 | -101.2 | dBc/Hz | ≤ -108 (stretch, missed) | phase_noise | model and .noise |
+| Phase noise at 1 MHz offset, ISF cross-check at tt (make isf of b98b502) | | -104.5 | | dBc/Hz | | isf | .noise and transient |
 
 The phase rows from the fit describe a mixer that answers to the fundamental of its LO, such as a
 Gilbert cell with a small, linear LO drive. A switching up-converter commutates at the zero
 crossings of lop - lon, and the zero-crossing row describes what it sees. The two rows marked CI
 of d29dc50 come from the design with the LO low-pass and the 15 % larger DAC full scale, and the
-rest of the table from the release before it. The third harmonic of the
+rest of the table from the release before it. Rows marked run of 1c82059 come from `signoff run
+signoff/pipit.toml` of that commit, with vvar taken off the supply and the redesigned VCO cores. The third harmonic of the
 quads' switched currents turns against the fundamental from state to state and moves the
 crossings by up to its relative amplitude in radians. A second-order low-pass in the buffer holds
 it near -32 dBc, so the two phases differ by less than 1 deg in every state.
@@ -224,25 +227,42 @@ every other state the code with the least sum of its squared phase error in degr
 squared amplitude distance from the table's mean in units of 0.25 dB. From the typical parameters
 this rule picks exactly the rounded cosines of the first cut, so the product table did not change.
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis. .noise of the
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The bench first
+searches the tuning voltage for 5.8 GHz at the corner and takes every run there. .noise of the
 qvco at its DC operating point, with each tank shorted by a noiseless 10 mOhm, gives the noise
 current that the active cores add to the tank's own. An AC run of the loaded tank with the cores
-biased off gives its loaded Q and parallel resistance, and a transient gives the swing. Leeson's
-formula then gives the curve. Every pair transistor is held at balance with its full gm, while in
-oscillation each pair passes noise only near its crossings, so the noise factor and the estimate
-are pessimistic in that respect. Noise of the tail mixed down from twice the carrier is left out,
-because .noise cannot mix. The tank and the swing are taken at vtune 1.25 V, where the VCO runs at
-5.57 to 5.75 GHz. At tt the loaded Q is 6.8, the noise factor 9.7 (9.9 dB), the swing 0.24 V peak
-differential and the flicker corner 127 kHz. With a noise factor of 1 the same estimate would give
--108.6 dBc/Hz, so the active cores set the result.
+biased off gives its loaded Q and parallel resistance, and a transient from a powered start gives
+the swing. Leeson's formula then gives the curve. Every pair transistor is held at balance with
+its full gm, while in oscillation each pair passes noise only near its crossings, so the noise
+factor and the estimate are pessimistic in that respect. Noise of the tail mixed down from twice
+the carrier is left out, because .noise cannot mix. At tt (sign-off run of 1c82059, vtune 1.21 V)
+the loaded Q is 6.95, the noise factor 4.7 (6.7 dB), the swing 0.229 V peak differential and the
+flicker corner 29 kHz. With a noise factor of 1 the same estimate would give -109.0 dBc/Hz.
+
+A second estimate at tt, outside CI (`make isf`), uses the impulse sensitivity function. Charge
+impulses of 2 % of q_max (201 fC) into each tank node at 16 points of the cycle give Γ(x), with
+Γ_rms 0.18 a node and 0.37 a tank differentially, and a run at 4 % agrees within 2.6 % RMS. Each
+device's noise from .noise is weighted by sqrt(Ic(x)/Ic_dc) where it follows the collector
+current, and each tank's loss enters as 4kT/Rp. `make isf` of b98b502 with the extracted vga_core
+(the phase_noise run's cells) gives -105.8 dBc/Hz from white noise and -104.5 dBc/Hz with the pairs' flicker noise, against
+-102.3 dBc/Hz from Leeson's formula at the same point. The two tank losses give 24 % of the white
+phase noise and the eight pair transistors 4 to 5 % each. Tail noise mixed down from twice the
+carrier, the noise of the base and lag resistors modulated by the pairs' gm, and correlations
+are left out.
+
+The stretch row uses the Leeson figure. The specification defines the row as an estimate from the
+model and .noise, and the bench runs at every corner in CI. The ISF run is a cross-check at tt that
+says how pessimistic the DC noise factor is. Both miss -108 dBc/Hz. The quadrature row sets the
+coupling ratio at 1, so the cores run off the tank's peak and the swing stays near 0.23 V (Design
+notes, VCO).
 
 ## Limitations
 
 - The self-test reads the DAC weights, not the direction of the VCO. A part whose VCO ran with Q
   leading I would read the same two voltages. The direction is set by the coupling phase shift and
   shown by the start-up bench at every corner.
-- The phase noise is an estimate from .noise and Leeson's formula, and it misses the stretch
-  target of -108 dBc/Hz.
+- The phase noise is an estimate from .noise and Leeson's formula, cross-checked at tt by the
+  impulse sensitivity function, and both miss the stretch target of -108 dBc/Hz.
 - The tank inductor is a lumped model with a Q of 10 at 5.8 GHz, because the PDK has no inductor
   model. The tuning range, swing, start-up and phase noise all rest on it.
 - Only vga_core is drawn and extracted. The VCO, DACs, bias, buffer and detector are schematics
