@@ -333,6 +333,8 @@ smaller repairs.
        gives -104.5 dBc/Hz at tt (``make isf`` of b98b502). Not met: -108 dBc/Hz. A coupling ratio of 0.32 gave
        -106.0 dBc/Hz but 9.1 deg of quadrature error under mismatch, and 0.8 gave 3.1 to 3.6 deg,
        so the ratio stays at 1 and the swing near 0.23 V.
+       Left open: less excess gain at the slow passives' crossing at vtune 0, where the swing
+       still grows at 100 ns (Design notes, VCO).
      - Stretch row ``phase_noise`` (Leeson), every corner, at the searched voltage, in the
        sign-off run of 1c82059 and CI; ``make isf`` outside CI; pytest ``test_phase_noise`` and ``test_isf``.
 

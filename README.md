@@ -27,9 +27,10 @@ the summing node's common mode does not move with the code.
 
 Every figure is from ngspice 45 at transistor level, or from the model, logic simulators and flow
 where it says so. The rows come from `signoff run signoff/pipit.toml` of commit 1c82059 in the
-working tree, which ended SPEC 60 of 60 passed. The pd bench of that run drove the detector at the
-previous VCO's swing, and its stand-ins now follow the redesigned VCO, so the CI run of the final
-commit holds its figures. The CI times below are those of commit 805c954. A sign-off run leaves its
+working tree, which ended SPEC 60 of 60 passed. The fresh-clone `bash .ci/run` of ad7fa8c, which
+also drives the detector bench at the redesigned VCO's swing, gave the same figures except the pd
+row, which comes from it. That CI took 45.4 minutes (spec 30.7, faults 12.7) and ended SIGNOFF
+PASS in every configuration. The CI times below are those of commit 805c954. A sign-off run leaves its
 figures in build/signoff/NAME/spec/values.csv. In every bench that holds vga_core (top, selftest,
 vm, vco, vco_start, model, loops, phase_noise, pushing), vga_core is the drawn core as Magic
 extracts it. The other cells are schematics with estimated wire loads, and the pd bench holds no
@@ -59,7 +60,7 @@ release before this run, apart from the rows and paragraphs that name a later ru
 | the same in test mode (own row) | ≤ 1.32 V | 1.24 | 1.20 | 1.30 | selftest | extracted |
 | vector modulator RMS phase error, worst of 8 mismatch samples (own row) | ≤ 1.0 deg | 0.80 | | | vm | extracted |
 | vector modulator RMS amplitude error, worst of 8 samples (own row) | ≤ 0.5 dB | 0.12 | | | vm | extracted |
-| detector phase against the LO port's at the circuit's drive, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.84 | | | pd | none |
+| detector phase against the LO port's at the circuit's drive, worst of 8 mismatch samples (own row) | ≤ 5 deg | 3.97 | | | pd | none |
 | detector bench V_CE (own row) | ≤ 1.5 V | 1.30 | 1.35 | 1.31 | pd | none |
 | detector bench lv MOS voltage (own row) | ≤ 1.32 V | 1.23 | 1.18 | 1.29 | pd | none |
 | least phase margin of the thirteen feedback loops (own rows, one a loop) | ≥ 45 deg | 61.0 | 62.0 | 60.5 | loops | extracted |

@@ -263,6 +263,9 @@ notes, VCO).
   shown by the start-up bench at every corner.
 - The phase noise is an estimate from .noise and Leeson's formula, cross-checked at tt by the
   impulse sensitivity function, and both miss the stretch target of -108 dBc/Hz.
+- At the slow passives' crossing (ff, 85 C, 2.625 V, wcs passives) and vtune 0 the redesigned VCO
+  has little excess gain: its swing is still growing at 100 ns (0.05 V a side). The bottom of the
+  tuning range at the fast passives' crossing has 0.9 % margin (Design notes, VCO).
 - The tank inductor is a lumped model with a Q of 10 at 5.8 GHz, because the PDK has no inductor
   model. The tuning range, swing, start-up and phase noise all rest on it.
 - Only vga_core is drawn and extracted. The VCO, DACs, bias, buffer and detector are schematics
