@@ -119,6 +119,11 @@ def start_voltage():
     return START_V.get(os.environ.get("SIGNOFF_CORNER", ""), DEFAULT_START_V)
 
 
+def tuning(runner):
+    """Tuning voltage and frequency at 5.8 GHz, from the tune deck's search at the corner."""
+    return search(lambda vtune, step: frequency(runner, vtune, step), start_voltage())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pipit.bench")
     parser.add_argument("bench", choices=["top", "selftest", "ramp"])
@@ -135,7 +140,7 @@ def main(argv=None):
             runner.run("ramp", "ramp")
             figures, states, worst = measure.ramp(runner.folder)
         else:
-            vtune, hertz = search(lambda vtune, step: frequency(runner, vtune, step), start_voltage())
+            vtune, hertz = tuning(runner)
             runner.run(args.bench, args.bench, vtune_set=vtune)
             figures, states, worst = getattr(measure, args.bench)(runner.folder, *timing)
             figures = {"vtune_v": vtune, "search_f_ghz": hertz / 1e9, **figures}

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, raw
-from .bench import ROOT, BenchError, Runner, frequency, search, start_voltage
+from .bench import ROOT, BenchError, Runner, tuning
 from .model import BOLTZMANN
-from .phase_noise import NoiseError, read_impedance, tank, temperature, write_curve
+from .phase_noise import NoiseError, device_noise, read_impedance, tank, temperature, write_curve
 
 CELLS = ("bias", "vco_core", "vga_core", "dac", "buffer", "pd_mixer")
 MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ",
@@ -204,11 +204,8 @@ def alpha(time, current, edges, dc, points=GRID):
 # NOISE SOURCES
 def noise_parts(vectors):
     """Density (A^2/Hz) of each noise part at the tank: a BJT's parts one by one, any other device whole."""
-    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
-    names = {name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    gain, names, totals = device_noise(vectors)
     start = len("onoise_")
-    totals = [name for name in names
-              if not any(name[:start + match.start()] in names for match in re.finditer("_", name[start:]))]
     parts = {}
     for total in totals:
         device = total[start:]
@@ -302,7 +299,7 @@ def main(argv=None):
 
         # TUNING
         searcher = runner_in(folder / "search")
-        vtune, search_hz = search(lambda volts, step: frequency(searcher, volts, step), start_voltage())
+        vtune, search_hz = tuning(searcher)
         swings = {name: swing(folder / "search" / "tune.raw", nodes) for name, nodes in TANKS.items()}
 
         # TANK AND NOISE

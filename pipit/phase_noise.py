@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import nnls
 
 from . import measure, raw
-from .bench import BenchError, Runner, frequency, search, start_voltage
+from .bench import BenchError, Runner, tuning
 from .model import BOLTZMANN, leeson_dbc_hz
 
 CARRIER_HZ = 5.8e9
@@ -83,15 +83,21 @@ def noise_factor(density_a2_hz, rp_ohm, temp_c):
     return density_a2_hz / (4 * BOLTZMANN * (temp_c + 273.15) / rp_ohm)
 
 
-def contributions(vectors, at_hz):
-    """Each block's share of the noise current at at_hz, largest first."""
-    hertz = vectors["frequency"]
+def device_noise(vectors):
+    """The output-to-input gain, every device noise vector's name, and the names of the devices' totals."""
     gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
     names = {name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
     # a device's parts carry its total's name with an underscore suffix
     start = len("onoise_")
     totals = [name for name in names
               if not any(name[:start + match.start()] in names for match in re.finditer("_", name[start:]))]
+    return gain, names, totals
+
+
+def contributions(vectors, at_hz):
+    """Each block's share of the noise current at at_hz, largest first."""
+    hertz = vectors["frequency"]
+    gain, _, totals = device_noise(vectors)
     shares = {}
     for name in totals:
         path = name.split("_", 1)[1].split(".")
@@ -128,11 +134,6 @@ def read_curve(path):
     if table.shape[1] != 2 or len(table) < 2:
         raise NoiseError(f"{path}: expected offset and level columns")
     return table[:, 0], table[:, 1]
-
-
-def tuning(runner):
-    """Tuning voltage and frequency at 5.8 GHz, from the tune deck's search at the corner."""
-    return search(lambda vtune, step: frequency(runner, vtune, step), start_voltage())
 
 
 def main():

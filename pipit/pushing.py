@@ -1,7 +1,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .bench import BenchError, Runner, frequency, search, start_voltage
+from .bench import BenchError, Runner, frequency, tuning
 
 STEP_V = 0.05
 
@@ -9,7 +9,7 @@ STEP_V = 0.05
 def main():
     try:
         runner = Runner()
-        vtune, hertz = search(lambda vtune, step: frequency(runner, vtune, step), start_voltage())
+        vtune, hertz = tuning(runner)
 
         # SUPPLY STEPS
         # both runs start from the same kick and noise seed as the search, so only vdd differs
