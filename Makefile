@@ -46,12 +46,12 @@ layout-image: doc/vga_core_layout.png
 doc/vga_core_layout.png: $(GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
-# datasheet plots from a sign-off run's folder, the phase-noise curves from PN_RUN if given, and the
+# datasheet plots from a sign-off run's folder (PLOT_LABEL names the run), the phase-noise curves from PN_RUN if given, and the
 # ISF curve of a make isf run from ISF_RUN if given
 .PHONY: plots
 PLOT_RUN ?= build/signoff/pipit
 plots:
-	$(PYTHON) -m pipit.plots $(PLOT_RUN) --out doc $(if $(PN_RUN),--phase-noise $(PN_RUN)) $(if $(ISF_RUN),--isf $(ISF_RUN))
+	$(PYTHON) -m pipit.plots $(PLOT_RUN) --out doc $(if $(PLOT_LABEL),--label "$(PLOT_LABEL)") $(if $(PN_RUN),--phase-noise $(PN_RUN)) $(if $(ISF_RUN),--isf $(ISF_RUN))
 
 # outside CI: phase noise at 1 MHz from the impulse sensitivity function at tt, into build/isf, on the
 # schematics or on the cells of a sign-off run (ISF_CELLS, such as a phase_noise run's cells.spice)

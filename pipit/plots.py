@@ -67,11 +67,18 @@ def read_timing(command):
     return timing
 
 
-def vga_core_source(cells):
-    """How a bench holds vga_core, from the cells it ran."""
-    if not re.search(r"(?im)^\.subckt\s+vga_core\b", cells):
-        return None
-    return "extracted vga_core" if re.search(r"(?im)^\*\s*vga_core, extracted", cells) else "schematic vga_core"
+def cell_sources(cells):
+    """Which cells a bench held extracted and which as schematics, from the cells it ran."""
+    names = re.findall(r"(?im)^\.subckt\s+(\S+)", cells)
+    extracted = set(re.findall(r"(?im)^\*\s*(\S+), extracted", cells))
+    drawn = [name for name in names if name in extracted]
+    schematic = [name for name in names if name not in extracted]
+    parts = []
+    if drawn:
+        parts.append("extracted " + ", ".join(drawn))
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    return "; ".join(parts) or None
 
 
 def detector_phases(vectors, first, dwell, settle):
@@ -118,7 +125,7 @@ class Run:
         cell = ""
         if source:
             cells = text(self.bench(bench, CORNERS[0]) / "cells.spice")
-            cell = f", {vga_core_source(cells) or 'no vga_core'}"
+            cell = f"\n{cell_sources(cells) or 'no cells'}"
         return f"{self.label}, {bench}, {' / '.join(CORNERS)}{cell}"
 
 

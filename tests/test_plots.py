@@ -50,10 +50,11 @@ def test_timing_of_a_command_line():
         plots.read_timing("python3 -m pipit.bench selftest --first 44e-9 --dwell 6e-9")
 
 
-def test_vga_core_source():
-    assert plots.vga_core_source("* vga_core, extracted by Magic\n.subckt vga_core ip in\n") == "extracted vga_core"
-    assert plots.vga_core_source(".subckt vga_core ip in\n") == "schematic vga_core"
-    assert plots.vga_core_source(".subckt bias iref\n") is None
+def test_cell_sources():
+    cells = "* vga_core, extracted by Magic\n.subckt vga_core ip in\n.ends\n.subckt bias iref\n.ends\n"
+    assert plots.cell_sources(cells) == "extracted vga_core; schematic bias"
+    assert plots.cell_sources(".subckt vga_core ip in\n") == "schematic vga_core"
+    assert plots.cell_sources("* nothing\n") is None
 
 
 def test_detector_phases_of_known_levels():
