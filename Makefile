@@ -53,6 +53,12 @@ PLOT_RUN ?= build/signoff/pipit
 plots:
 	$(PYTHON) -m pipit.plots $(PLOT_RUN) --out doc $(if $(PLOT_LABEL),--label "$(PLOT_LABEL)") $(if $(PN_RUN),--phase-noise $(PN_RUN)) $(if $(ISF_RUN),--isf $(ISF_RUN))
 
+# the figure tables of the datasheet and README from the sign-off runs under SIGNOFF_RUNS, named by PLOT_LABEL
+.PHONY: datasheet
+SIGNOFF_RUNS ?= build/signoff
+datasheet:
+	$(PYTHON) -m pipit.datasheet $(SIGNOFF_RUNS) --label "$(or $(PLOT_LABEL),signoff run in $(SIGNOFF_RUNS))"
+
 # outside CI: phase noise at 1 MHz from the impulse sensitivity function at tt, into build/isf, on the
 # schematics or on the cells of a sign-off run (ISF_CELLS, such as a phase_noise run's cells.spice)
 .PHONY: isf
