@@ -59,14 +59,18 @@ class Runner:
             body, count = re.subn(rf"(?m)^(\.param .*\b{key})=\S+", rf"\g<1>={value:.6g}", body)
             if count != 1:
                 raise BenchError(f"benches/{bench}.sp has no .param {key}")
+        return self.simulate(name, f"{lines[0]}\n.include {self.header}\n.include {self.cells}\n{body}\n")
+
+    def simulate(self, name, deck_text, timeout=None):
+        """Write NAME.sp, run it in ngspice in the corner's folder and return its log."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"{lines[0]}\n.include {self.header}\n.include {self.cells}\n{body}\n")
+        deck.write_text(deck_text)
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                                  stdout=out, stderr=subprocess.STDOUT)
+                                  stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
         text = log.read_text(errors="replace")
-        failed = re.search(r"(?im)^.*(error|aborted|timestep too small).*$", text)
+        failed = re.search(r"(?im)^.*(error|aborted|timestep too small|transient op).*$", text)
         if done.returncode or failed:
             raise BenchError(f"{deck.name} failed: {failed[0].strip() if failed else f'exit {done.returncode}'}")
         return text

@@ -251,22 +251,10 @@ class LoopBench:
         return f"v({loop.path}.loop_{loop.name})", f"i(v.{loop.path}.vloop_{loop.name})"
 
     def _run(self, name, cells, control):
-        folder = self.runner.folder
-        (folder / f"{name}_cells.spice").write_text(cells)
-        deck = folder / f"{name}.sp"
-        deck.write_text(f"{self.title}\n.include {self.runner.header}\n.include {name}_cells.spice\n"
-                        f"{self.body}\n"
-                        f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
-        log = folder / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=self.runner.environment,
-                                  stdout=out, stderr=subprocess.STDOUT, timeout=600)
-        text = log.read_text(errors="replace")
-        failed = re.search(r"(?im)^.*(error|aborted|timestep too small|transient op).*$", text)
-        if done.returncode or failed:
-            reason = failed[0].strip() if failed else f"exit {done.returncode}"
-            raise BenchError(f"{deck.name} failed: {reason}")
-        return text
+        (self.runner.folder / f"{name}_cells.spice").write_text(cells)
+        deck = (f"{self.title}\n.include {self.runner.header}\n.include {name}_cells.spice\n{self.body}\n"
+                f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        return self.runner.simulate(name, deck, timeout=600)
 
     def small_signal(self, loop):
         cells, moved = instrument(self.cells, loop)

@@ -62,3 +62,25 @@ def test_crossings_lists_printed_figures(tmp_path, capsys):
     assert "| amplitude_rms_db | not printed |" in out
     (folder / "spec" / "vm" / "cold_high").mkdir()
     assert crossings.main(["first", str(folder)]) == 1
+
+
+def runner_in(folder, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    return bench.Runner()
+
+
+def test_simulate_returns_the_log(tmp_path, monkeypatch):
+    runner = runner_in(tmp_path, monkeypatch)
+    deck = "divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    assert "v(b) = 1" in runner.simulate("divider", deck, timeout=60)
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    runner = runner_in(tmp_path, monkeypatch)
+    deck = "broken\nV1 a 0 2\nR1 a 0 nosuchmodel_value\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError):
+        runner.simulate("broken", deck, timeout=60)
