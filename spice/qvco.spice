@@ -6,6 +6,19 @@ XLQ qp qn vdd tank_inductor
 
 * CORES
 * I follows Q with the same sign and Q follows I inverted, so Q lags I
-XI ip in qp qn vtune vvar vb vdd gnd vco_core
-XQ qp qn in ip vtune vvar vb vdd gnd vco_core
+XI ip in qp qn vb vdd gnd vco_core
+XQ qp qn in ip vb vdd gnd vco_core
+XVI ip in vtune vvar gnd vco_varactor
+XVQ qp qn vtune vvar gnd vco_varactor
+
+* WIRING
+* estimated, equal on every tank node
+XCIP_TANK ip gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
+XCIN_TANK in gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
+XCQP_TANK qp gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
+XCQN_TANK qn gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
+XCIP_LOAD ip gnd cparasitic C=10f  ; route to vga_core and the detector
+XCIN_LOAD in gnd cparasitic C=10f  ; route to vga_core and the detector
+XCQP_LOAD qp gnd cparasitic C=10f  ; route to vga_core and the detector
+XCQN_LOAD qn gnd cparasitic C=10f  ; route to vga_core and the detector
 .ends qvco

@@ -16,25 +16,6 @@ N 900 -530 900 -400 {}
 N 900 -400 900 -260 {}
 N 900 -260 900 -160 {}
 N 900 -160 900 -130 {}
-N 0 -530 80 -530 {}
-N 900 -530 820 -530 {}
-N 80 -470 140 -470 {}
-N 140 -470 290 -470 {}
-N 290 -470 390 -470 {}
-N 390 -470 410 -470 {}
-N 490 -470 510 -470 {}
-N 510 -470 610 -470 {}
-N 610 -470 760 -470 {}
-N 760 -470 820 -470 {}
-N 450 -500 450 -530 {}
-N 450 -440 450 -420 {}
-N 140 -410 140 -370 {}
-N 760 -410 760 -370 {}
-N 140 -370 450 -370 {}
-N 450 -370 760 -370 {}
-N 450 -370 450 -330 {}
-N 0 -400 -60 -400 {}
-N 900 -400 960 -400 {}
 N 40 -100 120 -100 {}
 N 120 -100 200 -100 {}
 N 200 -100 330 -100 {}
@@ -113,21 +94,28 @@ N 1380 250 1380 100 {}
 N 1380 100 1300 100 {}
 N -760 -720 -700 -720 {}
 N -760 -680 -700 -680 {}
+N 20 530 20 500 {}
+N -20 560 -60 560 {}
+N 20 590 20 620 {}
+N 320 530 320 500 {}
+N 280 560 240 560 {}
+N 320 590 320 620 {}
+N 620 530 620 500 {}
+N 580 560 540 560 {}
+N 620 590 620 620 {}
+N 920 530 920 500 {}
+N 880 560 840 560 {}
+N 920 590 920 620 {}
 T {QUADRATURE VCO CORE} -760 -840 0 0 0.5 0.5 {}
 T {TANK} 60 -760 0 0 0.3 0.3 {}
-T {CV: eleven varactors, each its own mismatch draw. Own format, because the kit symbol lists its pins} 1700 -560 0 0 0.2 0.2 {}
-T {out of subckt order. bn is on vtune because the kit substrate diode (vj = 0.1 V) stops transients} 1700 -535 0 0 0.2 0.2 {}
-T {above 52 C with the well above the substrate. It only loads vtune, so the tank is not affected.} 1700 -510 0 0 0.2 0.2 {}
-T {C9, C10: 3.6 pF, sized for a tuning range that spans the passives' spread} 1700 -470 0 0 0.2 0.2 {}
-T {R12, R13: 625 Ohm gate bias from vvar: the gates settle in 4 ns after the ramp. 2 kOhm moved state 0 by 0.6 deg in top} 1700 -445 0 0 0.2 0.2 {}
 T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
-T {Q1, Q2: switching pair, 0.7 mA each. Nx = 6 for less base resistance noise} 1700 -300 0 0 0.2 0.2 {}
+T {Q1, Q2: switching pair, 0.7 mA each. Nx = 6 a side for less base resistance noise, as two Nx = 3 halves in a cross} 1700 -300 0 0 0.2 0.2 {}
 T {RE1, RE2: 35 Ohm, gm Re = 0.9. Cuts the pair's shot and base noise by 3.6x and keeps the loop gain near 2} 1700 -275 0 0 0.2 0.2 {}
 T {C1, C2: 300 fF AC cross coupling} 1700 -250 0 0 0.2 0.2 {}
 T {R1, R2: 10k from the vdd - 0.4 V bias} 1700 -225 0 0 0.2 0.2 {}
-T {Q3, Q4: coupling pair, 0.7 mA each (coupling ratio 1), driven from the other core. At a ratio of} 1700 -200 0 0 0.2 0.2 {}
-T {0.3 the quadrature error of the mismatch run reached 9 deg, and at 0.8 it was 3.1 to 3.6 deg} 1700 -175 0 0 0.2 0.2 {}
-T {RE3, RE4: 74 Ohm, gm Re = 2, so R3 and R4 are heard less} 1700 -150 0 0 0.2 0.2 {}
+T {Q3, Q4: coupling pair, 0.7 mA each (coupling ratio 1), two Nx = 1 halves a side in a cross. At a ratio of} 1700 -200 0 0 0.2 0.2 {}
+T {0.3 the quadrature error of the mismatch run reached 9 deg, and at 0.8 it was 3.1 to 3.6 deg. Driven from the other core} 1700 -175 0 0 0.2 0.2 {}
+T {RE3, RE4: 74 Ohm, gm Re = 2, so R3 and R4 are heard less. 2.7 um wide at the PCell's shortest rppd, 0.5 um} 1700 -150 0 0 0.2 0.2 {}
 T {C3, C4: DC block from the other core} 1700 -125 0 0 0.2 0.2 {}
 T {R3, R4: about 30 deg lag with C5 and the base, so Q lags I} 1700 -100 0 0 0.2 0.2 {}
 T {C5, C6: phase lag C.  R5, R6: 10k from the vdd - 0.25 V bias} 1700 -75 0 0 0.2 0.2 {}
@@ -144,30 +132,11 @@ C {devices/iopin.sym} 0 -700 3 0 {name=p1 lab=tp}
 C {devices/iopin.sym} 900 -700 3 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -740 -220 0 0 {name=p27 lab=cp}
 C {devices/ipin.sym} 1640 -220 0 1 {name=p33 lab=cn}
-C {devices/ipin.sym} 450 -530 1 0 {name=p5 lab=vtune}
-C {devices/ipin.sym} 450 -330 3 0 {name=p7 lab=vvar}
 C {devices/ipin.sym} 250 380 3 0 {name=p47 lab=vb}
 C {devices/iopin.sym} -760 -720 0 1 {name=p52 lab=vdd}
 C {devices/iopin.sym} -760 -680 0 1 {name=p54 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 80 -500 0 0 {name=C9 model=cap_cmim w=49.1u l=49.1u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 820 -500 0 0 {name=C10 model=cap_cmim w=49.1u l=49.1u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 450 -470 0 1 {name=CV[10:0] model=sg13_hv_svaricap w=9.74u l=0.8u Nx=8 spiceprefix=X
-format="@spiceprefix@name @@G1 @@NW @@G2 @@bn @model w=@w l=@l Nx=@Nx"}
-C {devices/lab_pin.sym} 390 -470 0 0 {name=l3 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 510 -470 0 1 {name=l4 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 450 -420 0 1 {name=l6 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -440 2 0 {name=R12 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 -440 2 0 {name=R13 w=4u l=9.46u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 290 -500 2 0 {name=CP9 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 290 -530 0 0 {name=l9 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 610 -500 2 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 610 -530 0 1 {name=l10 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -60 -370 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -60 -340 0 0 {name=l12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 -370 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 960 -340 0 1 {name=l13 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
-C {sg13g2_pr/npn13G2.sym} 880 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 20 -100 0 1 {name=Q1A model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 880 -100 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C1 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C2 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 330 -100 0 0 {name=l14 sig_type=std_logic lab=bp}
@@ -184,8 +153,8 @@ C {devices/lab_pin.sym} 900 -100 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l21 sig_type=std_logic lab=es}
 C {sg13g2_pr/cap_cpara.sym} 400 110 0 0 {name=CP7 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1100 -100 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1100 -100 0 1 {name=Q4A model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l24 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 960 70 0 0 {name=CP8 model=cparasitic C=10f spiceprefix=X}
@@ -238,9 +207,30 @@ C {devices/lab_pin.sym} -700 -720 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 -680 0 1 {name=l55 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 0 -40 0 0 {name=RE1 w=2u l=8.71u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 900 -40 0 0 {name=RE2 w=2u l=8.71u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -180 -40 0 0 {name=RE3 w=2u l=0.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 -40 0 0 {name=RE4 w=2u l=0.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -40 0 0 {name=RE3 w=2.7u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -40 0 0 {name=RE4 w=2.7u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l56 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l57 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} -180 -70 0 0 {name=l58 sig_type=std_logic lab=e3}
 C {devices/lab_pin.sym} 1080 -70 0 1 {name=l59 sig_type=std_logic lab=e4}
+T {QUAD HALVES: the second device of each pair, placed across the cross from the first} -60 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 560 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=3}
+C {devices/lab_pin.sym} 20 500 0 1 {name=lq0c sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} -60 560 0 0 {name=lq0b sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 20 620 0 1 {name=lq0e sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 20 560 0 1 {name=lq0s sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 300 560 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=3}
+C {devices/lab_pin.sym} 320 500 0 1 {name=lq1c sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 240 560 0 0 {name=lq1b sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 320 620 0 1 {name=lq1e sig_type=std_logic lab=e2}
+C {devices/lab_pin.sym} 320 560 0 1 {name=lq1s sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 560 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 500 0 1 {name=lq2c sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 540 560 0 0 {name=lq2b sig_type=std_logic lab=cbp}
+C {devices/lab_pin.sym} 620 620 0 1 {name=lq2e sig_type=std_logic lab=e3}
+C {devices/lab_pin.sym} 620 560 0 1 {name=lq2s sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 900 560 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 500 0 1 {name=lq3c sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 840 560 0 0 {name=lq3b sig_type=std_logic lab=cbn}
+C {devices/lab_pin.sym} 920 620 0 1 {name=lq3e sig_type=std_logic lab=e4}
+C {devices/lab_pin.sym} 920 560 0 1 {name=lq3s sig_type=std_logic lab=gnd}
