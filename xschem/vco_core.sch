@@ -36,7 +36,6 @@ N 0 -10 0 0 {}
 N 0 0 450 0 {}
 N 450 0 900 0 {}
 N 900 0 900 -10 {}
-N 450 80 400 80 {}
 N -180 -130 -180 -160 {}
 N -180 -160 0 -160 {}
 N 1080 -130 1080 -160 {}
@@ -108,7 +107,6 @@ N 880 560 840 560 {}
 N 920 590 920 620 {}
 T {QUADRATURE VCO CORE} -760 -840 0 0 0.5 0.5 {}
 T {TANK} 60 -760 0 0 0.3 0.3 {}
-T {CP: estimated wire loads} 1700 -370 0 0 0.2 0.2 {}
 T {Q1, Q2: switching pair, 0.7 mA each. Nx = 6 a side for less base resistance noise, as two Nx = 3 halves in a cross} 1700 -300 0 0 0.2 0.2 {}
 T {RE1, RE2: 35 Ohm, gm Re = 0.9. Cuts the pair's shot and base noise by 3.6x and keeps the loop gain near 2} 1700 -275 0 0 0.2 0.2 {}
 T {C1, C2: 300 fF AC cross coupling} 1700 -250 0 0 0.2 0.2 {}
@@ -144,39 +142,27 @@ C {devices/lab_pin.sym} 570 -100 0 1 {name=l15 sig_type=std_logic lab=bn}
 C {sg13g2_pr/rppd.sym} 200 -70 2 0 {name=R1 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 -70 2 0 {name=R2 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 450 -40 0 1 {name=l16 sig_type=std_logic lab=sbias}
-C {sg13g2_pr/cap_cpara.sym} 120 -70 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 120 -40 0 0 {name=l17 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 780 -70 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 780 -40 0 1 {name=l18 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 900 -100 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l21 sig_type=std_logic lab=es}
-C {sg13g2_pr/cap_cpara.sym} 400 110 0 0 {name=CP7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 140 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1100 -100 0 1 {name=Q4A model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 70 0 0 {name=CP8 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 960 100 0 1 {name=l25 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1080 40 0 1 {name=l26 sig_type=std_logic lab=ec}
 C {sg13g2_pr/cap_cmim.sym} -640 -190 0 0 {name=C3 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -640 -130 0 0 {name=R3 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -640 -130 0 0 {name=R3 w=2u l=0.965u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -640 -160 0 0 {name=l28 sig_type=std_logic lab=xp}
 C {sg13g2_pr/cap_cmim.sym} -550 -70 0 0 {name=C5 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -550 -40 0 0 {name=l29 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -470 -70 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -470 -40 0 0 {name=l30 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} -380 -70 2 0 {name=R5 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -380 -40 0 0 {name=l31 sig_type=std_logic lab=cbias}
 C {devices/lab_pin.sym} -270 -100 0 0 {name=l32 sig_type=std_logic lab=cbp}
 C {sg13g2_pr/cap_cmim.sym} 1540 -190 0 0 {name=C4 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1540 -130 0 0 {name=R4 w=2u l=0.964u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1540 -130 0 0 {name=R4 w=2u l=0.965u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1540 -160 0 1 {name=l34 sig_type=std_logic lab=xn}
 C {sg13g2_pr/cap_cmim.sym} 1450 -70 0 0 {name=C6 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1450 -40 0 1 {name=l35 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1370 -70 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1370 -40 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1280 -70 2 0 {name=R6 w=0.5u l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -40 0 1 {name=l37 sig_type=std_logic lab=cbias}
 C {devices/lab_pin.sym} 1170 -100 0 1 {name=l38 sig_type=std_logic lab=cbn}
@@ -184,14 +170,14 @@ C {sg13g2_pr/npn13G2.sym} 470 150 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/npn13G2.sym} 590 150 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=7}
 C {devices/lab_pin.sym} 450 150 0 0 {name=l39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 610 150 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=1.654u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 240 0 0 {name=R7 w=2u l=1.655u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 450 270 0 0 {name=l41 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 450 210 0 0 {name=l42 sig_type=std_logic lab=ts}
 C {sg13g2_pr/npn13G2.sym} -160 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/npn13G2.sym} -40 150 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=7}
 C {devices/lab_pin.sym} -180 150 0 0 {name=l43 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -20 150 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=1.654u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 240 0 0 {name=R8 w=2u l=1.655u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -180 270 0 0 {name=l45 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -180 210 0 0 {name=l46 sig_type=std_logic lab=tc}
 C {sg13g2_pr/rppd.sym} 1160 160 0 0 {name=R9 w=0.5u l=4.59u model=rppd body=gnd spiceprefix=X b=0 m=1}
