@@ -28,8 +28,8 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $(<F)
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# the DAC netlist carries its bit driver's subcircuit
-build/xschem/dac.spice: xschem/dac_driver.sch xschem/dac_driver.sym
+# the DAC logic netlist carries its bit driver's subcircuit
+build/xschem/dac_logic.spice: xschem/dac_driver.sch xschem/dac_driver.sym
 
 $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv rtl/pipit_table.svh
 	@mkdir -p $(@D)

@@ -13,7 +13,7 @@ from .bench import ROOT, BenchError, Runner, tuning
 from .model import BOLTZMANN
 from .phase_noise import NoiseError, device_noise, read_impedance, tank, temperature, write_curve
 
-CELLS = ("bias", "vco_core", "vga_core", "dac", "buffer", "pd_mixer")
+CELLS = ("bias", "vco_core", "vga_core", "dac", "dac_logic", "buffer", "pd_mixer")
 MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ",
           "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")
 TANKS = {"I": ("ip", "in"), "Q": ("qp", "qn")}

@@ -4,30 +4,18 @@ K {}
 V {}
 S {}
 E {}
-N -20 20 -20 100 {}
 N -20 100 -20 250 {}
 N 20 250 70 250 {}
-N 120 20 120 100 {}
 N 120 100 120 250 {}
 N 160 250 210 250 {}
-N 300 20 300 100 {}
 N 300 100 300 250 {}
 N 340 250 390 250 {}
-N 440 20 440 100 {}
 N 440 100 440 250 {}
 N 480 250 530 250 {}
 N 20 220 20 160 {}
 N 160 220 160 190 {}
 N 340 220 340 160 {}
 N 480 220 480 190 {}
-N 210 20 210 60 {}
-N 210 -180 210 -200 {}
-N -80 -120 -100 -120 {}
-N -100 -120 -100 -260 {}
-N -80 -80 -120 -80 {}
-N -120 -80 -120 -280 {}
-N -80 -40 -140 -40 {}
-N -140 -40 -140 -360 {}
 N 20 280 20 310 {}
 N 20 310 90 310 {}
 N 90 310 160 310 {}
@@ -46,30 +34,18 @@ N 370 420 350 420 {}
 N 350 420 350 500 {}
 N 410 450 410 475 {}
 N 410 420 460 420 {}
-N 660 20 660 100 {}
 N 660 100 660 250 {}
 N 700 250 750 250 {}
-N 800 20 800 100 {}
 N 800 100 800 250 {}
 N 840 250 890 250 {}
-N 980 20 980 100 {}
 N 980 100 980 250 {}
 N 1020 250 1070 250 {}
-N 1120 20 1120 100 {}
 N 1120 100 1120 250 {}
 N 1160 250 1210 250 {}
 N 700 220 700 160 {}
 N 840 220 840 190 {}
 N 1020 220 1020 160 {}
 N 1160 220 1160 190 {}
-N 890 20 890 60 {}
-N 890 -180 890 -200 {}
-N 600 -120 580 -120 {}
-N 580 -120 580 -260 {}
-N 600 -80 560 -80 {}
-N 560 -80 560 -280 {}
-N 600 -40 540 -40 {}
-N 540 -40 540 -360 {}
 N 700 280 700 310 {}
 N 700 310 770 310 {}
 N 770 310 840 310 {}
@@ -88,30 +64,18 @@ N 1050 420 1030 420 {}
 N 1030 420 1030 500 {}
 N 1090 450 1090 475 {}
 N 1090 420 1140 420 {}
-N 1340 20 1340 100 {}
 N 1340 100 1340 250 {}
 N 1380 250 1430 250 {}
-N 1480 20 1480 100 {}
 N 1480 100 1480 250 {}
 N 1520 250 1570 250 {}
-N 1660 20 1660 100 {}
 N 1660 100 1660 250 {}
 N 1700 250 1750 250 {}
-N 1800 20 1800 100 {}
 N 1800 100 1800 250 {}
 N 1840 250 1890 250 {}
 N 1380 220 1380 160 {}
 N 1520 220 1520 190 {}
 N 1700 220 1700 160 {}
 N 1840 220 1840 190 {}
-N 1570 20 1570 60 {}
-N 1570 -180 1570 -200 {}
-N 1280 -120 1260 -120 {}
-N 1260 -120 1260 -260 {}
-N 1280 -80 1240 -80 {}
-N 1240 -80 1240 -280 {}
-N 1280 -40 1220 -40 {}
-N 1220 -40 1220 -360 {}
 N 1380 280 1380 310 {}
 N 1380 310 1450 310 {}
 N 1450 310 1520 310 {}
@@ -130,30 +94,18 @@ N 1730 420 1710 420 {}
 N 1710 420 1710 500 {}
 N 1770 450 1770 475 {}
 N 1770 420 1820 420 {}
-N 2020 20 2020 100 {}
 N 2020 100 2020 250 {}
 N 2060 250 2110 250 {}
-N 2160 20 2160 100 {}
 N 2160 100 2160 250 {}
 N 2200 250 2250 250 {}
-N 2340 20 2340 100 {}
 N 2340 100 2340 250 {}
 N 2380 250 2430 250 {}
-N 2480 20 2480 100 {}
 N 2480 100 2480 250 {}
 N 2520 250 2570 250 {}
 N 2060 220 2060 160 {}
 N 2200 220 2200 190 {}
 N 2380 220 2380 160 {}
 N 2520 220 2520 190 {}
-N 2250 20 2250 60 {}
-N 2250 -180 2250 -200 {}
-N 1960 -120 1940 -120 {}
-N 1940 -120 1940 -260 {}
-N 1960 -80 1920 -80 {}
-N 1920 -80 1920 -280 {}
-N 1960 -40 1900 -40 {}
-N 1900 -40 1900 -360 {}
 N 2060 280 2060 310 {}
 N 2060 310 2130 310 {}
 N 2130 310 2200 310 {}
@@ -172,30 +124,18 @@ N 2410 420 2390 420 {}
 N 2390 420 2390 500 {}
 N 2450 450 2450 475 {}
 N 2450 420 2500 420 {}
-N 2700 20 2700 100 {}
 N 2700 100 2700 250 {}
 N 2740 250 2790 250 {}
-N 2840 20 2840 100 {}
 N 2840 100 2840 250 {}
 N 2880 250 2930 250 {}
-N 3020 20 3020 100 {}
 N 3020 100 3020 250 {}
 N 3060 250 3110 250 {}
-N 3160 20 3160 100 {}
 N 3160 100 3160 250 {}
 N 3200 250 3250 250 {}
 N 2740 220 2740 160 {}
 N 2880 220 2880 190 {}
 N 3060 220 3060 160 {}
 N 3200 220 3200 190 {}
-N 2930 20 2930 60 {}
-N 2930 -180 2930 -200 {}
-N 2640 -120 2620 -120 {}
-N 2620 -120 2620 -260 {}
-N 2640 -80 2600 -80 {}
-N 2600 -80 2600 -280 {}
-N 2640 -40 2580 -40 {}
-N 2580 -40 2580 -360 {}
 N 2740 280 2740 310 {}
 N 2740 310 2810 310 {}
 N 2810 310 2880 310 {}
@@ -250,16 +190,6 @@ N 1710 500 2070 500 {}
 N 2070 500 2390 500 {}
 N 2390 500 2750 500 {}
 N 2750 500 3070 500 {}
-N -500 -280 -120 -280 {}
-N -120 -280 560 -280 {}
-N 560 -280 1240 -280 {}
-N 1240 -280 1920 -280 {}
-N 1920 -280 2600 -280 {}
-N -340 -260 -100 -260 {}
-N -100 -260 580 -260 {}
-N 580 -260 1260 -260 {}
-N 1260 -260 1940 -260 {}
-N 1940 -260 2620 -260 {}
 N -680 390 -680 360 {}
 N -680 360 -740 360 {}
 N -740 360 -740 420 {}
@@ -278,24 +208,6 @@ N -520 450 -520 475 {}
 N -520 420 -470 420 {}
 N -360 450 -360 475 {}
 N -360 420 -310 420 {}
-N -480 -500 -500 -500 {}
-N -500 -500 -500 -450 {}
-N -500 -450 -500 -400 {}
-N -500 -400 -480 -400 {}
-N -500 -400 -500 -280 {}
-N -500 -450 -600 -450 {}
-N -440 -470 -440 -450 {}
-N -440 -450 -440 -430 {}
-N -440 -450 -340 -450 {}
-N -340 -450 -340 -260 {}
-N -440 -530 -440 -550 {}
-N -440 -550 -410 -550 {}
-N -410 -550 -410 -500 {}
-N -410 -500 -440 -500 {}
-N -440 -370 -440 -350 {}
-N -440 -350 -410 -350 {}
-N -410 -350 -410 -400 {}
-N -410 -400 -440 -400 {}
 N 3500 0 3550 0 {}
 N 3550 0 3600 0 {}
 N 3550 0 3550 -200 {}
@@ -306,7 +218,6 @@ N 3420 0 3420 60 {}
 N 3420 60 3460 60 {}
 N 3460 -30 3460 -120 {}
 N 3460 -120 3460 -200 {}
-N 3460 -120 3380 -120 {}
 N 3640 30 3640 60 {}
 N 3640 60 3640 190 {}
 N 3640 0 3680 0 {}
@@ -314,14 +225,12 @@ N 3680 0 3680 60 {}
 N 3680 60 3640 60 {}
 N 3640 -30 3640 -120 {}
 N 3640 -120 3640 -200 {}
-N 3640 -120 3720 -120 {}
 N -880 -640 -820 -640 {}
 N -880 -600 -820 -600 {}
 T {BIT 0} -20 -440 0 0 0.4 0.4 {}
 T {1 + 1 half units of 26 uA, each its own mismatch draw} -20 530 0 0 0.2 0.2 {}
 T {switches 1.5 um wide, 1.5 um per half unit, triode} -20 555 0 0 0.2 0.2 {}
 T {BIT 1} 660 -440 0 0 0.4 0.4 {}
-T {20 fF on sb, because a short sign glitch otherwise kicks it 0.1 V past vlogic} -480 -320 0 0 0.2 0.2 {}
 T {2 + 2 half units of 26 uA, each its own mismatch draw} 660 530 0 0 0.2 0.2 {}
 T {switches 3 um wide, 1.5 um per half unit, triode} 660 555 0 0 0.2 0.2 {}
 T {BIT 2} 1340 -440 0 0 0.4 0.4 {}
@@ -335,24 +244,36 @@ T {16 + 16 half units of 26 uA, each its own mismatch draw} 2700 530 0 0 0.2 0.2
 T {switches 24 um wide, 1.5 um per half unit, triode} 2700 555 0 0 0.2 0.2 {}
 T {100 uA diode, 0.87 of four units for a 15 % larger full scale} -760 530 0 0 0.2 0.2 {}
 T {0.29 mA keep-alive} -560 555 0 0 0.2 0.2 {}
-T {C1 to C4: estimated wiring} -460 80 0 0 0.2 0.2 {}
 T {body on source for a 1.5 V drain,} 3420 95 0 0 0.2 0.2 {}
 T {about 21 fF at the drain} 3420 118 0 0 0.2 0.2 {}
 T {SIGN-MAGNITUDE CURRENT DAC} -880 -760 0 0 0.5 0.5 {}
 T {half units and diode 0.71 um long at the same W/L: twice the first area halves the unit mismatch variance, the largest share of vm_phase under mismatch} -880 -700 0 0 0.2 0.2 {}
-C {devices/ipin.sym} 2580 -360 1 0 {name=p79 lab=m4}
-C {devices/ipin.sym} 1900 -360 1 0 {name=p62 lab=m3}
-C {devices/ipin.sym} 1220 -360 1 0 {name=p45 lab=m2}
-C {devices/ipin.sym} 540 -360 1 0 {name=p28 lab=m1}
-C {devices/ipin.sym} -140 -360 1 0 {name=p11 lab=m0}
-C {devices/ipin.sym} -600 -450 0 0 {name=p97 lab=s}
+C {devices/ipin.sym} 2700 100 0 1 {name=pgga1_4 lab=ga1_4}
+C {devices/ipin.sym} 2840 100 0 1 {name=pgga2_4 lab=ga2_4}
+C {devices/ipin.sym} 3020 100 0 1 {name=pggb1_4 lab=gb1_4}
+C {devices/ipin.sym} 3160 100 0 1 {name=pggb2_4 lab=gb2_4}
+C {devices/ipin.sym} 2020 100 0 1 {name=pgga1_3 lab=ga1_3}
+C {devices/ipin.sym} 2160 100 0 1 {name=pgga2_3 lab=ga2_3}
+C {devices/ipin.sym} 2340 100 0 1 {name=pggb1_3 lab=gb1_3}
+C {devices/ipin.sym} 2480 100 0 1 {name=pggb2_3 lab=gb2_3}
+C {devices/ipin.sym} 1340 100 0 1 {name=pgga1_2 lab=ga1_2}
+C {devices/ipin.sym} 1480 100 0 1 {name=pgga2_2 lab=ga2_2}
+C {devices/ipin.sym} 1660 100 0 1 {name=pggb1_2 lab=gb1_2}
+C {devices/ipin.sym} 1800 100 0 1 {name=pggb2_2 lab=gb2_2}
+C {devices/ipin.sym} 660 100 0 1 {name=pgga1_1 lab=ga1_1}
+C {devices/ipin.sym} 800 100 0 1 {name=pgga2_1 lab=ga2_1}
+C {devices/ipin.sym} 980 100 0 1 {name=pggb1_1 lab=gb1_1}
+C {devices/ipin.sym} 1120 100 0 1 {name=pggb2_1 lab=gb2_1}
+C {devices/ipin.sym} -20 100 0 1 {name=pgga1_0 lab=ga1_0}
+C {devices/ipin.sym} 120 100 0 1 {name=pgga2_0 lab=ga2_0}
+C {devices/ipin.sym} 300 100 0 1 {name=pggb1_0 lab=gb1_0}
+C {devices/ipin.sym} 440 100 0 1 {name=pggb2_0 lab=gb2_0}
 C {devices/iopin.sym} 3460 -200 3 0 {name=p102 lab=e1}
 C {devices/iopin.sym} 3640 -200 3 0 {name=p104 lab=e2}
 C {devices/ipin.sym} -840 360 0 0 {name=p88 lab=iref}
 C {devices/ipin.sym} 3550 -200 1 0 {name=p101 lab=vcas}
 C {devices/iopin.sym} -880 -640 0 1 {name=p106 lab=vlogic}
 C {devices/iopin.sym} -880 -600 0 1 {name=p108 lab=gnd}
-C {dac_driver.sym} -20 0 0 0 {name=xdrv0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.435p ad=0.435p ps=3.58u pd=3.58u}
@@ -365,16 +286,10 @@ as=0.435p ad=0.435p ps=3.58u pd=3.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 250 0 0 {name=M39 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.435p ad=0.435p ps=3.58u pd=3.58u}
-C {devices/lab_pin.sym} -20 100 0 1 {name=l1 sig_type=std_logic lab=ga1_0}
 C {devices/lab_pin.sym} 70 250 0 1 {name=l2 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l3 sig_type=std_logic lab=ga2_0}
 C {devices/lab_pin.sym} 210 250 0 1 {name=l4 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 300 100 0 1 {name=l5 sig_type=std_logic lab=gb1_0}
 C {devices/lab_pin.sym} 390 250 0 1 {name=l6 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 440 100 0 1 {name=l7 sig_type=std_logic lab=gb2_0}
 C {devices/lab_pin.sym} 530 250 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 210 60 0 1 {name=l9 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 210 -200 3 1 {name=l10 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 70 420 0 0 {name=MU0A l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
@@ -387,7 +302,6 @@ as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 340 310 0 0 {name=l15 sig_type=std_logic lab=hb_0}
 C {devices/lab_pin.sym} 410 475 0 1 {name=l16 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 460 420 0 1 {name=l17 sig_type=std_logic lab=gnd}
-C {dac_driver.sym} 660 0 0 0 {name=xdrv1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 250 0 0 {name=M68 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.87p ad=0.87p ps=6.58u pd=6.58u}
@@ -400,16 +314,10 @@ as=0.87p ad=0.87p ps=6.58u pd=6.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 250 0 0 {name=M71 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.87p ad=0.87p ps=6.58u pd=6.58u}
-C {devices/lab_pin.sym} 660 100 0 1 {name=l18 sig_type=std_logic lab=ga1_1}
 C {devices/lab_pin.sym} 750 250 0 1 {name=l19 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 800 100 0 1 {name=l20 sig_type=std_logic lab=ga2_1}
 C {devices/lab_pin.sym} 890 250 0 1 {name=l21 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 980 100 0 1 {name=l22 sig_type=std_logic lab=gb1_1}
 C {devices/lab_pin.sym} 1070 250 0 1 {name=l23 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1120 100 0 1 {name=l24 sig_type=std_logic lab=gb2_1}
 C {devices/lab_pin.sym} 1210 250 0 1 {name=l25 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 890 60 0 1 {name=l26 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 890 -200 3 1 {name=l27 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 420 0 0 {name=MU1A[1:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
@@ -422,7 +330,6 @@ as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l32 sig_type=std_logic lab=hb_1}
 C {devices/lab_pin.sym} 1090 475 0 1 {name=l33 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1140 420 0 1 {name=l34 sig_type=std_logic lab=gnd}
-C {dac_driver.sym} 1340 0 0 0 {name=xdrv2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 250 0 0 {name=M100 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.74p ad=0.87p ps=7.16u pd=0.58u}
@@ -435,16 +342,10 @@ as=1.74p ad=0.87p ps=7.16u pd=0.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 250 0 0 {name=M103 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.74p ad=0.87p ps=7.16u pd=0.58u}
-C {devices/lab_pin.sym} 1340 100 0 1 {name=l35 sig_type=std_logic lab=ga1_2}
 C {devices/lab_pin.sym} 1430 250 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1480 100 0 1 {name=l37 sig_type=std_logic lab=ga2_2}
 C {devices/lab_pin.sym} 1570 250 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1660 100 0 1 {name=l39 sig_type=std_logic lab=gb1_2}
 C {devices/lab_pin.sym} 1750 250 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1800 100 0 1 {name=l41 sig_type=std_logic lab=gb2_2}
 C {devices/lab_pin.sym} 1890 250 0 1 {name=l42 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1570 60 0 1 {name=l43 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1570 -200 3 1 {name=l44 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1430 420 0 0 {name=MU2A[3:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
@@ -457,7 +358,6 @@ as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1700 310 0 0 {name=l49 sig_type=std_logic lab=hb_2}
 C {devices/lab_pin.sym} 1770 475 0 1 {name=l50 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l51 sig_type=std_logic lab=gnd}
-C {dac_driver.sym} 2020 0 0 0 {name=xdrv3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 250 0 0 {name=M132 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.61p ad=1.74p ps=7.74u pd=1.16u}
@@ -470,16 +370,10 @@ as=2.61p ad=1.74p ps=7.74u pd=1.16u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 250 0 0 {name=M135 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.61p ad=1.74p ps=7.74u pd=1.16u}
-C {devices/lab_pin.sym} 2020 100 0 1 {name=l52 sig_type=std_logic lab=ga1_3}
 C {devices/lab_pin.sym} 2110 250 0 1 {name=l53 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2160 100 0 1 {name=l54 sig_type=std_logic lab=ga2_3}
 C {devices/lab_pin.sym} 2250 250 0 1 {name=l55 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2340 100 0 1 {name=l56 sig_type=std_logic lab=gb1_3}
 C {devices/lab_pin.sym} 2430 250 0 1 {name=l57 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2480 100 0 1 {name=l58 sig_type=std_logic lab=gb2_3}
 C {devices/lab_pin.sym} 2570 250 0 1 {name=l59 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2250 60 0 1 {name=l60 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2250 -200 3 1 {name=l61 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2110 420 0 0 {name=MU3A[7:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
@@ -492,7 +386,6 @@ as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2380 310 0 0 {name=l66 sig_type=std_logic lab=hb_3}
 C {devices/lab_pin.sym} 2450 475 0 1 {name=l67 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l68 sig_type=std_logic lab=gnd}
-C {dac_driver.sym} 2700 0 0 0 {name=xdrv4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 250 0 0 {name=M164 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=3.48p ps=8.9u pd=2.32u}
@@ -505,16 +398,10 @@ as=4.35p ad=3.48p ps=8.9u pd=2.32u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 250 0 0 {name=M167 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.35p ad=3.48p ps=8.9u pd=2.32u}
-C {devices/lab_pin.sym} 2700 100 0 1 {name=l69 sig_type=std_logic lab=ga1_4}
 C {devices/lab_pin.sym} 2790 250 0 1 {name=l70 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2840 100 0 1 {name=l71 sig_type=std_logic lab=ga2_4}
 C {devices/lab_pin.sym} 2930 250 0 1 {name=l72 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 3020 100 0 1 {name=l73 sig_type=std_logic lab=gb1_4}
 C {devices/lab_pin.sym} 3110 250 0 1 {name=l74 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 3160 100 0 1 {name=l75 sig_type=std_logic lab=gb2_4}
 C {devices/lab_pin.sym} 3250 250 0 1 {name=l76 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2930 60 0 1 {name=l77 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2930 -200 3 1 {name=l78 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2790 420 0 0 {name=MU4A[15:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
@@ -544,31 +431,11 @@ C {devices/lab_pin.sym} -520 475 0 1 {name=l91 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -470 420 0 1 {name=l92 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -360 475 0 1 {name=l93 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -310 420 0 1 {name=l94 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -480 130 2 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -480 100 0 1 {name=l95 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 220 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -300 250 0 0 {name=l96 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -460 -500 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.58p ad=0.58p ps=4.58u pd=4.58u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 -400 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {devices/lab_pin.sym} -340 -450 0 1 {name=l98 sig_type=std_logic lab=sb}
-C {sg13g2_pr/cap_cmim.sym} -280 -400 0 0 {name=C5 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -280 -430 0 1 {name=l110 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} -280 -370 0 1 {name=l111 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -440 -550 0 0 {name=l99 sig_type=std_logic lab=vlogic}
-C {devices/lab_pin.sym} -440 -350 0 0 {name=l100 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 0 0 1 {name=M4 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.96p ad=6.38p ps=10.96u pd=6.38u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3620 0 0 0 {name=M5 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.96p ad=6.38p ps=10.96u pd=6.38u}
-C {sg13g2_pr/cap_cpara.sym} 3380 -90 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3380 -60 0 0 {name=l103 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3720 -90 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -60 0 1 {name=l105 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -820 -640 0 1 {name=l107 sig_type=std_logic lab=vlogic}
 C {devices/lab_pin.sym} -820 -600 0 1 {name=l109 sig_type=std_logic lab=gnd}
