@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/rtl/pipit_ctrl_cosim.so
 SAVES := build/saves/pipit.spice
-GDS := build/gds/vga_core.gds
+GDS := build/gds/vga_core.gds build/gds/dac.gds
 
 .PHONY: all netlist rtl layout layout-image typ test signoff crossings clean
 .DELETE_ON_ERROR:
@@ -40,10 +40,10 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) $< $@
 
-# committed picture of the drawn core, remade from the GDS
-layout-image: doc/vga_core_layout.png
+# committed pictures of the drawn cells, remade from their GDS
+layout-image: doc/vga_core_layout.png doc/dac_layout.png
 
-doc/vga_core_layout.png: $(GDS) layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # datasheet plots from a sign-off run's folder, the phase-noise curves from PN_RUN if given, and the
