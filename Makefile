@@ -79,6 +79,7 @@ test:
 signoff: all
 	signoff run signoff/pipit.toml
 	signoff run signoff/vga_core.toml
+	signoff run signoff/dac.toml
 	signoff run signoff/vco_crossings.toml
 
 # outside CI: the crossings of the ranges that the locked corners leave out, top at every one

@@ -244,8 +244,8 @@ T {16 + 16 half units of 26 uA, each its own mismatch draw} 2700 530 0 0 0.2 0.2
 T {switches 24 um wide, 1.5 um per half unit, triode} 2700 555 0 0 0.2 0.2 {}
 T {100 uA diode, 0.87 of four units for a 15 % larger full scale} -760 530 0 0 0.2 0.2 {}
 T {0.29 mA keep-alive} -560 555 0 0 0.2 0.2 {}
-T {body on source for a 1.5 V drain,} 3420 95 0 0 0.2 0.2 {}
-T {about 21 fF at the drain} 3420 118 0 0 0.2 0.2 {}
+T {body on source for a 1.5 V drain, in an isolated p-well,} 3420 95 0 0 0.2 0.2 {}
+T {about 28 fF at the drain at 11.6 GHz} 3420 118 0 0 0.2 0.2 {}
 T {SIGN-MAGNITUDE CURRENT DAC} -880 -760 0 0 0.5 0.5 {}
 T {half units and diode 0.71 um long at the same W/L: twice the first area halves the unit mismatch variance, the largest share of vm_phase under mismatch} -880 -700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 2700 100 0 1 {name=pgga1_4 lab=ga1_4}

@@ -101,7 +101,7 @@ T {BIT 2} 1340 -440 0 0 0.4 0.4 {}
 T {BIT 3} 2020 -440 0 0 0.4 0.4 {}
 T {BIT 4} 2700 -440 0 0 0.4 0.4 {}
 T {DAC BIT DRIVERS} -880 -760 0 0 0.5 0.5 {}
-T {Kept as a schematic: level logic with no matching to draw, apart from the DAC's drawn array, switches and cascodes.} -880 -700 0 0 0.2 0.2 {}
+T {Kept as a schematic, because it is level logic with nothing to match beside the drawn array, switches and cascodes of dac.} -880 -700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 2580 -360 1 0 {name=p79 lab=m4}
 C {devices/ipin.sym} 1900 -360 1 0 {name=p62 lab=m3}
 C {devices/ipin.sym} 1220 -360 1 0 {name=p45 lab=m2}
