@@ -105,14 +105,30 @@ def mos(x0, y0, w, l, fingers, gate="top", source_reach=0.3):
 # on the two central slots of one diagonal, with the two corner slots of that diagonal left as
 # dummies, and bit 1 takes the two pairs that remain.
 UNIT_W, UNIT_L = 1.17, 0.71
-PITCH_X = 2.2
+UNIT_WIDTH = UNIT_L + 0.68
+DRAIN_X = strip_x(0, UNIT_L, 1)
+GATE_X = 0.34 + UNIT_L / 2
+PITCH_X = UNIT_WIDTH + 0.81  # leaves room for the iref spine between the middle columns
 COLUMNS = 10
-ORIGIN_X = -((COLUMNS - 1) * PITCH_X + 1.39) / 2
+ORIGIN_X = -((COLUMNS - 1) * PITCH_X + UNIT_WIDTH) / 2
 GND_X = -ORIGIN_X + 1.4  # substrate-tap columns on both sides
 
 
 def column_x(column):
     return ORIGIN_X + column * PITCH_X
+
+
+def unit(x0, y, dummy=False):
+    """One half unit with its gate contact, its source down to the row's gnd rail and, for a
+    dummy, its drain and gate on gnd too."""
+    place("nmos", {"w": f"{UNIT_W}u", "l": f"{UNIT_L}u", "ng": 1}, x0, y)
+    rect(POLY, x0 + 0.34, y + UNIT_W, x0 + 0.34 + UNIT_L, y + UNIT_W + 0.49)
+    rect(CONTACT, x0 + GATE_X - 0.08, y + UNIT_W + 0.26, x0 + GATE_X + 0.08, y + UNIT_W + 0.42)
+    box(1, x0 + 0.07, y - 0.45, x0 + 0.23, y)
+    if dummy:
+        box(1, x0 + DRAIN_X - 0.08, y - 0.45, x0 + DRAIN_X + 0.08, y)
+        box(1, x0 + 0.07, y + UNIT_W, x0 + 0.23, y + UNIT_W + 0.47)
+        box(1, x0 + 0.07, y + UNIT_W + 0.21, x0 + GATE_X + 0.15, y + UNIT_W + 0.47)
 
 
 slots = {(3, 3): "ha_0", (4, 4): "hb_0", (0, 0): None, (7, 7): None,
@@ -152,25 +168,18 @@ for row in range(10):
     for column in range(COLUMNS):
         net = slots.get((column - 1, row - 1)) if 0 < column < 9 else None
         x0 = column_x(column)
-        place("nmos", {"w": f"{UNIT_W}u", "l": f"{UNIT_L}u", "ng": 1}, x0, y)
-        rect(POLY, x0 + 0.34, y + UNIT_W, x0 + 1.05, y + UNIT_W + 0.49)
-        rect(CONTACT, x0 + 0.615, y + UNIT_W + 0.26, x0 + 0.775, y + UNIT_W + 0.42)
-        box(1, x0 + 0.07, y - 0.45, x0 + 0.23, y)
+        unit(x0, y, dummy=net is None)
         if net is None:
-            # dummy: gate, drain and source on gnd
-            box(1, x0 + 1.16, y - 0.45, x0 + 1.32, y)
-            box(1, x0 + 0.07, y + UNIT_W, x0 + 0.23, y + UNIT_W + 0.47)
-            box(1, x0 + 0.07, y + UNIT_W + 0.21, x0 + 0.845, y + UNIT_W + 0.47)
             continue
         units.append(x0)
-        via(1, x0 + 1.24, y + UNIT_W / 2)
-        wire(2, x0 + 1.24, y + UNIT_W / 2, x0 + 1.24, tracks[net])
-        via(2, x0 + 1.24, tracks[net])
-    box(1, min(units) + 0.25, y + UNIT_W + 0.21, max(units) + 1.14, y + UNIT_W + 0.47)  # iref strap
+        via(1, x0 + DRAIN_X, y + UNIT_W / 2)
+        wire(2, x0 + DRAIN_X, y + UNIT_W / 2, x0 + DRAIN_X, tracks[net])
+        via(2, x0 + DRAIN_X, tracks[net])
+    box(1, min(units) + 0.25, y + UNIT_W + 0.21, max(units) + 0.43 + UNIT_L, y + UNIT_W + 0.47)  # iref strap
     via(1, 0, y + UNIT_W + 0.34)
     for net, track in tracks.items():
         first = min(column_x(i + 1) for i in range(8) if slots.get((i, row - 1)) == net)
-        wire(3, first + 1.24, track, BUS_X[net], track)
+        wire(3, first + DRAIN_X, track, BUS_X[net], track)
         via(3, BUS_X[net], track)
     y = max(y + 2.6, tracks[present[-1]] + 1.1)
 ARRAY_TOP = rows[-1] + UNIT_W + 0.47
@@ -179,14 +188,7 @@ ARRAY_TOP = rows[-1] + UNIT_W + 0.47
 for index, y in enumerate(rows):
     if index in (0, 9):
         for column in range(COLUMNS):
-            x0 = column_x(column)
-            place("nmos", {"w": f"{UNIT_W}u", "l": f"{UNIT_L}u", "ng": 1}, x0, y)
-            rect(POLY, x0 + 0.34, y + UNIT_W, x0 + 1.05, y + UNIT_W + 0.49)
-            rect(CONTACT, x0 + 0.615, y + UNIT_W + 0.26, x0 + 0.775, y + UNIT_W + 0.42)
-            box(1, x0 + 0.07, y - 0.45, x0 + 0.23, y)
-            box(1, x0 + 1.16, y - 0.45, x0 + 1.32, y)
-            box(1, x0 + 0.07, y + UNIT_W, x0 + 0.23, y + UNIT_W + 0.47)
-            box(1, x0 + 0.07, y + UNIT_W + 0.21, x0 + 0.845, y + UNIT_W + 0.47)
+            unit(column_x(column), y, dummy=True)
     box(1, -GND_X, y - 0.6, GND_X, y - 0.3)
     for x in (-GND_X, GND_X):
         place("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, y)
@@ -197,7 +199,7 @@ MIRROR_Y = rows[0] - 3.7
 KEEP_W, KEEP_L, KEEP_FINGERS = 9.2, 0.5, 4
 DIODE_W, DIODE_L = 4.07, 0.71
 diode_y = MIRROR_Y + KEEP_W / KEEP_FINGERS - DIODE_W / 2
-strap, comb, middle = mos(-1.24, diode_y, DIODE_W, DIODE_L, 2, source_reach=0.3 + diode_y - MIRROR_Y)
+strap, comb, middle = mos(-strip_x(0, DIODE_L, 1), diode_y, DIODE_W, DIODE_L, 2, source_reach=0.3 + diode_y - MIRROR_Y)
 wire(2, 0, middle, 0, rows[8] + UNIT_W + 0.34)
 via(1, 0, MIRROR_Y + KEEP_W / KEEP_FINGERS + 0.34)
 label(2, "iref", 0, rows[0] - 1.0)
