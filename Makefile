@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/rtl/pipit_ctrl_cosim.so
 SAVES := build/saves/pipit.spice
-GDS := build/gds/vga_core.gds build/gds/vco_core.gds
+GDS := build/gds/vga_core.gds build/gds/vco_core.gds build/gds/dac.gds
 
 .PHONY: all netlist rtl layout layout-image typ test signoff crossings clean
 .DELETE_ON_ERROR:
@@ -28,8 +28,8 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $(<F)
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# the DAC netlist carries its bit driver's subcircuit
-build/xschem/dac.spice: xschem/dac_driver.sch xschem/dac_driver.sym
+# the DAC logic netlist carries its bit driver's subcircuit
+build/xschem/dac_logic.spice: xschem/dac_driver.sch xschem/dac_driver.sym
 
 $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv rtl/pipit_table.svh
 	@mkdir -p $(@D)
@@ -40,8 +40,8 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) $< $@
 
-# committed pictures of the drawn cores, remade from their GDS
-layout-image: doc/vga_core_layout.png doc/vco_core_layout.png
+# committed pictures of the drawn cells, remade from their GDS
+layout-image: doc/vga_core_layout.png doc/vco_core_layout.png doc/dac_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
@@ -86,6 +86,7 @@ signoff: all
 	signoff run signoff/pipit.toml
 	signoff run signoff/vga_core.toml
 	signoff run signoff/vco_core.toml
+	signoff run signoff/dac.toml
 	signoff run signoff/vco_crossings.toml
 
 # outside CI: the crossings of the ranges that the locked corners leave out, top at every one
