@@ -36,9 +36,11 @@ $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv rtl/pipit_table.svh
 	cd $(@D) && ngspice vlnggen -- -sv -Wall -I$(abspath rtl) $(abspath rtl/pipit_ctrl_cosim.v)
 	@test -f $@
 
+# each script gets its own TMPDIR, because the kit's PCell library writes and deletes one fixed
+# file name there at import and parallel builds remove each other's
 build/gds/%.gds: layout/%.py
-	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) $< $@
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT_PYTHON) $< $@
 
 # committed pictures of the drawn cells, remade from their GDS
 layout-image: doc/vga_core_layout.png doc/vco_core_layout.png doc/dac_layout.png
