@@ -14,10 +14,11 @@ TARGET_HZ = 5.8e9
 TOLERANCE_HZ = 1e6
 MAX_RUNS = 8
 MAX_STEP_V = 0.6
-# where each corner's search ended last, and the tuning slope near 5.8 GHz at tt
-START_V = {"tt": 1.21, "slow_cold": 1.41, "fast_hot": 0.98}
+# Each corner's start is where its search ended last, to the six digits that the deck takes, so
+# that the search there ends on its first run.
+START_V = {"tt": 1.21, "slow_cold": 1.41949, "fast_hot": 0.911319}
 DEFAULT_START_V = 1.40
-SLOPE_HZ_PER_V = 1.0e9
+SLOPE_HZ_PER_V = 1.0e9  # tuning slope near 5.8 GHz at tt
 
 
 class BenchError(Exception):
