@@ -4,6 +4,7 @@ import re
 import signal
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -176,10 +177,13 @@ def main():
         if corner == "tt":
             top = start_top(runner.folder)
 
-        copies = dac_currents(runner)
+        # the DAC operating points need nothing from the qvco, so they run beside it
+        with ThreadPoolExecutor(1) as pool:
+            dac_run = pool.submit(dac_currents, runner)
+            vco = qvco(runner)
+            responses = gain_sweep(runner, vco["swing_v"])
+            copies = dac_run.result()
         spread = model.unit_spread(copies)
-        vco = qvco(runner)
-        responses = gain_sweep(runner, vco["swing_v"])
         parameters, misfit = model.fit_gain(SWEEP, responses, vco["quadrature_error_deg"])
         parameters.corner = corner
         folder = runner.folder.resolve()
