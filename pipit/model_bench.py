@@ -14,6 +14,7 @@ from . import bench, measure, model, netlist, raw, table
 ROOT = bench.ROOT
 LO_HZ = 5.8e9
 QVCO_WINDOW = (5e-9, 13.5e-9)
+VM_FIRST = 10e-9
 VM_START = 14e-9
 VM_DWELL = 3e-9
 VM_SETTLE = 1.2e-9
@@ -111,7 +112,7 @@ def qvco(runner):
 def gain_sweep(runner, swing_v):
     """Output phasor at the LO port against the source's I, each code of the sweep."""
     (runner.folder / "model_vm_codes.inc").write_text(
-        "\n".join(table.pwl_lines(SWEEP, start=VM_START * 1e9, dwell=VM_DWELL * 1e9)) + "\n")
+        "\n".join(table.pwl_lines(SWEEP, first=VM_FIRST * 1e9, start=VM_START * 1e9, dwell=VM_DWELL * 1e9)) + "\n")
     runner.run("model_vm", "model_vm", lo_amplitude=swing_v)
     vectors = raw.read(runner.folder / "model_vm.raw")
     time = vectors["time"]
