@@ -19,6 +19,7 @@ MAX_STEP_V = 0.6
 START_V = {"tt": 1.21, "slow_cold": 1.41949, "fast_hot": 0.911319}
 DEFAULT_START_V = 1.40
 SLOPE_HZ_PER_V = 1.0e9  # tuning slope near 5.8 GHz at tt
+FAILURE = "error|aborted|timestep too small"
 
 
 class BenchError(Exception):
@@ -62,8 +63,9 @@ class Runner:
                 raise BenchError(f"benches/{bench}.sp has no .param {key}")
         return self.simulate(name, f"{lines[0]}\n.include {self.header}\n.include {self.cells}\n{body}\n")
 
-    def simulate(self, name, deck_text, timeout=None):
-        """Write NAME.sp, run it in ngspice in the corner's folder and return its log."""
+    def simulate(self, name, deck_text, timeout=None, failure=FAILURE):
+        """Write NAME.sp, run it in ngspice in the corner's folder and return its log. A log line
+        that matches failure voids the run."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(deck_text)
         log = self.folder / f"{name}.log"
@@ -71,7 +73,7 @@ class Runner:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                   stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
         text = log.read_text(errors="replace")
-        failed = re.search(r"(?im)^.*(error|aborted|timestep too small|transient op).*$", text)
+        failed = re.search(rf"(?im)^.*({failure}).*$", text)
         if done.returncode or failed:
             raise BenchError(f"{deck.name} failed: {failed[0].strip() if failed else f'exit {done.returncode}'}")
         return text

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import BenchError, Runner, expand, ROOT
+from .bench import FAILURE, BenchError, Runner, expand, ROOT
 
 SWEEP = "dec 20 1k 200g"
 STEP_V = 5e-3  # small against V_T, large against the solver tolerance
@@ -254,7 +254,8 @@ class LoopBench:
         (self.runner.folder / f"{name}_cells.spice").write_text(cells)
         deck = (f"{self.title}\n.include {self.runner.header}\n.include {name}_cells.spice\n{self.body}\n"
                 f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
-        return self.runner.simulate(name, deck, timeout=600)
+        # a loop run must take its operating point from the DC solver, not the transient fallback
+        return self.runner.simulate(name, deck, timeout=600, failure=f"{FAILURE}|transient op")
 
     def small_signal(self, loop):
         cells, moved = instrument(self.cells, loop)

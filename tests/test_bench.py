@@ -84,3 +84,11 @@ def test_simulate_fails_on_an_ngspice_error(tmp_path, monkeypatch):
     deck = "broken\nV1 a 0 2\nR1 a 0 nosuchmodel_value\n.control\nop\n.endc\n.end\n"
     with pytest.raises(bench.BenchError):
         runner.simulate("broken", deck, timeout=60)
+
+
+def test_simulate_takes_the_callers_failure_pattern(tmp_path, monkeypatch):
+    runner = runner_in(tmp_path, monkeypatch)
+    deck = "note\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho Note: Transient op started\n.endc\n.end\n"
+    runner.simulate("note", deck, timeout=60)
+    with pytest.raises(bench.BenchError):
+        runner.simulate("note", deck, timeout=60, failure=f"{bench.FAILURE}|transient op")
