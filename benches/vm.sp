@@ -4,17 +4,17 @@ Vector modulator: phase and amplitude of the 16 states against the I input
 .option method=gear reltol=1e-3
 
 * SUPPLIES
-* Supplies and bias stand at their levels from the start, because the run judges the states and not
-* the power-up, which the ramp bench covers. State 0 follows 3 ns after its code.
-Vdd vdd 0 {vdd}
-Vlogic vlogic 0 {vlogic}
-Vlo lo_supply 0 {vdd}
-Vbuf buf_supply 0 {vdd}
+* The supplies rise in 2 ns, because the run judges the states and not the power-up, which the ramp
+* bench covers. Held at their levels from the start, the operating point failed at slow_cold.
+Vdd vdd 0 PWL(0 0 2n {vdd})
+Vlogic vlogic 0 PWL(0 0 2n {vlogic})
+Vlo lo_supply 0 PWL(0 0 2n {vdd})
+Vbuf buf_supply 0 PWL(0 0 2n {vdd})
 
 * BIAS
-Vbq vbq_source 0 {vdd-0.75}
+Vbq vbq_source 0 PWL(0 0 2n {vdd-0.75})
 Rbq vbq_source vbq 1k
-Vcas vcas_source 0 1.05
+Vcas vcas_source 0 PWL(0 0 2n 1.05)
 Rcas vcas_source vcas 1k
 Iref_i 0 iref_i 100u
 Rref_i iref_i 0 1Meg
@@ -48,7 +48,7 @@ Rin in_source in 100
 Rqp qp_source qp 100
 Rqn qn_source qn 100
 
-* State k starts at 4 + 3k ns with the product's code table
+* State k starts at 6 + 3k ns with the product's code table
 .include $ROOT/benches/vm_codes.inc
 
 * MEASUREMENTS
@@ -67,7 +67,7 @@ Rqn qn_source qn 100
 + v(xdut.xdac_q.ha_2) v(xdut.xdac_q.hb_2)
 + v(xdut.xdac_q.ha_3) v(xdut.xdac_q.hb_3)
 + v(xdut.xdac_q.ha_4) v(xdut.xdac_q.hb_4)
-.tran 0.862069p 52n 0 3p
+.tran 0.862069p 54n 0 3p
 
 .control
 set num_threads=1
@@ -104,8 +104,8 @@ let lv[12] = vecmax(v(vlogic))
 let lv_max_v = vecmax(lv)
 
 * Lowest cascode source and current-source drain, settled, from 0.5 ns after each code step
-let settled = time ge 4e-9
-let since_step = time - 4e-9 - 3e-9*floor((time - 4e-9)/3e-9)
+let settled = time ge 6e-9
+let since_step = time - 6e-9 - 3e-9*floor((time - 6e-9)/3e-9)
 let steady = settled*(since_step ge 0.5e-9)
 let a_low = vector(4)
 let a_low[0] = vecmin(v(xdut.xdac_i.a1) + 10*(1 - steady))
@@ -163,7 +163,7 @@ let amp = vector(16)
 let amp_port = vector(16)
 let k = 0
 while k < 16
-  let first = floor((4.75e-9 + 3e-9*k)/time[1])
+  let first = floor((6.75e-9 + 3e-9*k)/time[1])
   let last = first + 2599
   let c = cosine[$&first,$&last]
   let s = sine[$&first,$&last]
@@ -199,7 +199,7 @@ let lag_state0_deg = lag[0]
 print phase_rms_deg amplitude_rms_db phase_max_deg amplitude_min_v port_amplitude_min_v lag_state0_deg
 
 * INPUT CAPACITANCE IN STATE 0
-let first = floor(4.75e-9/time[1])
+let first = floor(6.75e-9/time[1])
 let last = first + 2599
 let c = cosine[$&first,$&last]
 let s = sine[$&first,$&last]

@@ -20,8 +20,8 @@ DB_PER_DEG = 0.25
 ROUNDS = 5
 
 # vm bench timing: the first code is set at 10 ns, state k starts at 14 + 3k ns, 50 ps edges
-VM_FIRST_NS = 1.0
-VM_START_NS = 4.0
+VM_FIRST_NS = 2.0
+VM_START_NS = 6.0
 VM_DWELL_NS = 3.0
 VM_EDGE_NS = 0.05
 
