@@ -4,6 +4,7 @@ import re
 import signal
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ from . import bench, measure, model, netlist, raw, table
 ROOT = bench.ROOT
 LO_HZ = 5.8e9
 QVCO_WINDOW = (5e-9, 13.5e-9)
+VM_FIRST = 10e-9
 VM_START = 14e-9
 VM_DWELL = 3e-9
 VM_SETTLE = 1.2e-9
@@ -110,7 +112,7 @@ def qvco(runner):
 def gain_sweep(runner, swing_v):
     """Output phasor at the LO port against the source's I, each code of the sweep."""
     (runner.folder / "model_vm_codes.inc").write_text(
-        "\n".join(table.pwl_lines(SWEEP, start=VM_START * 1e9, dwell=VM_DWELL * 1e9)) + "\n")
+        "\n".join(table.pwl_lines(SWEEP, first=VM_FIRST * 1e9, start=VM_START * 1e9, dwell=VM_DWELL * 1e9)) + "\n")
     runner.run("model_vm", "model_vm", lo_amplitude=swing_v)
     vectors = raw.read(runner.folder / "model_vm.raw")
     time = vectors["time"]
@@ -176,10 +178,13 @@ def main():
         if corner == "tt":
             top = start_top(runner.folder)
 
-        copies = dac_currents(runner)
+        # the DAC operating points need nothing from the qvco, so they run beside it
+        with ThreadPoolExecutor(1) as pool:
+            dac_run = pool.submit(dac_currents, runner)
+            vco = qvco(runner)
+            responses = gain_sweep(runner, vco["swing_v"])
+            copies = dac_run.result()
         spread = model.unit_spread(copies)
-        vco = qvco(runner)
-        responses = gain_sweep(runner, vco["swing_v"])
         parameters, misfit = model.fit_gain(SWEEP, responses, vco["quadrature_error_deg"])
         parameters.corner = corner
         folder = runner.folder.resolve()
