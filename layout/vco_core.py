@@ -100,7 +100,6 @@ EMITTER_OFFSET = {3: 0.6, 1: 0.5}
 COLLECTOR_BAR = {3: 1.24, 1: 1.13}
 BASE_BAR = 1.14
 
-strap_x = {}
 for name, fingers, centre, row, collector, base, emitter in QUADS:
     side = 1 if row == "top" else -1
     origin = centre - 1.85 * (fingers - 1) / 2
@@ -112,7 +111,6 @@ for name, fingers, centre, row, collector, base, emitter in QUADS:
     via(1, centre, collector_y, pads=False)
     box(2, centre - 0.3, collector_y - side * 0.105, centre + 0.3, bus + side * 0.25)
     via(2, centre, bus)
-    strap_x.setdefault(collector, []).append(centre)
 
     # base strap into the channel
     base_x = centre - side * BASE_OFFSET[fingers]
@@ -121,18 +119,16 @@ for name, fingers, centre, row, collector, base, emitter in QUADS:
     via(1, base_x, base_y, pads=False)
     box(2, base_x - 0.2, base_y + side * 0.105, base_x + 0.2, track - side * 0.145)
     via(2, base_x, track)
-    strap_x.setdefault(base, []).append(base_x)
 
     # emitter through a Metal3 pad and a Metal4 strap into the channel
     emitter_x = centre + side * EMITTER_OFFSET[fingers]
     stack(2, 4, emitter_x, side * ROW_Y)
     wire(4, emitter_x, side * ROW_Y, emitter_x, TRACK_Y[emitter])
     via(3, emitter_x, TRACK_Y[emitter])
-    strap_x.setdefault(emitter, []).append(emitter_x)
 
 # TANK STRAPS
 # tp joins its near top bus to its far bottom bus on Metal5 just left of the centre line, tn the
-# other way round just right of it. Each rises to TopMetal1 beside its capacitor's top plate.
+# other way round just right of it. Each rises to TopMetal1 into its capacitor's top plate.
 QUAD_LEFT = -SWITCHING_X - 0.3
 QUAD_RIGHT = COUPLING_X + 3.65 + 0.3
 TANK_STRAP_X = {"tp": -1.0, "tn": 1.0}
