@@ -316,7 +316,7 @@ smaller repairs.
        reltol 1e-3, and the model's DAC operating points converge with rshunt. The fresh-clone CI
        of 805c954 took 38.8 minutes and 252 CPU minutes. Not met: selftest takes 13.8 to
        15.3 minutes a run against 12, and the whole CI 38.8 minutes against 35.
-     - ngspice's statistics and the run times in the README (Benches and CI time).
+     - ngspice's statistics and the run times in the design notes (CI time).
    * - E10
      - A truncated raw file ended the measurement with a Python traceback.
      - low
@@ -337,6 +337,53 @@ smaller repairs.
        still grows at 100 ns (Design notes, VCO).
      - Stretch row ``phase_noise`` (Leeson), every corner, at the searched voltage, in the
        sign-off run of 1c82059 and CI; ``make isf`` outside CI; pytest ``test_phase_noise`` and ``test_isf``.
+
+Review of the next steps
+------------------------
+
+A later review read the plan's next steps (the whole IP drawn, and the 64-state version with a
+per-part trim) against the project as built. F1, F2 and F4 concern the 64-state version, which is
+not built yet. F3 and F5 concern the drawn VCO core and DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - Drawing vco_core removes CP1 and CP2 (20 fF a tank node), which stand for the routing to
+       the other core, vga_core, the detector and the inductor, so that wiring would leave every
+       simulation. The top of the range at the slow passives' crossing had 1.3 % left, and the two
+       cores are one cell, so a tp-against-tn row says nothing of quadrature.
+     - high
+     - The tank wiring is two 10 fF estimated loads on each of ip, in, qp and qn in the qvco,
+       equal on I and Q. vco_core is drawn and extracted in every bench, with its varactors in a
+       schematic leaf of their own (vco_varactor). Extraction moved the range 1.1 % down at the
+       bottom and 1.4 % at the top at tt, and the tank inductor went from 0.91 to 0.93 nH so that
+       both ends keep 2 % margin.
+     - Own rows ``tune_low_margin`` and ``tune_high_margin`` (at most 5.611 and at least
+       5.993 GHz) at every corner, ``tune_low_margin_crossings`` and
+       ``tune_high_margin_crossings`` at the four crossings (signoff/vco_crossings.toml), and
+       ``quadrature_nominal`` (at most 1 deg without mismatch) at every corner, all with
+       vco_core extracted; ``tank_capacitance`` and ``coupling_capacitance`` of
+       signoff/vco_core.toml; fault ``quad_collector_swap`` (LVS).
+   * - F5
+     - A DAC-only budget of 25 fF hands the DAC the whole emitter node, whose cascode drain alone
+       is about 21 fF, while the route and vga_core's emitter tracks come on top.
+     - medium
+     - The row is on the whole emitter node at 11.6 GHz, with dac and vga_core extracted and the
+       route between them as a 3 fF estimated load on each side in the vector modulator. Not
+       met: the node carries 46.6 to 47.7 fF at the three corners, 34.8 fF of it from the DAC
+       (26.8 fF in its transistors, nearly all the 44 um cascode's drain). A 16 um cascode still
+       leaves about 28 fF and takes the cascode source to 0.18 V at slow_cold. The phase rows
+       that this budget protects (vm, top) are met with the node as it is.
+     - Own rows ``emitter_node_e1`` and ``emitter_node_e2`` of the ``emitter_node`` bench, every
+       corner, open in signoff/pending; ``output_capacitance`` of signoff/dac.toml; fault
+       ``unit_wrong_bit`` (LVS); the vm rows with dac extracted, 8 mismatch samples.
 
 Feedback loops and start-up
 ---------------------------

@@ -16,7 +16,7 @@ MAX_RUNS = 8
 MAX_STEP_V = 0.6
 # Each corner's start is where its search ended last, to the six digits that the deck takes, so
 # that the search there ends on its first run.
-START_V = {"tt": 1.21, "slow_cold": 1.41949, "fast_hot": 0.911319}
+START_V = {"tt": 1.34209, "slow_cold": 1.53281, "fast_hot": 1.10649}
 DEFAULT_START_V = 1.40
 SLOPE_HZ_PER_V = 1.0e9  # tuning slope near 5.8 GHz at tt
 FAILURE = "error|aborted|timestep too small"
