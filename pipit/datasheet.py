@@ -30,7 +30,7 @@ LINES = [
     Line("Highest VCO frequency, vtune 2.5 V", "vco", "row:tune_high", 3),
     Line("Highest VCO frequency, 2 % margin", "vco", "row:tune_high_margin", 3),
     Line("VCO quadrature error under mismatch", "vco", "row:quadrature", 2),
-    Line("VCO quadrature error without mismatch, I and Q wiring loads", "vco", "row:quadrature_wiring", 2),
+    Line("VCO quadrature error without mismatch, I and Q wiring loads", "vco", "row:quadrature_nominal", 2),
     Line("VCO start-up from the supply ramp, Q lagging I", "vco_start", "row:startup", 1),
     Line("VCO supply pushing at 5.8 GHz, vdd ± 50 mV", "pushing", "figure:pushing_mhz_v", 2, "MHz/V", True,
          "magnitude ≤ 50 MHz/V (own row)"),
