@@ -38,7 +38,7 @@ $(COSIM): rtl/pipit_ctrl_cosim.v rtl/pipit_ctrl.sv rtl/pipit_table.svh
 
 # each script gets its own TMPDIR, because the kit's PCell library writes and deletes one fixed
 # file name there at import and parallel builds remove each other's
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(@D) build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT_PYTHON) $< $@
 

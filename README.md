@@ -128,13 +128,16 @@ passed 1.32 V across a logic transistor.
 The top and selftest benches search each corner's own tuning voltage before their transient. The
 qvco with its real loads runs 13.5 ns from powered supplies with its I tank kicked, starting at
 the voltage where the corner's last search ended, and secant steps follow until the VCO is within
-1 MHz of 5.8 GHz. In the CI run the searches took two runs at tt and one at each other corner, and
-ended at 1.399 V (tt), 1.430 V (slow_cold) and 1.320 V (fast_hot). Start-up from the supply ramp
-is the vco_start bench's.
+1 MHz of 5.8 GHz. The tuning voltages it finds are in the table (tuning voltage for 5.8 GHz).
+Start-up from the supply ramp is the vco_start bench's. The vco bench reads the tuning range from
+the same powered start, because a ramp start with vtune above about 1.7 V leaves the kit's
+varactor model holding an inversion charge that a powered-up part never has, which read the top
+of the range up to 5 % low (Design notes, Drawn VCO core).
 
 The crossings of the specification's ranges that the locked corners leave out (cold with the high
 supply, hot with the low supply, and fast or slow passives against the other transistors) are run
-outside CI by `make crossings`, top among them, and doc/crossings.md records them. In the last run
+outside CI by `make crossings`, top among them, and doc/crossings.md records them. That run predates
+the drawn VCO core and DAC and was not repeated with them. In it
 every row met except the third harmonic at the LO port at the fast passives' crossing, -26.7 dBc
 against the -30 dBc of the corners' own row, where the LO low-pass's poles sit highest. The zero
 crossings still gave 1.43 deg RMS there. The smallest LO-port amplitude at a crossing was 0.326 V,
