@@ -104,7 +104,7 @@ def mos(x0, y0, w, l, fingers, gate="top", source_reach=0.3):
 # radius so that each bit spreads evenly from the centre outwards. The LSB halves are single units
 # on the two central slots of one diagonal, with the two corner slots of that diagonal left as
 # dummies, and bit 1 takes the two pairs that remain.
-UNIT_W, UNIT_L = 2.34, 1.42
+UNIT_W, UNIT_L = 1.17, 0.71
 ROW_STEP = UNIT_W + 1.43
 UNIT_WIDTH = UNIT_L + 0.68
 DRAIN_X = strip_x(0, UNIT_L, 1)

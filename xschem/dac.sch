@@ -247,7 +247,7 @@ T {0.29 mA keep-alive} -560 555 0 0 0.2 0.2 {}
 T {body on source for a 1.5 V drain, in an isolated p-well,} 3420 95 0 0 0.2 0.2 {}
 T {about 28 fF at the drain at 11.6 GHz} 3420 118 0 0 0.2 0.2 {}
 T {SIGN-MAGNITUDE CURRENT DAC} -880 -760 0 0 0.5 0.5 {}
-T {half units and diode 1.42 um long at the same W/L, four times the first area: the diode sets the I/Q gain ratio, the largest share of vm_phase under mismatch} -880 -700 0 0 0.2 0.2 {}
+T {diode 1.42 um long at the half units' W/L, four times its first area: it sets the I/Q gain ratio, the largest share of vm_phase under mismatch. The half units stay at 0.71 um, because four times their area slowed the steps of the states at slow_cold} -880 -700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 2700 100 0 1 {name=pgga1_4 lab=ga1_4}
 C {devices/ipin.sym} 2840 100 0 1 {name=pgga2_4 lab=ga2_4}
 C {devices/ipin.sym} 3020 100 0 1 {name=pggb1_4 lab=gb1_4}
@@ -290,15 +290,15 @@ C {devices/lab_pin.sym} 70 250 0 1 {name=l2 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 210 250 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 390 250 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 530 250 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 70 420 0 0 {name=MU0A l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 70 420 0 0 {name=MU0A l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l12 sig_type=std_logic lab=ha_0}
 C {devices/lab_pin.sym} 90 475 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 140 420 0 1 {name=l14 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 390 420 0 0 {name=MU0B l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 420 0 0 {name=MU0B l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 340 310 0 0 {name=l15 sig_type=std_logic lab=hb_0}
 C {devices/lab_pin.sym} 410 475 0 1 {name=l16 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 460 420 0 1 {name=l17 sig_type=std_logic lab=gnd}
@@ -318,15 +318,15 @@ C {devices/lab_pin.sym} 750 250 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 890 250 0 1 {name=l21 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1070 250 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1210 250 0 1 {name=l25 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 420 0 0 {name=MU1A[1:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 420 0 0 {name=MU1A[1:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 700 310 0 0 {name=l29 sig_type=std_logic lab=ha_1}
 C {devices/lab_pin.sym} 770 475 0 1 {name=l30 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 420 0 1 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1070 420 0 0 {name=MU1B[1:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1070 420 0 0 {name=MU1B[1:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l32 sig_type=std_logic lab=hb_1}
 C {devices/lab_pin.sym} 1090 475 0 1 {name=l33 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1140 420 0 1 {name=l34 sig_type=std_logic lab=gnd}
@@ -346,15 +346,15 @@ C {devices/lab_pin.sym} 1430 250 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 250 0 1 {name=l38 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1750 250 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1890 250 0 1 {name=l42 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1430 420 0 0 {name=MU2A[3:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1430 420 0 0 {name=MU2A[3:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1380 310 0 0 {name=l46 sig_type=std_logic lab=ha_2}
 C {devices/lab_pin.sym} 1450 475 0 1 {name=l47 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l48 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 420 0 0 {name=MU2B[3:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 420 0 0 {name=MU2B[3:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 1700 310 0 0 {name=l49 sig_type=std_logic lab=hb_2}
 C {devices/lab_pin.sym} 1770 475 0 1 {name=l50 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l51 sig_type=std_logic lab=gnd}
@@ -374,15 +374,15 @@ C {devices/lab_pin.sym} 2110 250 0 1 {name=l53 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2250 250 0 1 {name=l55 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2430 250 0 1 {name=l57 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2570 250 0 1 {name=l59 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2110 420 0 0 {name=MU3A[7:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2110 420 0 0 {name=MU3A[7:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2060 310 0 0 {name=l63 sig_type=std_logic lab=ha_3}
 C {devices/lab_pin.sym} 2130 475 0 1 {name=l64 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2180 420 0 1 {name=l65 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 420 0 0 {name=MU3B[7:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 420 0 0 {name=MU3B[7:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2380 310 0 0 {name=l66 sig_type=std_logic lab=hb_3}
 C {devices/lab_pin.sym} 2450 475 0 1 {name=l67 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l68 sig_type=std_logic lab=gnd}
@@ -402,15 +402,15 @@ C {devices/lab_pin.sym} 2790 250 0 1 {name=l70 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2930 250 0 1 {name=l72 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3110 250 0 1 {name=l74 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3250 250 0 1 {name=l76 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2790 420 0 0 {name=MU4A[15:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2790 420 0 0 {name=MU4A[15:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 2740 310 0 0 {name=l80 sig_type=std_logic lab=ha_4}
 C {devices/lab_pin.sym} 2810 475 0 1 {name=l81 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2860 420 0 1 {name=l82 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3110 420 0 0 {name=MU4B[15:0] l=1.42u w=2.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3110 420 0 0 {name=MU4B[15:0] l=0.71u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6786p ad=0.6786p ps=5.26u pd=5.26u}
+as=0.3393p ad=0.3393p ps=2.92u pd=2.92u}
 C {devices/lab_pin.sym} 3060 310 0 0 {name=l83 sig_type=std_logic lab=hb_4}
 C {devices/lab_pin.sym} 3130 475 0 1 {name=l84 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3180 420 0 1 {name=l85 sig_type=std_logic lab=gnd}
