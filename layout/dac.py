@@ -105,7 +105,6 @@ def mos(x0, y0, w, l, fingers, gate="top", source_reach=0.3):
 # on the two central slots of one diagonal, with the two corner slots of that diagonal left as
 # dummies, and bit 1 takes the two pairs that remain.
 UNIT_W, UNIT_L = 1.17, 0.71
-ROW_STEP = UNIT_W + 1.43
 UNIT_WIDTH = UNIT_L + 0.68
 DRAIN_X = strip_x(0, UNIT_L, 1)
 GATE_X = 0.34 + UNIT_L / 2
@@ -161,10 +160,10 @@ y = 0.0
 for row in range(10):
     rows.append(y)
     if row in (0, 9):
-        y += ROW_STEP
+        y += 2.6
         continue
     present = [net for net in NETS if net in {slots.get((i, row - 1)) for i in range(8)}]
-    tracks = {net: y + UNIT_W + 0.93 + index * TRACK_PITCH for index, net in enumerate(present)}
+    tracks = {net: y + 2.1 + index * TRACK_PITCH for index, net in enumerate(present)}
     units = []
     for column in range(COLUMNS):
         net = slots.get((column - 1, row - 1)) if 0 < column < 9 else None
@@ -182,7 +181,7 @@ for row in range(10):
         first = min(column_x(i + 1) for i in range(8) if slots.get((i, row - 1)) == net)
         wire(3, first + DRAIN_X, track, BUS_X[net], track)
         via(3, BUS_X[net], track)
-    y = max(y + ROW_STEP, tracks[present[-1]] + 1.1)
+    y = max(y + 2.6, tracks[present[-1]] + 1.1)
 ARRAY_TOP = rows[-1] + UNIT_W + 0.47
 
 # rails, taps and dummies' rows
@@ -195,27 +194,26 @@ for index, y in enumerate(rows):
         place("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, y)
 
 # MIRROR AND KEEP-ALIVE SOURCES
-# The diode sits under the array's iref spine at x = 0, the keep-alive pair either side of it, all
-# three on one gnd comb. The keep-alive gates join the spine on Metal2 over the taller diode.
+# The diode sits under the array's iref spine at x = 0, the keep-alive pair either side of it.
+MIRROR_Y = rows[0] - 3.7
 KEEP_W, KEEP_L, KEEP_FINGERS = 9.2, 0.5, 4
-DIODE_W, DIODE_L = 8.14, 1.42
-MIRROR_Y = rows[0] - 0.9 - (DIODE_W / 2 + 0.47)
-strap, comb, middle = mos(-strip_x(0, DIODE_L, 1), MIRROR_Y, DIODE_W, DIODE_L, 2)
+DIODE_W, DIODE_L = 4.07, 0.71
+diode_y = MIRROR_Y + KEEP_W / KEEP_FINGERS - DIODE_W / 2
+strap, comb, middle = mos(-strip_x(0, DIODE_L, 1), diode_y, DIODE_W, DIODE_L, 2, source_reach=0.3 + diode_y - MIRROR_Y)
 wire(2, 0, middle, 0, rows[8] + UNIT_W + 0.34)
-via(1, 0, strap)
+via(1, 0, MIRROR_Y + KEEP_W / KEEP_FINGERS + 0.34)
 label(2, "iref", 0, rows[0] - 1.0)
 
-KEEP_X = 2.6
+KEEP_X = 2.4
 A_TRACK_Y = MIRROR_Y - 1.5 - 10 * TRACK_PITCH
 for side in (-1, 1):
     strap, comb, middle = mos(KEEP_X, MIRROR_Y, KEEP_W, KEEP_L, KEEP_FINGERS)
-    via(1, KEEP_X + 1.0, strap)
     for index in (1, 3):
         x = strip_x(KEEP_X, KEEP_L, index)
         wire(2, x, middle, x, A_TRACK_Y)
         via(2, x, A_TRACK_Y)
 side = 1
-wire(2, -(KEEP_X + 1.0), strap, KEEP_X + 1.0, strap)
+box(1, -(KEEP_X + 3.82), MIRROR_Y + KEEP_W / KEEP_FINGERS + 0.21, KEEP_X + 3.82, MIRROR_Y + KEEP_W / KEEP_FINGERS + 0.47)
 box(1, -GND_X, MIRROR_Y - 0.6, GND_X, MIRROR_Y - 0.3)
 for x in (-GND_X, GND_X):
     place("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, MIRROR_Y)

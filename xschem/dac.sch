@@ -247,7 +247,7 @@ T {0.29 mA keep-alive} -560 555 0 0 0.2 0.2 {}
 T {body on source for a 1.5 V drain, in an isolated p-well,} 3420 95 0 0 0.2 0.2 {}
 T {about 28 fF at the drain at 11.6 GHz} 3420 118 0 0 0.2 0.2 {}
 T {SIGN-MAGNITUDE CURRENT DAC} -880 -760 0 0 0.5 0.5 {}
-T {diode 1.42 um long at the half units' W/L, four times its first area: it sets the I/Q gain ratio, the largest share of vm_phase under mismatch. The half units stay at 0.71 um, because four times their area slowed the steps of the states at slow_cold} -880 -700 0 0 0.2 0.2 {}
+T {half units and diode 0.71 um long at the same W/L: twice the first area halves the unit mismatch variance, the largest share of vm_phase under mismatch} -880 -700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 2700 100 0 1 {name=pgga1_4 lab=ga1_4}
 C {devices/ipin.sym} 2840 100 0 1 {name=pgga2_4 lab=ga2_4}
 C {devices/ipin.sym} 3020 100 0 1 {name=pggb1_4 lab=gb1_4}
@@ -416,9 +416,9 @@ C {devices/lab_pin.sym} 3130 475 0 1 {name=l84 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3180 420 0 1 {name=l85 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -520 160 0 0 {name=l86 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -360 190 0 0 {name=l87 sig_type=std_logic lab=a2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 420 0 0 {name=M1 l=1.42u w=8.14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 420 0 0 {name=M1 l=0.71u w=4.07u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.3606p ad=1.1803p ps=9.3u pd=0.58u}
+as=1.1803p ad=0.5902p ps=5.23u pd=0.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 420 0 0 {name=M2 l=0.5u w=9.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.001p ad=1.334p ps=6.34u pd=1.16u}
