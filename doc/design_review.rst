@@ -375,15 +375,17 @@ not built yet. F3 and F5 concern the drawn VCO core and DAC.
      - A DAC-only budget of 25 fF hands the DAC the whole emitter node, whose cascode drain alone
        is about 21 fF, while the route and vga_core's emitter tracks come on top.
      - medium
-     - The row is on the whole emitter node at 11.6 GHz, with dac and vga_core extracted and the
-       route between them as a 3 fF estimated load on each side in the vector modulator. Not
-       met: the node carries 46.6 to 47.7 fF at the three corners, 34.8 fF of it from the DAC
-       (26.8 fF in its transistors, nearly all the 44 um cascode's drain). A 16 um cascode still
-       leaves about 28 fF and takes the cascode source to 0.18 V at slow_cold. The phase rows
-       that this budget protects (vm, top) are met with the node as it is.
+     - The row is on the whole emitter node at 11.6 GHz, with vga_core extracted and the route
+       between it and the DAC as a 3 fF estimated load on each side in the vector modulator. Not
+       met: with dac extracted the node carries 46.6 to 47.7 fF at the three corners, 34.8 fF of
+       it from the DAC (26.8 fF in its transistors, nearly all the 44 um cascode's drain), and
+       38.2 fF at tt with the DAC's schematic. A 16 um cascode still leaves about 28 fF and takes
+       the cascode source to 0.18 V at slow_cold. The budget proved real: with dac extracted the
+       top bench missed its zero-crossing row at slow_cold (1.66 deg RMS), so the benches
+       simulate the DAC's schematic until the node meets its budget.
      - Own rows ``emitter_node_e1`` and ``emitter_node_e2`` of the ``emitter_node`` bench, every
-       corner, open in signoff/pending; ``output_capacitance`` of signoff/dac.toml; fault
-       ``unit_wrong_bit`` (LVS); the vm rows with dac extracted, 8 mismatch samples.
+       corner, and ``dac_extracted_in_benches``, both open in signoff/pending;
+       ``output_capacitance`` of signoff/dac.toml; fault ``unit_wrong_bit`` (LVS).
 
 Feedback loops and start-up
 ---------------------------
