@@ -12,13 +12,15 @@ XVI ip in vtune vvar gnd vco_varactor
 XVQ qp qn vtune vvar gnd vco_varactor
 
 * WIRING
-* estimated, equal on every tank node
-XCIP_TANK ip gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
-XCIN_TANK in gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
-XCQP_TANK qp gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
-XCQN_TANK qn gnd cparasitic C=10f  ; core to inductor, varactors and the other core's coupling pair
-XCIP_LOAD ip gnd cparasitic C=10f  ; route to vga_core and the detector
-XCIN_LOAD in gnd cparasitic C=10f  ; route to vga_core and the detector
-XCQP_LOAD qp gnd cparasitic C=10f  ; route to vga_core and the detector
-XCQN_LOAD qn gnd cparasitic C=10f  ; route to vga_core and the detector
+* estimated and equal on every tank node, since no layout draws the routes between blocks
+* core to inductor, varactors and the other core's coupling pair
+XCIP_TANK ip gnd cparasitic C=10f
+XCIN_TANK in gnd cparasitic C=10f
+XCQP_TANK qp gnd cparasitic C=10f
+XCQN_TANK qn gnd cparasitic C=10f
+* route to vga_core and the detector
+XCIP_LOAD ip gnd cparasitic C=10f
+XCIN_LOAD in gnd cparasitic C=10f
+XCQP_LOAD qp gnd cparasitic C=10f
+XCQN_LOAD qn gnd cparasitic C=10f
 .ends qvco
