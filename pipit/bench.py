@@ -137,14 +137,23 @@ def main(argv=None):
     parser.add_argument("--first", type=float, help="start of state 0, s")
     parser.add_argument("--dwell", type=float, help="time a state, s")
     parser.add_argument("--settle", type=float, help="time left out after each step, s")
+    parser.add_argument("--ramp", type=float, help="rise time of vdd and vlogic from 0, s (ramp bench; the deck's 10 ns if not given)")
+    parser.add_argument("--iref-rise", type=float, help="rise time of iref from 0, s (ramp bench; the deck's 1 ns if not given)")
     args = parser.parse_args(argv)
     timing = (args.first, args.dwell, args.settle)
     if args.bench != "ramp" and None in timing:
         parser.error(f"{args.bench} needs --first, --dwell and --settle")
+    rises = {"ramp": args.ramp, "iref_rise": args.iref_rise}
+    for key, value in rises.items():
+        option = "--" + key.replace("_", "-")
+        if value is not None and args.bench != "ramp":
+            parser.error(f"{option} is the ramp bench's")
+        if value is not None and value <= 0:
+            parser.error(f"{option} must be positive")
     try:
         runner = Runner()
         if args.bench == "ramp":
-            runner.run("ramp", "ramp")
+            runner.run("ramp", "ramp", **{key: value for key, value in rises.items() if value is not None})
             figures, states, worst = measure.ramp(runner.folder)
         else:
             vtune, hertz = tuning(runner)

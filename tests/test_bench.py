@@ -92,3 +92,26 @@ def test_simulate_takes_the_callers_failure_pattern(tmp_path, monkeypatch):
     runner.simulate("note", deck, timeout=60)
     with pytest.raises(bench.BenchError):
         runner.simulate("note", deck, timeout=60, failure=f"{bench.FAILURE}|transient op")
+
+
+@pytest.mark.parametrize("argv", [
+    ["top", "--first", "4e-8", "--dwell", "3e-9", "--settle", "1e-9", "--ramp", "1e-7"],
+    ["selftest", "--first", "4e-8", "--dwell", "6e-9", "--settle", "3e-9", "--iref-rise", "1e-7"],
+    ["ramp", "--ramp", "0"],
+    ["ramp", "--iref-rise", "-1e-9"],
+])
+def test_rise_times_are_the_ramp_benchs_and_positive(argv):
+    with pytest.raises(SystemExit):
+        bench.main(argv)
+
+
+def test_ramp_deck_takes_the_rise_times(tmp_path, monkeypatch):
+    runner = runner_in(tmp_path, monkeypatch)
+    decks = {}
+    monkeypatch.setattr(runner, "simulate", lambda name, text: decks.setdefault(name, text))
+    runner.run("ramp", "ramp", ramp=1e-7, iref_rise=1e-7)
+    assert "\n.param ramp=1e-07\n" in decks["ramp"]
+    assert "\n.param iref_rise=1e-07\n" in decks["ramp"]
+    runner.run("ramp", "default")
+    assert "\n.param ramp=10n\n" in decks["default"]
+    assert "\n.param iref_rise=1n\n" in decks["default"]
