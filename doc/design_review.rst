@@ -53,7 +53,9 @@ First review
        through the ramp. The first whole netlist still showed 2.2 to 2.5 V, because the reference
        took 19 ns to charge the bench's 1 pF. The ramp now pushes charge into the reference
        through 2 pF, and the VCO base bias comes from dividers.
-     - ``vce`` rows; the figure covers the ramp.
+     - ``vce`` rows and ``vce_ramp_cold_high``, which cover the 10 ns ramp with iref up in 1 ns;
+       recorded runs of the ramp bench cover the 100 ns ramp with iref rising with the supplies
+       (Datasheet, Operating conditions).
    * - R7
      - The quad emitter node reaches 1.37 to 1.48 V at fast_hot, above the lv MOS rating.
      - medium

@@ -44,7 +44,7 @@ LINES = [
     Line("Emitter-node capacitance at 2f, e2", "emitter_node", "row:emitter_node_e2", 1),
     Line("Largest npn13G2 V_CE, normal mode", "top", "row:vce", 2),
     Line("Largest npn13G2 V_CE, test mode entered and left", "selftest", "row:vce_selftest", 2),
-    Line("Largest npn13G2 V_CE through the supply ramp at 2.625 V", "ramp", "row:vce_ramp_cold_high", 2),
+    Line("Largest npn13G2 V_CE through a 10 ns supply ramp, iref up in 1 ns, at 2.625 V", "ramp", "row:vce_ramp_cold_high", 2),
     Line("Largest lv MOS terminal-to-terminal voltage, normal mode", "top", "row:lvmos", 2),
     Line("Largest lv MOS terminal-to-terminal voltage, test mode", "selftest", "row:lvmos_selftest", 2),
     Line("Detector bench V_CE", "pd", "row:pd_vce", 2),

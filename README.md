@@ -71,7 +71,7 @@ From the fresh-clone CI of 349d5d4.
 | Emitter-node capacitance at 2f, e2 | ≤ 25 fF (own row), missed | 38.3 | 37.5 | 39.1 | emitter_node | vga_core |
 | Largest npn13G2 V_CE, normal mode | ≤ 1.5 V | 1.30 | 1.35 | 1.42 | top | vco_core, vga_core |
 | Largest npn13G2 V_CE, test mode entered and left | ≤ 1.5 V | 1.30 | 1.35 | 1.42 | selftest | vco_core, vga_core |
-| Largest npn13G2 V_CE through the supply ramp at 2.625 V | ≤ 1.5 V (own row) |  | 1.35 |  | ramp | vco_core, vga_core |
+| Largest npn13G2 V_CE through a 10 ns supply ramp, iref up in 1 ns, at 2.625 V | ≤ 1.5 V (own row) |  | 1.35 |  | ramp | vco_core, vga_core |
 | Largest lv MOS terminal-to-terminal voltage, normal mode | ≤ 1.32 V (own row) | 1.24 | 1.20 | 1.30 | top | vco_core, vga_core |
 | Largest lv MOS terminal-to-terminal voltage, test mode | ≤ 1.32 V (own row) | 1.24 | 1.20 | 1.30 | selftest | vco_core, vga_core |
 | Detector bench V_CE | ≤ 1.5 V (own row) | 1.30 | 1.35 | 1.31 | pd | none |
@@ -259,7 +259,7 @@ corner.
 |---|---|---|---|
 | top | tuning search (qvco with its loads, powered, 13.5 ns a run, one to four runs), then normal mode: 16 states of 3 ns after a 40 ns start and state 0 again, tclk static, code bits 40 ps apart | 13.5 ns a search run + 91 ns | 3 |
 | selftest | tuning search, then test mode raised at 30 ns on the running part, 16 tester clocks of 6 ns back to state 0, test mode lowered | 13.5 ns a search run + 153 ns | 3 |
-| ramp | the whole circuit through the supply ramp | 30 ns | 1, slow_cold at 2.625 V |
+| ramp | the whole circuit, state 0, through a 10 ns ramp of vdd and vlogic with iref up in 1 ns, and 20 ns after it; `-D ramp_s=100e-9 -D iref_rise_s=100e-9` runs the fastest ramp that the datasheet allows, 100 ns, with iref rising with the supplies | 30 ns (120 ns) | 1, slow_cold at 2.625 V |
 | vco | qvco with vga_core, both pd_mixers and the bias cell as loads, vtune 0, 1.25 and 2.5 V, each from a powered start with the I tank kicked, read over 40 cycles from 10 ns | 3 × 19 ns | 3, and 16 mismatch samples at tt; 5 in signoff/vco_crossings.toml |
 | vco_start | start-up from the supply ramp, noise into each of the four tank nodes in turn | 4 × 40 ns | 3 |
 | vm | vector_modulator on a bench quadrature source, 16 states | 54 ns | 8 mismatch samples at tt |

@@ -36,9 +36,19 @@ parameters and needs no trim.
 | Temperature | -40 | 27 | 85 | C |
 | iref (source of 1 MOhm and 1 pF) | | 100 | | uA |
 | vtune | 0 | | 2.5 | V |
+| Supply ramp, vdd and vlogic from 0 to full | 100 | | | ns |
 | tclk frequency | | | 50 | MHz |
 | LO port load | | 500 Ohm differential, 150 fF a side | | |
 | Self-test output load | | 2 pF and 1 MOhm a pin | | |
+
+Faster ramps can fail the V_CE row: ramps of 1, 3 and 30 ns take an npn13G2 above 1.5 V. With
+vdd, vlogic and iref rising together in 100 ns, the ramp bench gave a largest npn13G2 V_CE, through
+the ramp and the 20 ns after it, of 1.30 V at tt, 1.34 V at slow_cold and 1.42 V at fast_hot at
+each corner's supply, and 1.32 and 1.38 V at tt and slow_cold at 2.625 V. These are one run each of
+`signoff sim signoff/pipit.toml ramp -D ramp_s=100e-9 -D iref_rise_s=100e-9` (with `--at vdd=` for
+the corners' own supplies) on the tree of f62d462, with vga_core and vco_core extracted and the
+other cells as schematics. A 100 ns ramp with iref already up was not measured, because the
+simulator stops in the bias cell (Design notes, Whole circuit and benches).
 
 The three corners are tt (27 C, 2.5 V, vlogic 1.2 V), slow_cold (ss, wcs passives and npn,
 -40 C, 2.375 V, vlogic 1.14 V) and fast_hot (ff, bcs passives and npn, 85 C, 2.625 V, vlogic
@@ -90,7 +100,7 @@ From the fresh-clone CI of 349d5d4.
 | Emitter-node capacitance at 2f, e2 | 37.5 | 38.3 | 39.1 | fF | ≤ 25 fF (own row), missed | emitter_node | vga_core |
 | Largest npn13G2 V_CE, normal mode | 1.30 | 1.30 | 1.42 | V | ≤ 1.5 V | top | vco_core, vga_core |
 | Largest npn13G2 V_CE, test mode entered and left | 1.30 | 1.30 | 1.42 | V | ≤ 1.5 V | selftest | vco_core, vga_core |
-| Largest npn13G2 V_CE through the supply ramp at 2.625 V | 1.35 |  | 1.35 | V | ≤ 1.5 V (own row) | ramp | vco_core, vga_core |
+| Largest npn13G2 V_CE through a 10 ns supply ramp, iref up in 1 ns, at 2.625 V | 1.35 |  | 1.35 | V | ≤ 1.5 V (own row) | ramp | vco_core, vga_core |
 | Largest lv MOS terminal-to-terminal voltage, normal mode | 1.20 | 1.24 | 1.30 | V | ≤ 1.32 V (own row) | top | vco_core, vga_core |
 | Largest lv MOS terminal-to-terminal voltage, test mode | 1.20 | 1.24 | 1.30 | V | ≤ 1.32 V (own row) | selftest | vco_core, vga_core |
 | Detector bench V_CE | 1.30 | 1.30 | 1.35 | V | ≤ 1.5 V (own row) | pd | none |
@@ -168,6 +178,8 @@ period, because in normal mode code[3:0] has no clock.
 
 The tester raises test_mode, which turns the detector on and starts the sequence at state 0, and
 reads V_I = stip - stin and V_Q = stqp - stqn once the detector has settled after each tclk edge.
+The first rising tclk comes at least 20 ns after test_mode rises, because the detector turns on in
+that time, and a reading of state 0 taken 10 ns after test_mode rises fails the 5 deg row.
 The phase of state k is atan2(V_Q, V_I), a lag like every phase here, taken relative to state 0.
 The selftest bench holds each state for 6 ns. It averages the detector voltages over the last
 1 ns of each state, as a tester's reading would, and fits the phase of the LO port over the last
