@@ -339,6 +339,12 @@ smaller repairs.
        still grows at 100 ns (Design notes, VCO).
      - Stretch row ``phase_noise`` (Leeson), every corner, at the searched voltage, in the
        sign-off run of 1c82059 and CI; ``make isf`` outside CI; pytest ``test_phase_noise`` and ``test_isf``.
+   * - E12
+     - A tester clocking 10 ns after test_mode rises reads state 0 before the detector has turned
+       on, up to 6.1 deg off at slow_cold, and fails a good part.
+     - medium
+     - The datasheet's Production test puts the first rising tclk at least 20 ns after test_mode.
+     - ``selftest`` row, whose bench holds state 0 for 20 ns.
 
 Review of the next steps
 ------------------------

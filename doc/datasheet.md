@@ -41,9 +41,11 @@ parameters and needs no trim.
 | LO port load | | 500 Ohm differential, 150 fF a side | | |
 | Self-test output load | | 2 pF and 1 MOhm a pin | | |
 
-Faster ramps can fail the V_CE row: ramps of 1, 3 and 30 ns take an npn13G2 above 1.5 V. With
-vdd, vlogic and iref rising together in 100 ns, the ramp bench gave a largest npn13G2 V_CE, through
-the ramp and the 20 ns after it, of 1.30 V at tt, 1.34 V at slow_cold and 1.42 V at fast_hot at
+Faster ramps can fail the V_CE row: ramps of 1, 3 and 30 ns take an npn13G2 above 1.5 V. On the
+ramp bench at fast_hot, with iref up in 1 ns, 3 and 30 ns gave 1.59 and 1.52 V, and the 1 ns run
+stopped in the simulator (Design notes, Whole circuit and benches). With vdd, vlogic and iref
+rising together in 100 ns, the ramp bench gave a largest npn13G2 V_CE, through the ramp and the
+20 ns after it, of 1.30 V at tt, 1.34 V at slow_cold and 1.42 V at fast_hot at
 each corner's supply, and 1.32 and 1.38 V at tt and slow_cold at 2.625 V. These are one run each of
 `signoff sim signoff/pipit.toml ramp -D ramp_s=100e-9 -D iref_rise_s=100e-9` (with `--at vdd=` for
 the corners' own supplies) on the tree of f62d462, with vga_core and vco_core extracted and the
